@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------
+# l_at_lower_limit.yaml  shortest kit gate length, loads
+# ------------------------------------------------------------------
+
+charge_mirror:
+  device: pfet_g5v0d10v5
+  gate:   bp
+  source: vdd
+  well:   vdd
+  unit:
+    w:      2.2
+    l:      0.5
+    series: 3
+  outputs:
+    ith: 8
+    ich: 2
+  rows:
+    - [ith, ith, ich, ith, ith]
+    - [ith, ith, ich, ith, ith]

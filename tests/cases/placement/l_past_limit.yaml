@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------
+# l_past_limit.yaml  gate length past the kit limit
+# ------------------------------------------------------------------
+
+charge_mirror:
+  device: pfet_g5v0d10v5
+  gate:   bp
+  source: vdd
+  well:   vdd
+  unit:
+    w:      2.2
+    l:      20.01
+    series: 3
+  outputs:
+    ith: 8
+    ich: 2
+  rows:
+    - [ith, ith, ich, ith, ith]
+    - [ith, ith, ich, ith, ith]

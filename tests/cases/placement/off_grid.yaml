@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------
+# off_grid.yaml  width off the 0.005 um grid
+# ------------------------------------------------------------------
+
+charge_mirror:
+  device: pfet_g5v0d10v5
+  gate:   bp
+  source: vdd
+  well:   vdd
+  unit:
+    w:      2.203
+    l:      20
+    series: 3
+  outputs:
+    ith: 8
+    ich: 2
+  rows:
+    - [ith, ith, ich, ith, ith]
+    - [ith, ith, ich, ith, ith]

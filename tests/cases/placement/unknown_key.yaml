@@ -1,0 +1,20 @@
+# ------------------------------------------------------------------
+# unknown_key.yaml  cell with a key the reader does not know
+# ------------------------------------------------------------------
+
+charge_mirror:
+  device: pfet_g5v0d10v5
+  gate:   bp
+  source: vdd
+  well:   vdd
+  bulk:   vdd
+  unit:
+    w:      2.2
+    l:      20
+    series: 3
+  outputs:
+    ith: 8
+    ich: 2
+  rows:
+    - [ith, ith, ich, ith, ith]
+    - [ith, ith, ich, ith, ith]

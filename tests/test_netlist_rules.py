@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------
+# test_netlist_rules.py  multiplier checks and the built netlist
+# ------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from thimo.netlist_rules import check_multipliers
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+OWN   = {"charge_mirror", "stack"}
+
+
+def kit_line(parameters):
+    return f"XM1 d bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=2.2 nf=1 {parameters}\n"
+
+
+# ------------------------------------------------------------------
+# Rule cases
+# ------------------------------------------------------------------
+
+
+def test_good_netlist_passes():
+    check_multipliers((CASES / "multipliers_good.spice").read_text(), OWN)
+
+
+def test_equal_multipliers_pass():
+    check_multipliers(kit_line("m=2 mult=2"), OWN)
+
+
+@pytest.mark.parametrize("parameters", ["m=2 mult=1", "mult=1 m=2", "m=1 mult=2", "mult=2 m=1"])
+def test_unequal_multipliers_fail(parameters):
+    with pytest.raises(ValueError, match="XM1"):
+        check_multipliers(kit_line(parameters), OWN)
+
+
+@pytest.mark.parametrize("parameters", ["m=2", "mult=2"])
+def test_lone_multiplier_fails(parameters):
+    with pytest.raises(ValueError, match="XM1"):
+        check_multipliers(kit_line(parameters), OWN)
+
+
+@pytest.mark.parametrize("parameters", ["m=2", "mult=2", "M=1"])
+def test_own_cell_multiplier_fails(parameters):
+    with pytest.raises(ValueError, match="Xmirror"):
+        check_multipliers(f"Xmirror vdd bp ith ich charge_mirror {parameters}\n", OWN)
+
+
+def test_continuation_line_is_read():
+    check_multipliers(kit_line("mult=2") + "+ m=2\n", OWN)
+    with pytest.raises(ValueError, match="XM1"):
+        check_multipliers(kit_line("mult=2") + "+ m=1\n", OWN)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "* comment only\n.end\n",
+        "Vdd vdd 0 3.3\n",
+        kit_line("m=abc mult=1"),
+        kit_line("m='1 mult=1"),
+    ],
+)
+def test_garbled_input_fails(text):
+    with pytest.raises(ValueError):
+        check_multipliers(text, OWN)
+
+
+# ------------------------------------------------------------------
+# Built netlist
+# ------------------------------------------------------------------
+
+
+def test_built_netlist(tmp_path):
+    # A missing xschem must fail the run, because the netlist is then never checked.
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(home))
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    schematic = tmp_path / "charge_mirror.sch"
+
+    subprocess.run(
+        [sys.executable, "xschem/make_charge_mirror.py", "--output", str(schematic)],
+        cwd=ROOT, check=True, timeout=60,
+    )
+    subprocess.run(
+        ["xschem", "--rcfile", "xschem/xschemrc", "--tcl", "set undo_type memory",
+         "-n", "-s", "-q", "-x", "-o", str(tmp_path), "-N", "charge_mirror.spice", str(schematic)],
+        cwd=ROOT, env=environment, check=True, timeout=120,
+        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+    )
+    netlist = (tmp_path / "charge_mirror.spice").read_text()
+    check_multipliers(netlist, OWN)
+
+    cell = yaml.safe_load((ROOT / "layout" / "placement.yaml").read_text())["charge_mirror"]
+    stacks = sum(cell["outputs"].values()) + 2 * len(cell["rows"])
+    devices = [line for line in netlist.splitlines() if "sky130_fd_pr__pfet_g5v0d10v5" in line]
+    assert ".subckt charge_mirror vdd bp ith ich" in netlist.splitlines()
+    assert len(devices) == stacks * cell["unit"]["series"]

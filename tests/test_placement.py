@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------
+# test_placement.py  placement file reader and kit limits
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from thimo.placement import PlacementError, load
+
+ROOT  = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "placement"
+
+
+# ------------------------------------------------------------------
+# Committed placement
+# ------------------------------------------------------------------
+
+
+def test_committed_placement_loads():
+    mirrors = load(ROOT / "layout" / "placement.yaml")
+    assert [mirror.name for mirror in mirrors] == ["charge_mirror"]
+    mirror = mirrors[0]
+    assert mirror.device   == "pfet_g5v0d10v5"
+    assert mirror.polarity == "p"
+    assert mirror.width    == 2.2
+    assert mirror.length   == 20
+    assert mirror.series   == 3
+    assert mirror.outputs  == {"ith": 8, "ich": 2}
+    assert mirror.rows     == (("ith", "ith", "ich", "ith", "ith"),) * 2
+
+
+# ------------------------------------------------------------------
+# Kit limits
+# ------------------------------------------------------------------
+
+
+@pytest.mark.parametrize(
+    "name, width, length",
+    [
+        ("l_at_upper_limit", 2.2,  20.0),
+        ("l_at_lower_limit", 2.2,  0.5),
+        ("w_at_lower_limit", 0.42, 20.0),
+    ],
+)
+def test_values_at_limit_load(name, width, length):
+    mirror = load(CASES / f"{name}.yaml")[0]
+    assert (mirror.width, mirror.length) == (width, length)
+
+
+# ------------------------------------------------------------------
+# Bad files
+# ------------------------------------------------------------------
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("l_past_limit",      r"l 20\.01 um is outside"),
+        ("w_below_limit",     r"w 0\.41 um is outside"),
+        ("off_grid",          r"w 2\.203 um is off the 0\.005 um grid"),
+        ("zero_units",        r"units of ich must be at least 1, not 0"),
+        ("fractional_series", r"series is not a whole number: 1\.5"),
+        ("unknown_device",    r"unknown device 'nokit'"),
+        ("missing_key",       r"missing well"),
+        ("unknown_key",       r"unknown key bulk"),
+        ("rows_disagree",     r"ith has 8 units but 9 are placed"),
+        ("garbled",           r"garbled\.yaml is not YAML"),
+        ("empty",             r"empty\.yaml holds no cells"),
+    ],
+)
+def test_bad_file_fails(name, message):
+    with pytest.raises(PlacementError, match=message) as caught:
+        load(CASES / f"{name}.yaml")
+    assert "\n" not in str(caught.value)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(PlacementError, match=r"absent\.yaml not found"):
+        load(tmp_path / "absent.yaml")

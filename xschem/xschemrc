@@ -1,0 +1,15 @@
+# ------------------------------------------------------------------
+# xschemrc  project settings over the sky130A kit
+# ------------------------------------------------------------------
+
+# Kit settings
+# The kit rc takes its variant from the environment, so PDK is pinned
+# here to keep a stray PDK variable from selecting another variant.
+set ::env(PDK) sky130A
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+
+# Project cells
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+
+# Top level as a subcircuit
+set top_is_subckt 1

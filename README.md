@@ -1,0 +1,74 @@
+<!--
+README.md  Thimo overview and set-up
+-->
+
+# Thimo
+
+Thimo (Threshold and Inversion-level Mismatch Optimiser) sizes nanowatt
+current mirrors on the SKY130 5 V devices (`pfet_g5v0d10v5` and
+`nfet_g5v0d10v5`) with mismatch taken into account from the first step. Its
+proof is a 32 kHz current-mode relaxation oscillator at 3.3 V, drawn in
+xschem, laid out whole from the project's own `klayout.db` primitives, and
+signed off after extraction over corners and mismatch.
+
+The charge mirror of the oscillator is built so far: its schematic, layout,
+bench and sign-off rows. Every part that is not built yet stands in
+`signoff/pending`.
+
+## 1. Set-up
+
+The two commands below are run from the root of a clone. The first runs the
+main job, which builds the netlists and layout of the committed design and
+signs them off. The second runs the tests and then the same sign-off, and it
+is the command that CI calls.
+
+| Purpose | Command |
+|---|---|
+| main job on the committed design | `python3 -m pip install -e . && make signoff` |
+| tests | `python3 -m pip install -e . && make test` |
+
+`.ci/run` installs the Debian and PyPI packages that the build uses and then
+runs `make test`, with an empty HOME as well.
+
+## 2. Tools
+
+The tools below must be on the machine. Every Python package named by the
+project (numpy, scipy, spicelib, klayout, pytest, pyyaml, matplotlib) is
+served by PyPI, so none was replaced.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off: DRC, LVS, extraction and the specification table |
+| xschem | netlists from the schematics in `xschem/` |
+| ngspice | benches, run by `signoff` |
+| Magic and netgen | extraction and LVS, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff`; `klayout.db` draws the layouts |
+| sky130A under `$PDK_ROOT` | models, symbols and rule decks |
+
+The project's sign-off is `signoff run signoff/osc.toml`. Only a last line of
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure
+stands in `signoff/pending`, and it is what CI accepts while rows are pending.
+
+## 3. Commands
+
+| Command | Function |
+|---|---|
+| `thimo layout [PLACEMENT] [--out FOLDER]` | draws every cell of the placement file into GDS (default `layout/placement.yaml` into `build/gds/`) |
+| `thimo area`, `thimo fit`, `thimo size` | not written yet |
+
+`thimo layout` refuses a placement with a missing or unknown key, a size
+outside the kit's limits (W 0.42 to 100 um, L 0.5 to 20 um), a unit count
+below 1, or devices that do not share one centroid within 0.01 um. It then
+prints one line and writes nothing.
+
+## 4. Repository
+
+| Path | Contents |
+|---|---|
+| `thimo/` | the package, with the layout primitives in `thimo/layout/` |
+| `xschem/` | schematics, symbols and `xschemrc`; `charge_mirror.sch` is typed out by `make_charge_mirror.py` |
+| `layout/placement.yaml` | unit sizes and placement of the mirror arrays |
+| `benches/` | ngspice benches run by `signoff` |
+| `signoff/` | `osc.toml`, the locked `osc.limits.toml` and `pending` |
+| `tests/` | pytest files, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheets and the design review table |
