@@ -5,7 +5,53 @@
 import argparse
 import sys
 
+from . import area
 from .layout.build import build
+
+
+class Parser(argparse.ArgumentParser):
+    """Reports a bad argument in one line, without the usage text."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def _positive(text):
+    value = _number(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} must be above 0")
+    return value
+
+
+def _not_negative(text):
+    value = _number(text)
+    if not value >= 0:
+        raise argparse.ArgumentTypeError(f"{text} must be 0 or more")
+    return value
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+
+
+# ------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------
+
+def _area(arguments):
+    table = area.rows(arguments.avt, arguments.abeta, arguments.n, arguments.sigma, arguments.inversion,
+                      arguments.temp)
+    if arguments.plot:
+        area.plot(table, arguments.avt, arguments.abeta, arguments.n, arguments.sigma, arguments.temp,
+                  arguments.plot)
+    if arguments.format == "csv":
+        print(area.format_csv(table), end="")
+    else:
+        print(area.format_table(table, arguments.temp))
 
 
 def _layout(arguments):
@@ -20,15 +66,26 @@ def _not_written(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="thimo", description="mismatch-aware sizing of nanowatt current mirrors")
+    parser = Parser(prog="thimo", description="mismatch-aware sizing of nanowatt current mirrors")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    least = commands.add_parser("area", help="least gate area of a mirror pair at each inversion level")
+    least.add_argument("--avt", type=_positive, required=True, help="A_VT of one device, mV um")
+    least.add_argument("--abeta", type=_not_negative, required=True, help="A_beta, % um")
+    least.add_argument("--n", type=_positive, required=True, help="slope factor")
+    least.add_argument("--sigma", type=_positive, required=True, help="pair sigma(dI/I), %")
+    least.add_argument("--if", dest="inversion", type=_positive, nargs="+", required=True, help="inversion levels")
+    least.add_argument("--temp", type=_positive, default=300.0, help="temperature, K")
+    least.add_argument("--format", choices=("table", "csv"), default="table")
+    least.add_argument("--plot", metavar="FILE.png")
+    least.set_defaults(run=_area)
 
     layout = commands.add_parser("layout", help="draw the placed mirror cells into GDS")
     layout.add_argument("placement", nargs="?", default="layout/placement.yaml")
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=_layout)
 
-    for name in ("area", "fit", "size"):
+    for name in ("fit", "size"):
         commands.add_parser(name, help="not written yet").set_defaults(run=_not_written(name))
 
     arguments = parser.parse_args(argv)

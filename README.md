@@ -54,7 +54,8 @@ stands in `signoff/pending`, and it is what CI accepts while rows are pending.
 | Command | Function |
 |---|---|
 | `thimo layout [PLACEMENT] [--out FOLDER]` | draws every cell of the placement file into GDS (default `layout/placement.yaml` into `build/gds/`) |
-| `thimo area`, `thimo fit`, `thimo size` | not written yet |
+| `thimo area --avt A --abeta B --n N --sigma S --if I...` | least gate area of a 1:1 pair at each inversion level, in the EKV and the simpler form (`--temp`, `--format csv`, `--plot FILE.png`) |
+| `thimo fit`, `thimo size` | not written yet |
 
 `thimo layout` refuses a placement with a missing or unknown key, a size
 outside the kit's limits (W 0.42 to 100 um, L 0.5 to 20 um), a unit count
