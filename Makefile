@@ -11,8 +11,10 @@ CELLS     = charge_mirror
 NETLISTS  = $(CELLS:%=build/netlists/%.spice)
 LAYOUTS   = $(CELLS:%=build/gds/%.gds)
 SOURCES   = $(wildcard thimo/*.py thimo/layout/*.py)
+DEVICES   = pfet_g5v0d10v5 nfet_g5v0d10v5
+FITS      = $(DEVICES:%=build/fit/%_tt.toml)
 
-.PHONY: all netlists schematics layout signoff test clean
+.PHONY: all netlists schematics layout fit signoff test clean
 
 all: netlists layout
 
@@ -46,14 +48,25 @@ $(LAYOUTS) &: layout/placement.yaml $(SOURCES)
 	$(PYTHON) -m thimo.cli layout layout/placement.yaml --out build/gds
 
 # ------------------------------------------------------------------
+# Mismatch fits
+# ------------------------------------------------------------------
+
+# The fits are rebuilt into build/fit/ and compared with the committed
+# ones in fits/ by the tests; copy them over after a change that moves them.
+fit: $(FITS)
+
+build/fit/%_tt.toml: thimo/fit.py thimo/kit.py thimo/mismatch.py
+	$(PYTHON) -m thimo.cli fit --device $* --runs 40 --seed 7 --corner tt --out build/fit
+
+# ------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------
 
 signoff: netlists schematics layout
 	signoff run signoff/osc.toml
 
-test: netlists schematics layout
-	$(PYTHON) -m pytest -q tests
+test: netlists schematics layout fit
+	$(PYTHON) -m pytest -q -rxX tests
 	signoff run signoff/osc.toml
 
 clean:

@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from . import area
+from . import area, fit
 from .layout.build import build
 
 
@@ -65,6 +65,24 @@ def _not_written(name):
     return run
 
 
+def _whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
+def _fit(arguments):
+    grid = fit.load_grid(arguments.grid) if arguments.grid else fit.DEFAULT_GRID
+    results, written = fit.fit(arguments.device, arguments.runs, arguments.seed, arguments.corner, grid,
+                               arguments.out)
+    for result, path in zip(results, written):
+        print(f"{result.device} {result.corner}: A_VT {result.avt:.3f} mV um (model card {result.model_avt:.3f}), "
+              f"A_beta {result.abeta:.3f} % um, n {result.n:.3f}, I_SQ {result.i_sq * 1e9:.2f} nA, "
+              f"gm/ID residual {result.joint_residual * 100:.2f} %")
+        print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = Parser(prog="thimo", description="mismatch-aware sizing of nanowatt current mirrors")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -85,7 +103,16 @@ def main(argv=None):
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=_layout)
 
-    for name in ("fit", "size"):
+    fitting = commands.add_parser("fit", help="fit A_VT, A_beta, n and I_SQ from a pair Monte Carlo")
+    fitting.add_argument("--device", required=True)
+    fitting.add_argument("--runs", type=_whole, default=40)
+    fitting.add_argument("--seed", type=_whole, default=7)
+    fitting.add_argument("--corner", nargs="+", default=["tt"])
+    fitting.add_argument("--grid", metavar="FILE", help="YAML with lists w and l in um")
+    fitting.add_argument("--out", default="build/fit")
+    fitting.set_defaults(run=_fit)
+
+    for name in ("size",):
         commands.add_parser(name, help="not written yet").set_defaults(run=_not_written(name))
 
     arguments = parser.parse_args(argv)

@@ -1,0 +1,2 @@
+w: [0.42, 100]
+l: [0.5, 20]

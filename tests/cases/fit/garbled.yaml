@@ -1,0 +1,2 @@
+w: [0.5, 2
+l: [0.5

@@ -1,0 +1,2 @@
+w: [2]
+l: [0.49]

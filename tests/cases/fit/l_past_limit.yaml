@@ -1,0 +1,2 @@
+w: [2]
+l: [20.01]

@@ -1,0 +1,2 @@
+w: [two]
+l: [2]

@@ -1,0 +1,2 @@
+w: [0.41]
+l: [2]

@@ -1,0 +1,2 @@
+w: [100.01]
+l: [2]

@@ -55,7 +55,8 @@ stands in `signoff/pending`, and it is what CI accepts while rows are pending.
 |---|---|
 | `thimo layout [PLACEMENT] [--out FOLDER]` | draws every cell of the placement file into GDS (default `layout/placement.yaml` into `build/gds/`) |
 | `thimo area --avt A --abeta B --n N --sigma S --if I...` | least gate area of a 1:1 pair at each inversion level, in the EKV and the simpler form (`--temp`, `--format csv`, `--plot FILE.png`) |
-| `thimo fit`, `thimo size` | not written yet |
+| `thimo fit --device D [--runs 40] [--seed 7] [--corner tt ...] [--grid FILE]` | fixed-seed pair Monte Carlo over a W and L grid in one deck a corner, fitting A_VT, A_beta, n and I_SQ into `build/fit/DEVICE_CORNER.toml` with a Pelgrom plot |
+| `thimo size` | not written yet |
 
 `thimo layout` refuses a placement with a missing or unknown key, a size
 outside the kit's limits (W 0.42 to 100 um, L 0.5 to 20 um), a unit count
@@ -69,6 +70,8 @@ prints one line and writes nothing.
 | `thimo/` | the package, with the layout primitives in `thimo/layout/` |
 | `xschem/` | schematics, symbols and `xschemrc`; `charge_mirror.sch` is typed out by `make_charge_mirror.py` |
 | `layout/placement.yaml` | unit sizes and placement of the mirror arrays |
+| `fits/` | committed fits, each naming the command that made it |
+| `bench/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | `osc.toml`, the locked `osc.limits.toml` and `pending` |
 | `tests/` | pytest files, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
