@@ -165,7 +165,9 @@ def run_deck(folder, deck):
         text = log.read_text(errors="replace") if log.is_file() else ""
         last = [line for line in text.splitlines() if "rror" in line][:1] or ["no error line in the log"]
         raise FitError(f"ngspice failed on {netlist} (exit {code}): {last[0].strip()}")
-    return RawRead(str(raw))
+    # every trace in one read: spicelib reads a trace at a time otherwise, and
+    # holds memory of the whole file for each (12 GB for a 40-run grid)
+    return RawRead(str(raw), traces_to_read="*", verbose=False)
 
 
 def read_currents(raw, sizes, runs):
