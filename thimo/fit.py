@@ -135,16 +135,16 @@ def deck_text(device, corner, sizes, runs, seed):
     return "\n".join(lines)
 
 
-def run_deck(folder, deck):
+def run_deck(folder, deck, stem="fit"):
     from spicelib import RawRead
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "fit.spice"
+    netlist = folder / f"{stem}.spice"
     netlist.write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    raw = folder / "fit.raw"
-    log = folder / "fit.log"
+    raw = folder / f"{stem}.raw"
+    log = folder / f"{stem}.log"
     for stale in (raw, log):
         stale.unlink(missing_ok=True)
 

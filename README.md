@@ -12,7 +12,9 @@ xschem, laid out whole from the project's own `klayout.db` primitives, and
 signed off after extraction over corners and mismatch.
 
 The charge mirror of the oscillator is built so far: its schematic, layout,
-bench and sign-off rows. Every part that is not built yet stands in
+bench and sign-off rows. So are the mismatch commands `area` and `fit`, and
+the prediction test, which holds Thimo's predicted mirror sigma against a
+Monte Carlo of the kit. Every part that is not built yet stands in
 `signoff/pending`.
 
 ## 1. Set-up
@@ -57,6 +59,7 @@ stands in `signoff/pending`, and it is what CI accepts while rows are pending.
 | `thimo area --avt A --abeta B --n N --sigma S --if I...` | least gate area of a 1:1 pair at each inversion level, in the EKV and the simpler form (`--temp`, `--format csv`, `--plot FILE.png`) |
 | `thimo fit --device D [--runs 40] [--seed 7] [--corner tt ...] [--grid FILE]` | fixed-seed pair Monte Carlo over a W and L grid in one deck a corner, fitting A_VT, A_beta, n and I_SQ into `build/fit/DEVICE_CORNER.toml` with a Pelgrom plot |
 | `thimo size` | not written yet |
+| `python3 -m thimo.prediction --device D [--copies 200] [--seed 11]` | sizes a 1:1 mirror for a 2 % pair sigma at i_f 0.05, 1, 3, 10 and 100 from the committed fit, runs all of them in one Monte Carlo deck, and prints predicted against simulated sigma in both forms |
 
 `thimo layout` refuses a placement with a missing or unknown key, a size
 outside the kit's limits (W 0.42 to 100 um, L 0.5 to 20 um), a unit count
@@ -72,7 +75,7 @@ prints one line and writes nothing.
 | `layout/placement.yaml` | unit sizes and placement of the mirror arrays |
 | `fits/` | committed fits, each naming the command that made it |
 | `bench/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
-| `benches/` | ngspice benches run by `signoff` |
+| `benches/` | ngspice benches run by `signoff`, and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
 | `signoff/` | `osc.toml`, the locked `osc.limits.toml` and `pending` |
 | `tests/` | pytest files, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheets and the design review table |
+| `doc/` | datasheets, the mismatch study and the design review table |
