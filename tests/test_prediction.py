@@ -77,7 +77,7 @@ def test_pmos_at_inversion_one_by_hand():
 
 def test_spread_by_hand():
     pair = size_pair(read_fit("pfet_g5v0d10v5"), 1.0, 2.0)
-    ratios = prediction.read_output(CASES / "good.raw", [pair], 2)[1.0]
+    ratios = prediction.read_output(CASES / "good_raw.txt", [pair], 2)[1.0]
     sigma, _ = prediction.spread(ratios)
     assert sigma == pytest.approx(100 * math.log(49 / 48) / math.sqrt(2), rel=1e-6)
 
@@ -111,9 +111,9 @@ def test_missing_fit(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled.raw", "unreadable"),
-    ("missing_trace.raw", "lacks i\\(vf1c1\\)"),
-    ("zero_current.raw", "no usable current"),
+    ("garbled_raw.txt", "unreadable"),
+    ("missing_trace_raw.txt", "lacks i\\(vf1c1\\)"),
+    ("zero_current_raw.txt", "no usable current"),
 ])
 def test_bad_output(case, message):
     pair = size_pair(read_fit("pfet_g5v0d10v5"), 1.0, 2.0)
