@@ -48,6 +48,15 @@ def test_point(simulated, device, inversion):
         f"outside the 30 % bound (predicted {point.pair.sigma:.3f} %, Monte Carlo {point.sigma_mc:.3f} %)")
 
 
+@pytest.mark.parametrize("inversion", prediction.POINTS)
+@pytest.mark.parametrize("device", DEVICES)
+def test_mean_ratio(simulated, device, inversion):
+    # a 1:1 mirror with its output held at the diode voltage averages to 1
+    point = point_of(simulated, device, inversion)
+    error = 4 * point.sigma_mc / math.sqrt(point.copies)
+    assert abs(point.mean_error) < error, f"{device} i_f {inversion:g}: mean ratio error {point.mean_error:+.3f} %"
+
+
 def test_half_the_copies(simulated, tmp_path):
     _, points = prediction.predict("pfet_g5v0d10v5", (1.0,), prediction.COPIES // 2, prediction.SEED, tmp_path)
     full = point_of(simulated, "pfet_g5v0d10v5", 1.0)

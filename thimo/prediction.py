@@ -186,7 +186,8 @@ def predict(device, points=POINTS, copies=COPIES, seed=SEED, folder="build/predi
 
 def table(fit, results):
     header = (f"{'device':<16}{'i_f':>7}{'W um':>8}{'L um':>8}{'units':>7}{'I nA':>10}"
-              f"{'EKV %':>8}{'simple %':>10}{'MC %':>8}{'+-':>6}{'EKV/MC-1':>10}{'simple/MC-1':>13}")
+              f"{'EKV %':>8}{'simple %':>10}{'MC %':>8}{'+-':>6}{'EKV/MC-1':>10}{'simple/MC-1':>13}"
+              f"{'mean %':>9}")
     lines = [f"fit {fit.path.name}: A_VT {fit.avt:.2f} mV um, A_beta {fit.abeta:.2f} % um, "
              f"n {fit.n:.3f}, I_SQ {fit.i_sq * 1e9:.2f} nA", header]
     for point in results:
@@ -196,7 +197,7 @@ def table(fit, results):
             f"{side.series * side.parallel:>7d}{point.pair.current * 1e9:>10.2f}"
             f"{point.pair.sigma:>8.3f}{point.sigma_simple:>10.3f}{point.sigma_mc:>8.3f}"
             f"{point.sigma_mc * point.scatter:>6.2f}{point.error * 100:>+9.1f}%"
-            f"{(point.sigma_simple / point.sigma_mc - 1) * 100:>+12.1f}%")
+            f"{(point.sigma_simple / point.sigma_mc - 1) * 100:>+12.1f}%{point.mean_error:>+9.3f}")
     return "\n".join(lines)
 
 
