@@ -7,9 +7,10 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 export PDK_ROOT PDK
 
-CELLS     = charge_mirror
+CELLS     = charge_mirror bias_reference comparator
+LAID_OUT  = charge_mirror
 NETLISTS  = $(CELLS:%=build/netlists/%.spice)
-LAYOUTS   = $(CELLS:%=build/gds/%.gds)
+LAYOUTS   = $(LAID_OUT:%=build/gds/%.gds)
 SOURCES   = $(wildcard thimo/*.py thimo/layout/*.py)
 DEVICES   = pfet_g5v0d10v5 nfet_g5v0d10v5
 FITS      = $(DEVICES:%=build/fit/%_tt.toml)

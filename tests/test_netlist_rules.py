@@ -15,7 +15,12 @@ from thimo.netlist_rules import check_multipliers
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-OWN   = {"charge_mirror", "stack"}
+OWN   = {"charge_mirror", "bias_reference", "comparator", "stack"}
+
+DRAWN = {
+    "bias_reference": "vdd vss bp bn",
+    "comparator":     "vdd vss inp inn bp bn out",
+}
 
 
 def kit_line(parameters):
@@ -41,10 +46,15 @@ def test_unequal_multipliers_fail(parameters):
         check_multipliers(kit_line(parameters), OWN)
 
 
-@pytest.mark.parametrize("parameters", ["m=2", "mult=2"])
+@pytest.mark.parametrize("parameters", ["m=2", "mult=2", "m=1.5"])
 def test_lone_multiplier_fails(parameters):
     with pytest.raises(ValueError, match="XM1"):
         check_multipliers(kit_line(parameters), OWN)
+
+
+@pytest.mark.parametrize("parameters", ["m=1", "mult=1"])
+def test_lone_unit_multiplier_passes(parameters):
+    check_multipliers(kit_line(parameters), OWN)
 
 
 @pytest.mark.parametrize("parameters", ["m=2", "mult=2", "M=1"])
@@ -108,3 +118,36 @@ def test_built_netlist(tmp_path):
     devices = [line for line in netlist.splitlines() if "sky130_fd_pr__pfet_g5v0d10v5" in line]
     assert ".subckt charge_mirror vdd bp ith ich" in netlist.splitlines()
     assert len(devices) == stacks * cell["unit"]["series"]
+
+
+# ------------------------------------------------------------------
+# Drawn schematics
+# ------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("cell", sorted(DRAWN))
+def test_drawn_netlist(tmp_path, cell):
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(home))
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+
+    subprocess.run(
+        ["xschem", "--rcfile", "xschem/xschemrc", "--tcl", "set undo_type memory",
+         "-n", "-s", "-q", "-x", "-o", str(tmp_path), "-N", f"{cell}.spice", f"xschem/{cell}.sch"],
+        cwd=ROOT, env=environment, check=True, timeout=120,
+        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+    )
+    netlist = (tmp_path / f"{cell}.spice").read_text()
+    check_multipliers(netlist, OWN)
+    assert f".subckt {cell} {DRAWN[cell]}" in netlist.splitlines()
+
+    # Every device of a drawn cell is a kit device, so no ideal element is left.
+    devices = [line for line in netlist.splitlines() if line[:1] in "XxRrCcMmVvIiEeGgFfHhBb"]
+    assert devices
+    assert all("sky130_fd_pr__" in line for line in devices), [
+        line for line in devices if "sky130_fd_pr__" not in line
+    ]

@@ -117,11 +117,14 @@ def check_multipliers(text, own_cells):
 
         # Kit devices
         if cell.lower().startswith(KIT_PREFIX):
+            # The kit's MIM symbol writes m without mult. A lone multiplier of 1
+            # equals the default of the other, so only a lone value other than 1 fails.
             if len(values) == 1:
-                key = next(iter(given))
-                missing = "mult" if key == "m" else "m"
-                raise ValueError(f"{name}: {cell} has {key}={given[key]} but no {missing}")
-            if values and values["m"] != values["mult"]:
+                key, value = next(iter(values.items()))
+                if value != 1:
+                    missing = "mult" if key == "m" else "m"
+                    raise ValueError(f"{name}: {cell} has {key}={given[key]} but no {missing}")
+            elif values and values["m"] != values["mult"]:
                 raise ValueError(
                     f"{name}: {cell} has m={given['m']} unequal to mult={given['mult']}"
                 )
