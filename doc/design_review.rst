@@ -7,11 +7,33 @@ Thimo design review
 ===================
 
 The plan for Thimo and its 32 kHz current-mode relaxation oscillator has been
-reviewed twice. Each finding is a case that the plan let fail, given with its
-severity, the fix taken into the plan or the reason for none, and the test or
-run that covers it. Parts are numbered as in the order of work (the
-architecture, section 8). A test or run that does not exist yet is marked
-"not run yet" with the part that will add it.
+reviewed twice, and the work orders for the oscillator schematic and sizing
+once. Each finding is a case that the plan let fail, given with its severity,
+the fix taken into the plan or the reason for none, and the test or run that
+covers it. Parts are numbered as in the order of work (the architecture,
+section 8). A test or run that does not exist yet is marked "not run yet" with
+the part that will add it.
+
+Figures of the bias reference and the comparator come from the schematic
+runs in the table below. Runs A and B cover the five corners of the locked
+limits file (tt, ss, ff, sf, fs).
+
+.. list-table:: Cell runs
+   :header-rows: 1
+   :widths: 6 74 20
+
+   * - Run
+     - Command
+     - Conditions
+   * - A
+     - ``signoff sim signoff/osc.toml bias --schematic --at vdd=2.7,3.3,3.6 --at temp=-40,27,85``
+     - 45
+   * - B
+     - ``signoff sim signoff/osc.toml comparator --schematic --at vdd=2.7,3.3,3.6 --at temp=-40,27,85 --at vth=0.3,0.6,0.85``
+     - 135
+   * - C
+     - ``signoff sim signoff/osc.toml comparator --schematic --samples 40 --corner tt``
+     - 40 samples at tt
 
 
 1. First review of the plan
@@ -42,8 +64,10 @@ where m1 to m8 are the minor ones.
      - Faster regenerative comparator, V_th raised to 0.6 V, spare current
        spent on the comparator, and dead time and ramp-node capacitance in
        the frequency equation of ``size``.
-     - Comparator delay bench at TT and the slow and fast corners, and the
-       frequency rows. Not run yet (part 6).
+     - Run B: trip plus release 0.99 us at tt, 27 C, 3.3 V, V_th 0.6 V,
+       at most 1.401 us (ss, -40 C, 3.6 V, V_th 0.3 V). Passes at cell
+       level. Frequency rows not run yet (part 6, oscillator tran and line
+       benches, then layout).
    * - DR-2
      - A minimum 5 V inverter on the 0.8 us comparator edge draws 3.8 to
        12 pC per edge. At 64 kHz this is 0.49 to 0.77 uA at TT and up to
@@ -51,9 +75,10 @@ where m1 to m8 are the minor ones.
      - serious
      - Starved regenerative output stage, every gate on a slow node starved
        from the bias, and crowbar budgeted per slow node.
-     - ``supply_current`` and ``supply_current_line`` rows, and a run at ff
-       85 C 3.6 V and fs -40 C 3.6 V with the comparator cell. Not run yet
-       (part 6).
+     - Run B: crowbar at most 18.5 nA at ff, 85 C, 3.6 V, 12.2 nA at fs,
+       -40 C, 3.6 V, and 25.8 nA at worst (sf, 85 C, 3.6 V, V_th 0.85 V)
+       against 30 nA. Passes at cell level. Supply current rows not run yet
+       (part 6, oscillator tran and line benches, then layout).
    * - DR-3
      - With n from the weak-inversion plateau (2.20 nMOS, 1.90 pMOS) the EKV
        form gives gm/ID of 3.8 to 4.9 /V at i_f 100, where mobility
@@ -137,7 +162,8 @@ where m1 to m8 are the minor ones.
        trip overshoot adds about 0.1 V.
      - minor
      - Comparator input range of 0 to 0.85 V at V_th = 0.6 V.
-     - Comparator cell. Not run yet (part 6).
+     - Run B: trips and releases with ``inn`` at 0.3, 0.6 and 0.85 V at
+       2.7 V at every corner and temperature. Holds at cell level.
    * - m5
      - A schematic-only ``shrunk_timing_cap`` patch fails LVS instead of the
        frequency row.
@@ -188,8 +214,11 @@ findings are listed in the table below.
      - The tran bench starts the oscillator from both ramps with every node
        at 0 V, at every corner and temperature, and prints no frequency
        unless both starts oscillate.
-     - Not run yet (part 6, with the tran bench). It stands under the
-       pending tran rows of the oscillator.
+     - Run A: the reference starts from 0 V on both ramps and settles
+       within 1% at all 45 conditions, 75.8 to 86.8 us after the 10 us ramp
+       and at most 5 us after the 1 ms ramp. Passes at cell level. The
+       oscillator tran bench is not run yet (part 6) and stands under the
+       pending tran rows.
    * - DR-10
      - LVS catches an untied well but not a missing guard ring. Where two
        substrate rings are drawn, deleting one leaves the substrate tied,
@@ -225,7 +254,109 @@ findings are listed in the table below.
        stands in this table for that part.
 
 
-3. Findings on the charge mirror
+3. Review of the work orders
+============================
+
+The third review read the requirements, the plan and the three work orders
+that follow the prediction test (bias reference and comparator, the whole
+oscillator schematic, and ``thimo size``), and backed four of its five serious
+findings with runs on the kit. DR-18 in the table below comes from a later
+feasibility study on the kit, and m9 to m11 are minor.
+
+.. list-table:: Review of the work orders
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - Two oscillator instances in one ``tran`` deck draw mismatch
+       separately, so a sample prints two frequencies, which ``signoff``
+       refuses. Their mean lowers sigma/mean by sqrt(2), so 40 samples
+       flag the halved design only about 21% of the time.
+     - serious
+     - One instance, started from both ramps in one run (``alterparam``,
+       ``reset`` and a second ``tran``), which keeps its draw.
+     - ``frequency_mismatch`` row and the ``halved_charge_mirror`` fault.
+       Not run yet (parts 6 and 7).
+   * - DR-14
+     - The trip alone was given the 5% dead-time budget (0.82 us), which
+       must also hold discharge, release and latch. A dead time of 1.8 us
+       (11%) in starved delays moves f by about 3.3 %/V.
+     - serious
+     - Hold the change of trip plus release to 0.15 us over 2.7 to 3.6 V and
+       0.5 us over corners and temperatures, and tabulate both delays.
+     - Run B: trip 0.685 to 1.233 us, release 0.110 to 0.187 us. The sum
+       moves at most 0.030 us over supply and 0.290 us over corners and
+       temperatures. Passes at cell level. Line row not run yet (part 6,
+       oscillator line bench).
+   * - DR-15
+     - Least-area sizing of a 10 nA unit picks W = 0.42 um, below the
+       fitted grid, with four 16.75 um devices in series. It matches, but
+       its ratio error is 1.8 to 2.4% at ff against the 1% row.
+     - serious
+     - ``size`` bounds each mirror's ratio error at its corners by an
+       operating point, and keeps W inside the fitted grid.
+     - ``mirror_ratio_error`` row after sizing. Not run yet (part 5).
+   * - DR-16
+     - ``signoff run`` skips benches that no row uses, so after sizing the
+       cell figures and the 200-sample halved study stay those of the hand
+       sizes.
+     - serious
+     - Re-run the cell benches and the 200-sample pair on the written
+       sizes, and rewrite the datasheets and this table.
+     - Not run yet (part 5). Runs A to C are of the hand-sized cells.
+   * - DR-17
+     - The charge mirror schematic is typed from the placement and held by
+       the rebuilt check, which a schematic edited by ``size`` fails. An
+       edit by instance name also cannot add units.
+     - serious
+     - For generated cells ``size`` writes the placement and the generator
+       types the schematic.
+     - Rebuilt check of ``signoff run``. Not run yet on a sized placement
+       (part 5).
+   * - DR-18
+     - With ideal bias, the best of three comparators needed about 1.19 us
+       of trip plus release at about 100 nA, and 0.6 us would take about
+       400 nA of tail. A reset on its release, which comes before a 0.1 us
+       discharge ends, left 39 mV on C and cut the next ramp by about
+       0.9 us at V_th = 0.85 V.
+     - serious
+     - About 1.2 us of dead time (7%) enters the frequency equation, with
+       110 nA for the comparator and 40 nA for the starved logic. The latch
+       is reset only with the ramp near 0 V.
+     - Run B: trip plus release 0.99 us at 78.8 nA (tt, 27 C, 3.3 V, V_th
+       0.6 V) with the real reference, and 50.9 to 101.9 nA over a cycle
+       against 110 nA. Delay passes at cell level. Line and corner rows and
+       the ramp-start check not run yet (part 6, oscillator tran and line
+       benches, then layout). The early reset stays open until the latch
+       exists.
+   * - m9
+     - With the nMOS bulks on ``vss``, n U_T ln(K)/R_b is the wrong hand
+       formula, and its 29% error passes a factor-of-2 check.
+     - minor
+     - Compare with the relation for the drawn bulk connection.
+     - Hand calculation in the bias reference datasheet, section 2. The
+       relation for the drawn bulks gives 8.79 nA a unit against 10.00 nA
+       simulated (-12%).
+   * - m10
+     - A split prediction deck with one seed in every deck changes the
+       draws.
+     - minor
+     - A fixed seed for each deck, and the study's tables re-run.
+     - Prediction test. Not run yet (the deck is not split).
+   * - m11
+     - C depends on the capacitance of an input pair that ``size`` then
+       resizes, so a second run writes another C.
+     - minor
+     - ``size`` iterates to a fixed point.
+     - A second ``size`` run giving the same C. Not run yet (part 5).
+
+
+4. Findings on the charge mirror
 ================================
 
 The charge mirror is the cell built in part 1, and the findings in the table
@@ -250,3 +381,47 @@ below shape it now.
 
 The netlist rule of m1, the ring check of DR-10 and the centroid check of
 DR-11 also run on the charge mirror now, as their rows state.
+
+
+5. Findings on the bias reference and the comparator
+====================================================
+
+Neither cell is laid out yet. The bias reference is a beta multiplier (nMOS
+1:8, bulks on ``vss``, R_b of 16 ``res_high_po`` segments of 0.35 x 131.5 um,
+about 2.11 Mohm) mirrored by 4 + 4 charge-mirror units. It gives 10.00 nA a
+unit at tt, 27 C, 3.3 V (run A, 7.83 to 11.43 nA in all). The findings in the
+table below shaped both cells.
+
+.. list-table:: Bias reference and comparator
+   :header-rows: 1
+   :widths: 10 90
+
+   * - ID
+     - Effect on the bias reference and the comparator
+   * - DR-1
+     - The comparator is a pMOS pair (W 6 um, L 5 um) on an nMOS mirror load
+       (W 0.6 um, L 20 um) with a tail of about 62 nA, then an nMOS
+       common-source stage with a pull-up starved to about 160 nA, a latch
+       of starved inverters and a starved output inverter. Its offset is
+       4.50 mV against 6 mV (run C, load devices included).
+   * - DR-2
+     - Every pull-up and pull-down of the output stage is starved from
+       ``bp`` and ``bn``. Crowbar is the current above the quiescent
+       currents plus the charge of a minimum 5 V inverter on ``out`` (at
+       most 109 fC per edge), both at 61 kHz.
+   * - DR-9
+     - A 10 x 10 um MIM capacitor from ``vdd`` lifts ``su`` on the supply
+       ramp to turn on an nMOS that pulls ``bp`` down, and an nMOS on ``bn``
+       then discharges ``su``. The start-up has no static path (run A: at
+       most 6.5 pA after start).
+   * - DR-14
+     - The bench ramps ``inp`` at 41 mV/us (at V_th 0.6 V, scaled with
+       V_th) in a 61 kHz cycle, holds it 1.5 us past the crossing and pulls
+       it to 0 V in 0.1 us.
+   * - DR-18
+     - The comparator is the candidate of the feasibility study, with a
+       starved feedback inverter added to form the latch. The reset near
+       0 V is left to ``reset_latch``.
+   * - m4
+     - A pMOS input pair with its bulk on the tail covers the 0 to 0.85 V
+       range at 2.7 V.

@@ -11,11 +11,13 @@ proof is a 32 kHz current-mode relaxation oscillator at 3.3 V, drawn in
 xschem, laid out whole from the project's own `klayout.db` primitives, and
 signed off after extraction over corners and mismatch.
 
-The charge mirror of the oscillator is built so far: its schematic, layout,
-bench and sign-off rows. So are the mismatch commands `area` and `fit`, and
-the prediction test, which holds Thimo's predicted mirror sigma against a
-Monte Carlo of the kit. Every part that is not built yet stands in
-`signoff/pending`.
+The charge mirror of the oscillator is built so far with its schematic,
+layout, bench and sign-off rows. The bias reference and the comparator are
+drawn as schematics and characterised at every corner, temperature and supply
+with their own benches, and their datasheets are in `doc/`. So are the
+mismatch commands `area` and `fit`, and the prediction test, which holds
+Thimo's predicted mirror sigma against a Monte Carlo of the kit. Every part
+that is not built yet stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -71,11 +73,11 @@ prints one line and writes nothing.
 | Path | Contents |
 |---|---|
 | `thimo/` | the package, with the layout primitives in `thimo/layout/` |
-| `xschem/` | schematics, symbols and `xschemrc`; `charge_mirror.sch` is typed out by `make_charge_mirror.py` |
+| `xschem/` | schematics, symbols and `xschemrc`; `charge_mirror.sch` is typed out by `make_charge_mirror.py`, and `bias_reference.sch` and `comparator.sch` are drawn |
 | `layout/placement.yaml` | unit sizes and placement of the mirror arrays |
 | `fits/` | committed fits, each naming the command that made it |
 | `bench/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
-| `benches/` | ngspice benches run by `signoff`, and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
+| `benches/` | ngspice benches run by `signoff` (`mirror`, `bias`, `comparator`), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
 | `signoff/` | `osc.toml`, the locked `osc.limits.toml` and `pending` |
 | `tests/` | pytest files, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheets, the mismatch study and the design review table |
