@@ -89,28 +89,32 @@ def test_garbled_input_fails(text):
 # ------------------------------------------------------------------
 
 
-def test_built_netlist(tmp_path):
+def netlist_of(tmp_path, schematic, name):
     # A missing xschem must fail the run, because the netlist is then never checked.
     if shutil.which("xschem") is None:
         pytest.fail("xschem is not on PATH")
 
     home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, HOME=str(home))
     environment.setdefault("PDK_ROOT", "/opt/pdk")
-    schematic = tmp_path / "charge_mirror.sch"
 
+    subprocess.run(
+        ["xschem", "--rcfile", "xschem/xschemrc", "--tcl", "set undo_type memory",
+         "-n", "-s", "-q", "-x", "-o", str(tmp_path), "-N", f"{name}.spice", str(schematic)],
+        cwd=ROOT, env=environment, check=True, timeout=120,
+        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+    )
+    return (tmp_path / f"{name}.spice").read_text()
+
+
+def test_built_netlist(tmp_path):
+    schematic = tmp_path / "charge_mirror.sch"
     subprocess.run(
         [sys.executable, "xschem/make_charge_mirror.py", "--output", str(schematic)],
         cwd=ROOT, check=True, timeout=60,
     )
-    subprocess.run(
-        ["xschem", "--rcfile", "xschem/xschemrc", "--tcl", "set undo_type memory",
-         "-n", "-s", "-q", "-x", "-o", str(tmp_path), "-N", "charge_mirror.spice", str(schematic)],
-        cwd=ROOT, env=environment, check=True, timeout=120,
-        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
-    )
-    netlist = (tmp_path / "charge_mirror.spice").read_text()
+    netlist = netlist_of(tmp_path, schematic, "charge_mirror")
     check_multipliers(netlist, OWN)
 
     cell = yaml.safe_load((ROOT / "layout" / "placement.yaml").read_text())["charge_mirror"]
@@ -127,21 +131,7 @@ def test_built_netlist(tmp_path):
 
 @pytest.mark.parametrize("cell", sorted(DRAWN))
 def test_drawn_netlist(tmp_path, cell):
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not on PATH")
-
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
-    environment = dict(os.environ, HOME=str(home))
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
-
-    subprocess.run(
-        ["xschem", "--rcfile", "xschem/xschemrc", "--tcl", "set undo_type memory",
-         "-n", "-s", "-q", "-x", "-o", str(tmp_path), "-N", f"{cell}.spice", f"xschem/{cell}.sch"],
-        cwd=ROOT, env=environment, check=True, timeout=120,
-        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
-    )
-    netlist = (tmp_path / f"{cell}.spice").read_text()
+    netlist = netlist_of(tmp_path, ROOT / "xschem" / f"{cell}.sch", cell)
     check_multipliers(netlist, OWN)
     assert f".subckt {cell} {DRAWN[cell]}" in netlist.splitlines()
 
