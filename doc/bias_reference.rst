@@ -108,7 +108,10 @@ does not follow it closely, because its subthreshold slope n holds more than
 the body factor. In that model the drop is n U_T ln(K)/(1 + b), where b is the
 threshold shift per volt of source-bulk voltage. The value of b was read from
 the threshold that ngspice reports for one ``Mn2`` unit at V_SB of 0 and
-82 mV (0.7936 and 0.8287 V at tt, 27 C).
+82 mV (0.7936 and 0.8287 V at tt, 27 C). These and the other operating-point
+values of this section were printed by
+``signoff sim signoff/osc.toml hand --schematic --corner tt``
+(``benches/hand.spice``).
 
 R_b follows from the kit's model of ``res_high_po``. At W = 0.35 um the
 effective width is 0.3262 um, the effective length is L + 0.247 um, the body
@@ -174,10 +177,10 @@ The two relations are compared with the simulation in the table below, at tt,
 The second relation lands within 12 % of the simulation, which is tight
 enough to catch a factor of 2 in R_b, K or the mirror. The rest of the gap is
 the moderate inversion of ``Mn1`` (i_f about 0.13) and the local slope of
-``Mn2``, which reads 2.14 at the operating point against the fitted 1.97. The
-simulated drop is taken from an operating point at tt, 27 C and 3.3 V (node
-``nr``), and the branch current is half the reference's supply current of the
-bias bench.
+``Mn2``, which reads 2.14 at the operating point (from the current ratio of
+8.35 between the two ``Mn2`` units of that run) against the fitted 1.97. The
+simulated drop is the voltage of node ``nr`` in the same run, and the branch
+current is half the reference's supply current of the bias bench.
 
 3. Bench
 ========

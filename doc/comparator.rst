@@ -73,8 +73,9 @@ The ports are listed in the table below.
      - high while ``inp`` is above ``inn``
 
 The devices are listed in the table below, with the current of each starving
-device at tt, 27 C and 3.3 V, read from an operating point with its drain at
-1.65 V.
+device at tt, 27 C and 3.3 V with its drain at 1.65 V, as printed by
+``signoff sim signoff/osc.toml hand --schematic --corner tt``
+(``benches/hand.spice``).
 
 .. list-table:: Devices
    :header-rows: 1
@@ -201,9 +202,10 @@ mirror, whose pole delays it by tau_m = C_d1/gm_3. The trip comes when ``o1``
 has risen from near 0 V to the level V_sw at which ``M5`` sinks the current
 of ``M6``. Charge balance then gives
 t_1 = (tau_m + sqrt(4 A - tau_m²))/2 with A = 2 C_o1 V_sw/(gm s). The node
-capacitances are the sums of the device capacitances that ngspice reports at
-the balanced operating point (tt, 27 C, 3.3 V, both inputs at 0.6 V). The
-values used are listed in the table below.
+capacitances, the transconductances and the threshold of ``M5`` are those
+that ngspice reports at the balanced operating point (tt, 27 C, 3.3 V, both
+inputs at 0.6 V) in the run named in section 1. V_sw is taken as the
+threshold of ``M5``. The values used are listed in the table below.
 
 .. list-table:: Delay inputs
    :header-rows: 1
@@ -228,16 +230,16 @@ values used are listed in the table below.
      - 54 fF
      - gates of ``M3`` and ``M4``, drain of ``M1``
    * - V_sw
-     - 0.75 V
-     - ``M5`` at the current of ``M6``
+     - 0.80 V
+     - threshold of ``M5``
 
-With these values tau_m = 155 ns, A = 0.279 us² and t_1 = 0.60 us. The
-inverter on ``o2`` then charges about 5 fF at 156 nA to mid-supply in about
-50 ns, and the faster stages after it add about 15 ns, so the hand estimate of
-the trip delay is 0.67 us. The bench gives 0.857 us at the same condition, of
-which 0.745 us pass before ``o2`` falls through mid-supply. The hand estimate
-is 22 % short. It leaves out the Miller capacitance of ``M5``, which grows
-on ``o1`` as ``o2`` starts to fall, and it catches a factor of 2.
+With these values tau_m = 155 ns, A = 0.296 us² and t_1 = 0.62 us. The
+inverter on ``o2`` then charges an estimated 5 fF at 156 nA to mid-supply in
+about 50 ns, and the faster stages after it add about 15 ns, so the hand
+estimate of the trip delay is 0.68 us. The bench gives 0.857 us at the same
+condition (section 4), so the hand estimate is 21 % short. It leaves out the
+Miller capacitance of ``M5``, which grows on ``o1`` as ``o2`` starts to fall,
+and it catches a factor of 2.
 
 3. Bench
 ========

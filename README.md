@@ -77,7 +77,7 @@ prints one line and writes nothing.
 | `layout/placement.yaml` | unit sizes and placement of the mirror arrays |
 | `fits/` | committed fits, each naming the command that made it |
 | `bench/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
-| `benches/` | ngspice benches run by `signoff` (`mirror`, `bias`, `comparator`), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
+| `benches/` | ngspice benches run by `signoff` (`mirror`, `bias`, `comparator`, and `hand`, the operating points behind the datasheets' hand calculations), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
 | `signoff/` | `osc.toml`, the locked `osc.limits.toml` and `pending` |
 | `tests/` | pytest files, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheets, the mismatch study and the design review table |
