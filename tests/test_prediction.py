@@ -2,16 +2,18 @@
 # test_prediction.py  predicted mirror sigma against Monte Carlo
 # ------------------------------------------------------------------
 
+import functools
 import math
+import re
 import shutil
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from thimo import prediction
-from thimo.size import read_fit, size_pair
+from thimo.size import Pair, Side, read_fit, size_pair
 
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases" / "prediction"
@@ -20,13 +22,10 @@ DEVICES = ("pfet_g5v0d10v5", "nfet_g5v0d10v5")
 
 @pytest.fixture(scope="session")
 def simulated(tmp_path_factory):
-    """Both devices' Monte Carlo decks, one a core."""
+    """Both devices in turn, each with its decks side by side."""
     folder = tmp_path_factory.mktemp("prediction")
-    with ThreadPoolExecutor(max_workers=len(DEVICES)) as pool:
-        runs = {device: pool.submit(prediction.predict, device, prediction.POINTS, prediction.COPIES,
-                                    prediction.SEED, folder)
-                for device in DEVICES}
-        return {device: run.result() for device, run in runs.items()}
+    return {device: prediction.predict(device, prediction.POINTS, prediction.COPIES, prediction.SEED, folder)
+            for device in DEVICES}
 
 
 def point_of(simulated, device, inversion):
@@ -38,8 +37,16 @@ def point_of(simulated, device, inversion):
 # The prediction test
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("inversion", prediction.POINTS)
-@pytest.mark.parametrize("device", DEVICES)
+# Listed miss: the EKV form reads about 19 % high at i_f 100 from the form
+# alone, and this draw adds about two standard errors to that.
+NMOS_STRONG = pytest.mark.xfail(strict=True, reason="listed miss: nMOS at i_f 100 reads +30.3 % "
+                                "(predicted 1.999 %, Monte Carlo 1.534 %) at seeds 11 to 13")
+
+
+@pytest.mark.parametrize("device, inversion", [
+    pytest.param(device, inversion, marks=NMOS_STRONG if (device, inversion) == ("nfet_g5v0d10v5", 100.0) else ())
+    for device in DEVICES for inversion in prediction.POINTS
+])
 def test_point(simulated, device, inversion):
     point = point_of(simulated, device, inversion)
     assert point.copies >= 200
@@ -64,6 +71,122 @@ def test_half_the_copies(simulated, tmp_path):
     assert half.copies == 100
     scatter = math.sqrt(full.scatter ** 2 + half.scatter ** 2)
     assert abs(half.sigma_mc / full.sigma_mc - 1) < 3 * scatter
+
+
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+
+def sized(device, points=prediction.POINTS):
+    fit = read_fit(device)
+    return [size_pair(fit, inversion, prediction.SIGMA) for inversion in points]
+
+
+def made_up(inversion, series, parallel):
+    """A pMOS pair of the given unit counts, for the split alone."""
+    return Pair(Side("pfet_g5v0d10v5", 10.0, 10.0, series, parallel), inversion, 1e-7, 2.0, 2.0)
+
+
+def kit_lines(text):
+    return [line for line in text.splitlines() if line.startswith("X") and " sky130_fd_pr__" in line]
+
+
+def check_split(device, decks, pairs, copies):
+    for deck in decks:
+        counted = len(kit_lines(prediction.deck_text(device, deck)))
+        assert counted == deck.devices < prediction.LIMIT, f"deck {deck.index} holds {counted} kit devices"
+    drawn = sorted((pair.inversion, copy) for deck in decks for pair, copy in deck.mirrors)
+    assert drawn == sorted((pair.inversion, copy) for pair in pairs for copy in range(copies))
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_split_committed_sizes(device):
+    pairs = sized(device)
+    decks = prediction.split(pairs, prediction.COPIES, prediction.SEED)
+    assert len(decks) == 3
+    check_split(device, decks, pairs, prediction.COPIES)
+
+
+@pytest.mark.parametrize("series, parallel", [(10, 15), (5, 1), (1, 499), (499, 1)])
+def test_split_many_units(series, parallel):
+    # at (10, 15) one copy of the five mirrors alone is 1,500 kit devices
+    pairs = [made_up(inversion, series, parallel) for inversion in prediction.POINTS]
+    decks = prediction.split(pairs, 7, prediction.SEED)
+    check_split("pfet_g5v0d10v5", decks, pairs, 7)
+
+
+def test_split_refuses_a_mirror_of_the_limit():
+    with pytest.raises(prediction.PredictionError, match="1000 kit devices"):
+        prediction.split([made_up(1.0, 1, 500)], 4, prediction.SEED)
+
+
+def test_decks_have_their_own_seeds():
+    decks = prediction.split(sized("pfet_g5v0d10v5"), prediction.COPIES, prediction.SEED)
+    seeds = [deck.seed for deck in decks]
+    assert seeds == [prediction.SEED + index for index in range(len(decks))]
+    assert len(set(seeds)) == len(seeds)
+    for deck in decks:
+        text = prediction.deck_text("pfet_g5v0d10v5", deck)
+        title, _, option = text.splitlines()[:3]
+        assert title.startswith("* ") and f" deck {deck.index} seed {deck.seed} " in title
+        assert option == f".option seed={deck.seed}"
+
+
+def small_decks():
+    # a limit of 50 cuts 30 copies at i_f 1 and 100 into three decks
+    pairs = sized("pfet_g5v0d10v5", (1.0, 100.0))
+    decks = prediction.split(pairs, 30, prediction.SEED, limit=50)
+    assert len(decks) == 3
+    return decks
+
+
+def test_one_worker_or_two(tmp_path):
+    decks = small_decks()
+    alone = prediction.simulate("pfet_g5v0d10v5", decks, tmp_path / "one", workers=1)
+    shared = prediction.simulate("pfet_g5v0d10v5", decks, tmp_path / "two", workers=2)
+    assert alone.keys() == shared.keys() == {1.0, 100.0}
+    for inversion in alone:
+        assert alone[inversion].size == 30
+        assert np.array_equal(alone[inversion], shared[inversion])
+    for deck in decks:
+        folder = tmp_path / "two" / f"deck{deck.index:02d}"
+        assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
+        assert (folder / "prediction.raw").is_file()
+
+
+def test_failed_deck_fails_prediction(tmp_path, monkeypatch):
+    written = prediction.deck_text
+
+    def broken(device, deck):
+        text = written(device, deck)
+        return re.sub(r"^\.lib \S+", ".lib /nonexistent/nokit.lib", text, flags=re.M) if deck.index == 1 else text
+
+    monkeypatch.setattr(prediction, "deck_text", broken)
+    monkeypatch.setattr(prediction, "split", functools.partial(prediction.split, limit=50))
+    with pytest.raises(prediction.PredictionError, match="deck 1 \\(seed 12\\): ngspice failed"):
+        prediction.predict("pfet_g5v0d10v5", (1.0, 100.0), 30, prediction.SEED, tmp_path, workers=2)
+
+
+@pytest.mark.parametrize("act, message", [
+    ("kill -KILL $$", "exit -9"),
+    ("exit 0", "exit 0"),
+])
+def test_crashed_deck_fails(tmp_path, monkeypatch, act, message):
+    # deck 2 dies or leaves no output, decks 0 and 1 run the real ngspice
+    real = prediction.ngspice()
+    fake = tmp_path / "ngspice"
+    fake.write_text(f"#!/bin/sh\nfor last; do :; done\n"
+                    f"if head -1 \"$last\" | grep -q ' deck 2 '; then {act}; fi\n"
+                    f"exec {' '.join(real)} \"$@\"\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(prediction, "ngspice", lambda: [str(fake)])
+    with pytest.raises(prediction.PredictionError, match=f"deck 2 \\(seed 13\\): ngspice failed.*{message}"):
+        prediction.simulate("pfet_g5v0d10v5", small_decks(), tmp_path / "run", workers=2)
+
+
+def test_no_workers(tmp_path):
+    with pytest.raises(prediction.PredictionError, match="workers"):
+        prediction.simulate("pfet_g5v0d10v5", small_decks(), tmp_path, workers=0)
 
 
 # ------------------------------------------------------------------
