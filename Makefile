@@ -7,7 +7,8 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 export PDK_ROOT PDK
 
-CELLS     = charge_mirror bias_reference comparator
+CELLS     = charge_mirror bias_reference threshold_resistor timing_cap comparator \
+            reset_latch toggle osc
 LAID_OUT  = charge_mirror
 NETLISTS  = $(CELLS:%=build/netlists/%.spice)
 LAYOUTS   = $(LAID_OUT:%=build/gds/%.gds)
@@ -32,6 +33,10 @@ build/xschem/charge_mirror.sch: xschem/make_charge_mirror.py layout/placement.ya
 	$(PYTHON) xschem/make_charge_mirror.py --output $@
 
 netlists: $(NETLISTS)
+
+# The top cell's netlist carries every cell below it, so it is remade
+# whenever any schematic changes.
+build/netlists/osc.spice: $(wildcard xschem/*.sch xschem/*.sym)
 
 build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mkdir -p $(@D) "$(HOME)/.xschem"

@@ -15,11 +15,17 @@ from thimo.netlist_rules import check_multipliers
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-OWN   = {"charge_mirror", "bias_reference", "comparator", "stack"}
+OWN   = {"charge_mirror", "bias_reference", "threshold_resistor", "timing_cap", "comparator",
+         "reset_latch", "toggle", "osc", "stack"}
 
 DRAWN = {
-    "bias_reference": "vdd vss bp bn",
-    "comparator":     "vdd vss inp inn bp bn out",
+    "bias_reference":     "vdd vss bp bn",
+    "threshold_resistor": "top vss",
+    "timing_cap":         "ramp vss",
+    "comparator":         "vdd vss inp inn bp bn out",
+    "reset_latch":        "vdd vss set ramp pulse bp bn",
+    "toggle":             "vdd vss pulse clk bp bn",
+    "osc":                "vdd vss clk",
 }
 
 
@@ -135,9 +141,9 @@ def test_drawn_netlist(tmp_path, cell):
     check_multipliers(netlist, OWN)
     assert f".subckt {cell} {DRAWN[cell]}" in netlist.splitlines()
 
-    # Every device of a drawn cell is a kit device, so no ideal element is left.
-    devices = [line for line in netlist.splitlines() if line[:1] in "XxRrCcMmVvIiEeGgFfHhBb"]
+    # Every device of a drawn cell is a kit device or one of the project's
+    # cells, so no ideal element is left.
+    devices = [line for line in netlist.splitlines() if line and line[0] in "XxRrCcMmVvIiEeGgFfHhBb"]
     assert devices
-    assert all("sky130_fd_pr__" in line for line in devices), [
-        line for line in devices if "sky130_fd_pr__" not in line
-    ]
+    stray = [line for line in devices if "sky130_fd_pr__" not in line and line.split()[-1] not in OWN]
+    assert not stray, stray

@@ -1,0 +1,82 @@
+* oscillator frequency and supply current at four supply voltages
+* ------------------------------------------------------------------
+* line.spice  supply staircase from 2.7 to 3.6 V
+* ------------------------------------------------------------------
+
+* Levels are offsets from the corner supply, so that 3.3 V gives 2.7,
+* 3.0, 3.3 and 3.6 V. Each level is held for dwell, and the last
+* window of each level is measured.
+.param first={vdd - 0.6} second={vdd - 0.3} third={vdd} fourth={vdd + 0.3}
+.param start=260u dwell=150u step=5u window=110u
+.param t1={start}
+.param t2={t1 + step + dwell}
+.param t3={t2 + step + dwell}
+.param t4={t3 + step + dwell}
+.csparam cs_end1={t1} cs_end2={t2} cs_end3={t3} cs_end4={t4}
+.csparam cs_level1={first} cs_level2={second} cs_level3={third} cs_level4={fourth}
+.csparam cs_window={window}
+.csparam cs_stop={t4}
+
+Vdd   vdd 0 PWL(0 0 10u {first} {t1} {first} {t1 + step} {second} {t2} {second}
++ {t2 + step} {third} {t3} {third} {t3 + step} {fourth} {t4} {fourth})
+Xdut  vdd 0 clk osc
+Cload clk 0 100f
+
+* same integration settings as the tran bench
+.option method=gear trtol=1
+
+.control
+set num_threads=1
+tran 60n $&cs_stop 0 60n
+
+* ------------------------------------------------------------------
+* Frequency and current at each level
+* ------------------------------------------------------------------
+
+* The last four ramp cycles (two clk periods) that end inside the
+* window at the end of each level are measured, between falling edges
+* of pulse.
+let ends = vector(4)
+let ends[0] = cs_end1
+let ends[1] = cs_end2
+let ends[2] = cs_end3
+let ends[3] = cs_end4
+let levels = vector(4)
+let levels[0] = cs_level1
+let levels[1] = cs_level2
+let levels[2] = cs_level3
+let levels[3] = cs_level4
+let frequency = vector(4)
+let current = vector(4)
+let points = length(time)
+let level = 0
+while level < 4
+  let window_end = ends[level]
+  let window_start = window_end - cs_window
+  let half = levels[level]/2
+  let high = v(xdut.pulse) gt half
+  let inside = (time[1, points - 1] gt window_start) * (time[1, points - 1] lt window_end)
+  let falling = (high[1, points - 1] lt high[0, points - 2]) * inside
+  let falls = mean(falling)*length(falling)
+  let first_fall = falls - 4
+  meas tran cycle_first when v(xdut.pulse)=$&half fall=$&first_fall from=$&window_start
+  meas tran cycle_last when v(xdut.pulse)=$&half fall=$&falls from=$&window_start
+  meas tran charge integ i(vdd) from=$&cycle_first to=$&cycle_last
+  let span = cycle_last - cycle_first
+  let frequency[level] = 2/span*1e-3
+  let current[level] = -charge/span*1e6
+  let level = level + 1
+end
+
+let f_max = vecmax(frequency)
+let f_min = vecmin(frequency)
+let idd_max_ua = vecmax(current)
+let sensitivity_pct_per_v = (f_max - f_min)/frequency[2]/(levels[3] - levels[0])*100
+let f_2v7_khz = frequency[0]
+let f_3v0_khz = frequency[1]
+let f_3v3_khz = frequency[2]
+let f_3v6_khz = frequency[3]
+print idd_max_ua sensitivity_pct_per_v f_2v7_khz f_3v0_khz f_3v3_khz f_3v6_khz
+.endc
+
+.end

@@ -1,0 +1,166 @@
+* oscillator started from a 10 us and a 1 ms supply ramp
+* ------------------------------------------------------------------
+* tran.spice  start-up, frequency, duty cycle and supply current
+* ------------------------------------------------------------------
+
+* supply ramps and run lengths after each ramp
+.param ramp=10u
+.param fast=10u slow=1m
+.param after_fast=280u after_slow=215u
+.csparam cs_fast={fast}
+.csparam cs_slow={slow}
+.csparam cs_after_fast={after_fast}
+.csparam cs_after_slow={after_slow}
+
+Vdd   vdd 0 PWL(0 0 {ramp} {vdd})
+Xdut  vdd 0 clk osc
+Cload clk 0 100f
+
+* Gear integration, because trapezoidal ringing on the supply current
+* corrupts its integral. With the default truncation tolerance or a
+* step above about 70 ns, ngspice at times settles a starved latch of
+* the toggle in its other state within one step at an edge of pulse,
+* which shows as a missed or doubled toggle.
+.option method=gear trtol=1
+
+.control
+set num_threads=1
+
+* A start counts as steady when each of its last four periods lies
+* within 1 % of their mean, which also rejects a missed toggle. The
+* start-up time runs from the end of the ramp to the first period from
+* which every later one lies within 0.2 % of the last.
+
+* State that must outlive a plot is kept in shell variables, because
+* every tran opens a new plot and the vectors of the last one drop out
+* of sight.
+set start = 0
+set steady_all = 1
+repeat 2
+  let next = $start + 1
+  set start = "$&next"
+  if $start = 2
+    alterparam ramp = $&cs_slow
+    reset
+    let stop_time = cs_slow + cs_after_slow
+  else
+    let stop_time = cs_fast + cs_after_fast
+  end
+  tran 60n $&stop_time 0 60n
+  let steady_tol = 0.01
+  let settle_tol = 0.002
+  let ramp_end = cs_fast
+  if $start = 2
+    let ramp_end = cs_slow
+  end
+
+  * ------------------------------------------------------------------
+  * Rising clk edges after the ramp
+  * ------------------------------------------------------------------
+
+  let half = v(vdd)[length(v(vdd)) - 1]/2
+  let points = length(time)
+  let high = v(clk) gt half
+  let rising = (high[1, points - 1] gt high[0, points - 2]) * (time[1, points - 1] gt ramp_end)
+  let edges = mean(rising)*length(rising)
+
+  let ok = edges ge 6
+  if ok
+    meas tran last when v(clk)=$&half rise=$&edges from=$&ramp_end
+    let first_of_four = edges - 4
+    meas tran fourth when v(clk)=$&half rise=$&first_of_four from=$&ramp_end
+    let period = (last - fourth)/4
+
+    * last four periods, each within steady_tol of their mean
+    let k = first_of_four
+    let previous = fourth
+    while k < edges
+      let k = k + 1
+      meas tran edge when v(clk)=$&half rise=$&k from=$&ramp_end
+      if abs((edge - previous)/period - 1) gt steady_tol
+        let ok = 0
+      end
+      let previous = edge
+    end
+  end
+
+  * ------------------------------------------------------------------
+  * Start-up time
+  * ------------------------------------------------------------------
+
+  if ok
+    let settled_edge = edges - 1
+    let k = edges - 1
+    meas tran later when v(clk)=$&half rise=$&edges from=$&ramp_end
+    let searching = 1
+    while searching
+      meas tran earlier when v(clk)=$&half rise=$&k from=$&ramp_end
+      if abs((later - earlier)/period - 1) le settle_tol
+        let settled_edge = k
+        let later = earlier
+        let k = k - 1
+        if k lt 1
+          let searching = 0
+        end
+      else
+        let searching = 0
+      end
+    end
+    meas tran settled_at when v(clk)=$&half rise=$&settled_edge from=$&ramp_end
+    let startup = (settled_at - ramp_end)*1e6
+    set startup_$start = "$&startup"
+  end
+
+  if ok = 0
+    set steady_all = 0
+  end
+end
+
+* ------------------------------------------------------------------
+* Figures of the second start
+* ------------------------------------------------------------------
+
+if $steady_all = 1
+  let freq_khz = 1e-3/period
+  meas tran charge integ i(vdd) from=$&fourth to=$&last
+  let idd_ua = -charge/(last - fourth)*1e6
+
+  * high time of each of the last four periods
+  let high_time = 0
+  let k = first_of_four
+  while k < edges
+    meas tran rise_k when v(clk)=$&half rise=$&k from=$&ramp_end
+    meas tran fall_k when v(clk)=$&half fall=1 from=$&rise_k
+    let high_time = high_time + fall_k - rise_k
+    let k = k + 1
+  end
+  let duty_pct = high_time/(last - fourth)*100
+
+  * lowest ramp voltage of each ramp cycle in the last four periods;
+  * the one furthest from 0 V is printed
+  let ramp_low_mv = 0
+  let pulse_half = half
+  meas tran cycle_start when v(xdut.pulse)=$&pulse_half fall=1 from=$&fourth
+  let cycle = 0
+  while cycle < 8
+    let search_from = cycle_start + 1u
+    meas tran cycle_end when v(xdut.pulse)=$&pulse_half fall=1 from=$&search_from
+    meas tran lowest min v(xdut.ramp) from=$&cycle_start to=$&cycle_end
+    if abs(lowest*1e3) gt abs(ramp_low_mv)
+      let ramp_low_mv = lowest*1e3
+    end
+    let cycle_start = cycle_end
+    let cycle = cycle + 1
+  end
+
+  let startup_fast = $startup_1
+  let startup_slow = $startup_2
+  let startup_us = startup_fast
+  if startup_slow gt startup_us
+    let startup_us = startup_slow
+  end
+  print freq_khz idd_ua duty_pct startup_us startup_fast startup_slow ramp_low_mv
+end
+.endc
+
+.end
