@@ -49,6 +49,7 @@ let levels[3] = cs_level4
 let frequency = vector(4)
 let current = vector(4)
 let points = length(time)
+let valid = 1
 let level = 0
 while level < 4
   let window_end = ends[level]
@@ -57,7 +58,11 @@ while level < 4
   let high = v(xdut.pulse) gt half
   let inside = (time[1, points - 1] gt window_start) * (time[1, points - 1] lt window_end)
   let falling = (high[1, points - 1] lt high[0, points - 2]) * inside
-  let falls = mean(falling)*length(falling)
+  let falls = floor(mean(falling)*length(falling) + 0.5)
+  if falls lt 5
+    let valid = 0
+    let falls = 5
+  end
   let first_fall = falls - 4
   meas tran cycle_first when v(xdut.pulse)=$&half fall=$&first_fall from=$&window_start
   meas tran cycle_last when v(xdut.pulse)=$&half fall=$&falls from=$&window_start
@@ -76,7 +81,10 @@ let f_2v7_khz = frequency[0]
 let f_3v0_khz = frequency[1]
 let f_3v3_khz = frequency[2]
 let f_3v6_khz = frequency[3]
-print idd_max_ua sensitivity_pct_per_v f_2v7_khz f_3v0_khz f_3v3_khz f_3v6_khz
+* a level with fewer than five falling edges of pulse voids every figure
+if valid
+  print idd_max_ua sensitivity_pct_per_v f_2v7_khz f_3v0_khz f_3v3_khz f_3v6_khz
+end
 .endc
 
 .end

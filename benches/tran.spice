@@ -29,7 +29,7 @@ set num_threads=1
 * A start counts as steady when each of its last four periods lies
 * within 1 % of their mean, which also rejects a missed toggle. The
 * start-up time runs from the end of the ramp to the first period from
-* which every later one lies within 0.2 % of the last.
+* which every later one lies within 0.2 % of the mean of the last four.
 
 * State that must outlive a plot is kept in shell variables, because
 * every tran opens a new plot and the vectors of the last one drop out
@@ -62,7 +62,8 @@ repeat 2
   let points = length(time)
   let high = v(clk) gt half
   let rising = (high[1, points - 1] gt high[0, points - 2]) * (time[1, points - 1] gt ramp_end)
-  let edges = mean(rising)*length(rising)
+  * the count is rounded, because mean times length can land just under it
+  let edges = floor(mean(rising)*length(rising) + 0.5)
 
   let ok = edges ge 6
   if ok
@@ -137,14 +138,15 @@ if $steady_all = 1
   let duty_pct = high_time/(last - fourth)*100
 
   * lowest ramp voltage of each ramp cycle in the last four periods;
-  * the one furthest from 0 V is printed
+  * the one furthest from 0 V is printed. A cycle runs from one rising
+  * edge of pulse to the next, so its discharge lies inside it.
   let ramp_low_mv = 0
   let pulse_half = half
-  meas tran cycle_start when v(xdut.pulse)=$&pulse_half fall=1 from=$&fourth
+  meas tran cycle_start when v(xdut.pulse)=$&pulse_half rise=1 from=$&fourth
   let cycle = 0
   while cycle < 8
     let search_from = cycle_start + 1u
-    meas tran cycle_end when v(xdut.pulse)=$&pulse_half fall=1 from=$&search_from
+    meas tran cycle_end when v(xdut.pulse)=$&pulse_half rise=1 from=$&search_from
     meas tran lowest min v(xdut.ramp) from=$&cycle_start to=$&cycle_end
     if abs(lowest*1e3) gt abs(ramp_low_mv)
       let ramp_low_mv = lowest*1e3
@@ -153,13 +155,21 @@ if $steady_all = 1
     let cycle = cycle + 1
   end
 
+  * threshold, ramp slope and the dead time that they leave in a ramp period
+  meas tran vth_level avg v(xdut.top) from=$&fourth to=$&last
+  meas tran ramp_low when v(xdut.ramp)=0.1 rise=1 from=$&fourth
+  meas tran ramp_high when v(xdut.ramp)=0.4 rise=1 from=$&ramp_low
+  let vth_mv = vth_level*1e3
+  let slope_mv_per_us = 0.3/(ramp_high - ramp_low)*1e-3
+  let dead_us = (period/2 - vth_level/(slope_mv_per_us*1e3))*1e6
+
   let startup_fast = $startup_1
   let startup_slow = $startup_2
   let startup_us = startup_fast
   if startup_slow gt startup_us
     let startup_us = startup_slow
   end
-  print freq_khz idd_ua duty_pct startup_us startup_fast startup_slow ramp_low_mv
+  print freq_khz idd_ua duty_pct startup_us startup_fast startup_slow ramp_low_mv vth_mv slope_mv_per_us dead_us
 end
 .endc
 

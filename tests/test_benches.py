@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_benches.py  bias and comparator benches on stand-in cells
+# test_benches.py  bias, comparator and oscillator benches on stand-ins
 # ------------------------------------------------------------------
 
 import math
@@ -35,6 +35,17 @@ EXTRA  = 200e-9
 CHARGE = 20e-15
 EDGE   = 2 * CHARGE / PERIOD * 1e9
 
+# oscillator stand-in defaults: clk period, delay of the first edge and
+# the number of rising edges after each ramp
+CLOCK  = 20e-6
+DELAY  = {"fast": 25e-6, "slow": 20e-6}
+EDGES  = {"fast": 13, "slow": 10}
+
+# figures of the oscillator benches
+TRAN   = ("freq_khz", "idd_ua", "duty_pct", "startup_us", "startup_fast", "startup_slow", "ramp_low_mv",
+          "vth_mv", "slope_mv_per_us", "dead_us")
+LINE   = ("idd_max_ua", "sensitivity_pct_per_v", "f_2v7_khz", "f_3v0_khz", "f_3v3_khz", "f_3v6_khz")
+
 
 @dataclass
 class Run:
@@ -55,11 +66,14 @@ def cell(name, **values):
     return text
 
 
-def deck(bench, cells, tail=""):
+# Stand-ins without kit devices may leave out the model library, which
+# takes about 3.5 s of every run to load.
+def deck(bench, cells, tail="", models=True):
     title, body = (BENCHES / bench).read_text().split("\n", 1)
     body, count = re.subn(r"(?m)^\.end\s*\Z", f"{tail}\n.end\n", body)
     assert count == 1, f"{bench} does not end in .end"
-    header = [title, f".lib {model_library()} tt", ".temp 27", ".param vdd=3.3"]
+    library = [f".lib {model_library()} tt"] if models else []
+    header = [title] + library + [".temp 27", ".param vdd=3.3"]
     return "\n".join(header + cells + [body])
 
 
@@ -218,3 +232,183 @@ def test_late_trip(tmp_path, trip, measured):
     assert ("idd_na" in found) == measured
     if measured:
         assert found["crowbar_na"] - gate_current(found) == pytest.approx(EDGE, rel=0.05)
+
+
+# ------------------------------------------------------------------
+# Oscillator tran bench
+# ------------------------------------------------------------------
+
+# Every transient must run to its end, because a case that expects no
+# figures would otherwise pass on a broken run.
+def finished(run, analyses):
+    assert run.returncode == 0, run.log[-2000:]
+    assert run.log.count("No. of Data Rows") == analyses, run.log[-2000:]
+    assert "aborted" not in run.log, run.log[-2000:]
+    return run.figures
+
+
+def tran(folder, models=False, **values):
+    return finished(simulate(folder, deck("tran.spice", [cell("osc", **values)], models=models)), 2)
+
+
+def printed(found, names):
+    return [name for name in names if name in found]
+
+
+def step(deviation):
+    """Extra length of one period that puts it deviation above the mean of four."""
+    return CLOCK * 4 * deviation / (3 - deviation)
+
+
+SLOWER = {"period": 25e-6, "duty": 0.3, "idd": 3.5e-6, "vth": 0.7, "slope": 60e3}
+
+
+@pytest.mark.parametrize("models, values", [(True, {}), (False, SLOWER)], ids=["default", "slower"])
+def test_tran_figures(tmp_path, models, values):
+    found = tran(tmp_path, models, **values)
+    period = values.get("period", CLOCK)
+    vth = values.get("vth", 0.6)
+    slope = values.get("slope", 75e3)
+
+    assert found["freq_khz"] == pytest.approx(1e-3 / period, rel=1e-3)
+    assert found["idd_ua"] == pytest.approx(values.get("idd", 2e-6) * 1e6, rel=1e-3)
+    assert found["duty_pct"] == pytest.approx(values.get("duty", 0.45) * 100, rel=1e-3)
+    assert found["startup_fast"] == pytest.approx(DELAY["fast"] * 1e6, abs=0.01)
+    assert found["startup_slow"] == pytest.approx(DELAY["slow"] * 1e6, abs=0.01)
+    assert found["startup_us"] == pytest.approx(max(DELAY.values()) * 1e6, abs=0.01)
+    assert found["ramp_low_mv"] == pytest.approx(-50.0, abs=0.05)
+    assert found["vth_mv"] == pytest.approx(vth * 1e3, rel=1e-3)
+    assert found["slope_mv_per_us"] == pytest.approx(slope * 1e-3, rel=1e-3)
+    assert found["dead_us"] == pytest.approx((period / 2 - vth / slope) * 1e6, abs=0.01)
+
+
+@pytest.mark.parametrize("fast, slow", [
+    (45e-6, 20e-6), (65e-6, 20e-6), (5e-6, 20e-6), (25e-6, 60e-6)], ids=["fast_45", "fast_65", "slow_20", "slow_60"])
+def test_startup_later_start(tmp_path, fast, slow):
+    found = tran(tmp_path, delay_fast=fast, delay_slow=slow)
+    assert found["startup_fast"] == pytest.approx(fast * 1e6, abs=0.01)
+    assert found["startup_slow"] == pytest.approx(slow * 1e6, abs=0.01)
+    assert found["startup_us"] == pytest.approx(max(fast, slow) * 1e6, abs=0.01)
+
+
+# A positive dip must win over a smaller negative one in either cycle
+# order, and over a smaller positive one.
+@pytest.mark.parametrize("one, two, low", [
+    (0.15, -0.08, 150), (-0.08, 0.15, 150), (0.15, 0.08, 150), (0.08, -0.15, -150), (-0.15, 0.08, -150)])
+def test_ramp_low_furthest_from_zero(tmp_path, one, two, low):
+    found = tran(tmp_path, dip_one=one, dip_two=two)
+    assert found["ramp_low_mv"] == pytest.approx(low, abs=0.05)
+
+
+@pytest.mark.parametrize("start", ["fast", "slow"])
+def test_missed_toggle(tmp_path, start):
+    found = tran(tmp_path, **{f"late_{start}": EDGES[start] - 1, f"shift_{start}": CLOCK / 2})
+    assert printed(found, TRAN) == []
+
+
+# The stand-in toggles from 200 us before the end of the 1 ms ramp and
+# stops at its end, so every edge lies on the ramp.
+def test_clk_stops_after_slow_ramp(tmp_path):
+    found = tran(tmp_path, delay_slow=-200e-6, late_slow=11, shift_slow=1)
+    assert printed(found, TRAN) == []
+
+
+@pytest.mark.parametrize("start, delay, edges", [("fast", 185e-6, 5), ("fast", 165e-6, 6),
+                                                 ("slow", 125e-6, 5), ("slow", 105e-6, 6)])
+def test_edge_limit(tmp_path, start, delay, edges):
+    found = tran(tmp_path, **{f"delay_{start}": delay})
+    assert printed(found, TRAN) == (list(TRAN) if edges >= 6 else [])
+    if edges >= 6:
+        assert found[f"startup_{start}"] == pytest.approx(delay * 1e6, abs=0.01)
+        assert found["freq_khz"] == pytest.approx(1e-3 / CLOCK, rel=1e-3)
+
+
+# One of the last four periods is stretched until it lies just inside or
+# just outside 1 % of their mean.
+@pytest.mark.parametrize("start", ["fast", "slow"])
+@pytest.mark.parametrize("deviation, steady", [(0.009, True), (0.011, False)])
+def test_steady_limit(tmp_path, start, deviation, steady):
+    late = EDGES[start] - 1
+    found = tran(tmp_path, **{f"late_{start}": late, f"shift_{start}": step(deviation)})
+    if not steady:
+        assert printed(found, TRAN) == []
+        return
+
+    # frequency is taken from the slow start only
+    period = CLOCK + (step(deviation) / 4 if start == "slow" else 0)
+    assert found["freq_khz"] == pytest.approx(1e-3 / period, rel=1e-3)
+    settled = DELAY[start] + (late - 1) * CLOCK + step(deviation)
+    assert found[f"startup_{start}"] == pytest.approx(settled * 1e6, abs=0.01)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed weakness: the settle walk holds each period against the mean of the "
+                          "last four, so a step inside them moves start-up to the last period")
+def test_settle_after_late_step(tmp_path):
+    late = EDGES["slow"] - 2
+    found = tran(tmp_path, late_slow=late, shift_slow=step(0.009))
+    settled = DELAY["slow"] + (late - 1) * CLOCK + step(0.009)
+    assert found["startup_slow"] == pytest.approx(settled * 1e6, abs=0.01)
+
+
+# mean(rising)*length(rising) lands just under the whole number for some
+# sample counts, which tran.spice must round. Each case checks that its
+# run still has such a count, because any change to the stand-in or the
+# bench moves the samples.
+SAMPLES = '.control\nlet samples = length(tran1.time)\necho "samples $&samples"\n.endc'
+
+
+@pytest.mark.parametrize("delay, edges", [(169e-6, 6), (55e-6, 12)])
+def test_edge_count_rounding(tmp_path, delay, edges):
+    run = simulate(tmp_path, deck("tran.spice", [cell("osc", delay_fast=delay)], SAMPLES, models=False))
+    found = finished(run, 2)
+    rising = int(re.search(r"(?m)^samples (\d+)", run.log).group(1)) - 1
+    if edges / rising * rising >= edges:
+        pytest.fail(f"{rising} samples no longer round {edges} edges down, so the case shows nothing")
+    assert found.get("startup_fast") == pytest.approx(delay * 1e6, abs=0.01)
+
+
+# ------------------------------------------------------------------
+# Oscillator line bench
+# ------------------------------------------------------------------
+
+def line(folder, models=False, **values):
+    return finished(simulate(folder, deck("line.spice", [cell("osc_supply", **values)], models=models)), 1)
+
+
+def levels(frequencies, currents):
+    values = {f"f{level}": khz * 1e3 for level, khz in enumerate(frequencies, 1)}
+    values.update({f"i{level}": ua * 1e-6 for level, ua in enumerate(currents, 1)})
+    return values
+
+
+@pytest.mark.parametrize("models, frequencies, currents", [
+    (True, (40, 45, 50, 55), (2.0, 2.2, 2.4, 2.6)),
+    (False, (55, 50, 45, 40), (2.6, 2.4, 2.2, 2.0)),
+    (False, (44, 52, 50, 41), (2.3, 2.1, 2.7, 2.2))], ids=["rising", "falling", "middle"])
+def test_line_figures(tmp_path, models, frequencies, currents):
+    found = line(tmp_path, models, **levels(frequencies, currents))
+    sensitivity = (max(frequencies) - min(frequencies)) / frequencies[2] / 0.9 * 100
+
+    for name, khz in zip(LINE[2:], frequencies):
+        assert found[name] == pytest.approx(khz, rel=1e-3)
+    assert found["sensitivity_pct_per_v"] == pytest.approx(sensitivity, rel=1e-3)
+    assert found["idd_max_ua"] == pytest.approx(max(currents), rel=1e-3)
+
+
+@pytest.mark.parametrize("level", [1, 2, 3, 4])
+def test_line_stopped_level(tmp_path, level):
+    found = line(tmp_path, **{f"f{level}": 0})
+    assert printed(found, LINE) == []
+
+
+# ------------------------------------------------------------------
+# Oscillator benches on a broken cell
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench, names", [("tran.spice", TRAN), ("line.spice", LINE)], ids=["tran", "line"])
+@pytest.mark.parametrize("cells", [["osc_no_clk"], []], ids=["garbled", "missing"])
+def test_osc_broken_cell(tmp_path, bench, names, cells):
+    run = simulate(tmp_path, deck(bench, [cell(name) for name in cells], models=False))
+    assert printed(run.figures, names) == []
+    assert re.search(r"(?im)^\s*error\b", run.log), run.log[-2000:]
