@@ -139,10 +139,14 @@ if $steady_all = 1
 
   * lowest ramp voltage of each ramp cycle in the last four periods;
   * the one furthest from 0 V is printed. A cycle runs from one rising
-  * edge of pulse to the next, so its discharge lies inside it.
+  * edge of pulse to the next, so its discharge lies inside it. The
+  * search starts 2 us early to take the pulse that toggled clk at the
+  * first of the four edges, because the run ends within a cycle of the
+  * last one.
   let ramp_low_mv = 0
   let pulse_half = half
-  meas tran cycle_start when v(xdut.pulse)=$&pulse_half rise=1 from=$&fourth
+  let cycles_from = fourth - 2u
+  meas tran cycle_start when v(xdut.pulse)=$&pulse_half rise=1 from=$&cycles_from
   let cycle = 0
   while cycle < 8
     let search_from = cycle_start + 1u

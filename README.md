@@ -12,12 +12,16 @@ xschem, laid out whole from the project's own `klayout.db` primitives, and
 signed off after extraction over corners and mismatch.
 
 The charge mirror of the oscillator is built so far with its schematic,
-layout, bench and sign-off rows. The bias reference and the comparator are
-drawn as schematics and characterised at every corner, temperature and supply
-with their own benches, and their datasheets are in `doc/`. So are the
+layout, bench and sign-off rows. The whole oscillator is drawn as a
+schematic, and `signoff run` holds that schematic to every row of the
+specification at every corner and temperature and with the 40-sample Monte
+Carlo (the items ROW/schematic), through the `tran` and `line` benches. The
+bias reference and the comparator are characterised with their own benches.
+The datasheets are in `doc/` (`datasheet.rst` for the oscillator), as are the
 mismatch commands `area` and `fit`, and the prediction test, which holds
 Thimo's predicted mirror sigma against a Monte Carlo of the kit. Every part
-that is not built yet stands in `signoff/pending`.
+that is not built yet, the layout of every cell but the charge mirror among
+them, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -73,11 +77,11 @@ prints one line and writes nothing.
 | Path | Contents |
 |---|---|
 | `thimo/` | the package, with the layout primitives in `thimo/layout/` |
-| `xschem/` | schematics, symbols and `xschemrc`; `charge_mirror.sch` is typed out by `make_charge_mirror.py`, and `bias_reference.sch` and `comparator.sch` are drawn |
+| `xschem/` | schematics, symbols and `xschemrc`; `charge_mirror.sch` is typed out by `make_charge_mirror.py`, and every other cell (`bias_reference`, `threshold_resistor`, `timing_cap`, `comparator`, `reset_latch`, `toggle` and the top cell `osc`) is drawn |
 | `layout/placement.yaml` | unit sizes and placement of the mirror arrays |
 | `fits/` | committed fits, each naming the command that made it |
 | `bench/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
-| `benches/` | ngspice benches run by `signoff` (`mirror`, `bias`, `comparator`, and `hand`, the operating points behind the datasheets' hand calculations), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
+| `benches/` | ngspice benches run by `signoff` (`tran` and `line` of the specification, `mirror`, `bias`, `comparator`, and `hand`, the operating points behind the datasheets' hand calculations), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
 | `signoff/` | `osc.toml`, the locked `osc.limits.toml` and `pending` |
 | `tests/` | pytest files, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheets, the mismatch study and the design review table |
