@@ -159,10 +159,14 @@ if $steady_all = 1
     let cycle = cycle + 1
   end
 
-  * threshold, ramp slope and the dead time that they leave in a ramp period
+  * discharge pulse width, threshold, ramp slope, and the dead time that
+  * they leave in a ramp period
   meas tran vth_level avg v(xdut.top) from=$&fourth to=$&last
   meas tran ramp_low when v(xdut.ramp)=0.1 rise=1 from=$&fourth
   meas tran ramp_high when v(xdut.ramp)=0.4 rise=1 from=$&ramp_low
+  meas tran pulse_on when v(xdut.pulse)=$&pulse_half rise=1 from=$&cycles_from
+  meas tran pulse_off when v(xdut.pulse)=$&pulse_half fall=1 from=$&pulse_on
+  let pulse_us = (pulse_off - pulse_on)*1e6
   let vth_mv = vth_level*1e3
   let slope_mv_per_us = 0.3/(ramp_high - ramp_low)*1e-3
   let dead_us = (period/2 - vth_level/(slope_mv_per_us*1e3))*1e6
@@ -173,7 +177,8 @@ if $steady_all = 1
   if startup_slow gt startup_us
     let startup_us = startup_slow
   end
-  print freq_khz idd_ua duty_pct startup_us startup_fast startup_slow ramp_low_mv vth_mv slope_mv_per_us dead_us
+  print freq_khz idd_ua duty_pct startup_us startup_fast startup_slow ramp_low_mv pulse_us
+  print vth_mv slope_mv_per_us dead_us
 end
 .endc
 

@@ -43,7 +43,7 @@ EDGES  = {"fast": 13, "slow": 10}
 
 # figures of the oscillator benches
 TRAN   = ("freq_khz", "idd_ua", "duty_pct", "startup_us", "startup_fast", "startup_slow", "ramp_low_mv",
-          "vth_mv", "slope_mv_per_us", "dead_us")
+          "pulse_us", "vth_mv", "slope_mv_per_us", "dead_us")
 LINE   = ("idd_max_ua", "sensitivity_pct_per_v", "f_2v7_khz", "f_3v0_khz", "f_3v3_khz", "f_3v6_khz")
 
 
@@ -260,7 +260,7 @@ def step(deviation):
     return CLOCK * 4 * deviation / (3 - deviation)
 
 
-SLOWER = {"period": 25e-6, "duty": 0.3, "idd": 3.5e-6, "vth": 0.7, "slope": 60e3}
+SLOWER = {"period": 25e-6, "duty": 0.3, "idd": 3.5e-6, "vth": 0.7, "slope": 60e3, "width": 0.6e-6}
 
 
 @pytest.mark.parametrize("models, values", [(True, {}), (False, SLOWER)], ids=["default", "slower"])
@@ -277,6 +277,9 @@ def test_tran_figures(tmp_path, models, values):
     assert found["startup_slow"] == pytest.approx(DELAY["slow"] * 1e6, abs=0.01)
     assert found["startup_us"] == pytest.approx(max(DELAY.values()) * 1e6, abs=0.01)
     assert found["ramp_low_mv"] == pytest.approx(-50.0, abs=0.05)
+
+    # pulse edges of 50 ns cross half the supply half-way
+    assert found["pulse_us"] == pytest.approx((values.get("width", 0.4e-6) + 50e-9) * 1e6, abs=0.002)
     assert found["vth_mv"] == pytest.approx(vth * 1e3, rel=1e-3)
     assert found["slope_mv_per_us"] == pytest.approx(slope * 1e-3, rel=1e-3)
     assert found["dead_us"] == pytest.approx((period / 2 - vth / slope) * 1e6, abs=0.01)
