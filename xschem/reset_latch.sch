@@ -215,8 +215,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -40 0 0 {name=Md1_ns
-L=1
-W=1
+L=2
+W=2
 nf=1 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X

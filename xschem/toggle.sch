@@ -158,8 +158,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=Me1_ns
-L=1
-W=1
+L=2
+W=4
 nf=1 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
