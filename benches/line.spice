@@ -27,7 +27,7 @@ Cload clk 0 100f
 
 .control
 set num_threads=1
-tran 60n $&cs_stop 0 60n
+tran 50n $&cs_stop 0 50n
 
 * ------------------------------------------------------------------
 * Frequency and current at each level

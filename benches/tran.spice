@@ -17,10 +17,11 @@ Xdut  vdd 0 clk osc
 Cload clk 0 100f
 
 * Gear integration, because trapezoidal ringing on the supply current
-* corrupts its integral. With the default truncation tolerance or a
-* step above about 70 ns, ngspice at times settles a starved latch of
-* the toggle in its other state within one step at an edge of pulse,
-* which shows as a missed or doubled toggle.
+* corrupts its integral. With the default truncation tolerance, and
+* with trtol=1 at a 60 ns step, ngspice at times settled both latches
+* of the toggle in their other state within one step as pd fell, which
+* shows as a missed or doubled toggle. At 50 ns this is left at fs and
+* 85 C, where the run prints no figure.
 .option method=gear trtol=1
 
 .control
@@ -46,7 +47,7 @@ repeat 2
   else
     let stop_time = cs_fast + cs_after_fast
   end
-  tran 60n $&stop_time 0 60n
+  tran 50n $&stop_time 0 50n
   let steady_tol = 0.01
   let settle_tol = 0.002
   let ramp_end = cs_fast
