@@ -59,17 +59,20 @@ while level < 4
   let inside = (time[1, points - 1] gt window_start) * (time[1, points - 1] lt window_end)
   let falling = (high[1, points - 1] lt high[0, points - 2]) * inside
   let falls = floor(mean(falling)*length(falling) + 0.5)
+
+  * a level with fewer than five falling edges is not measured, and it
+  * voids every figure
   if falls lt 5
     let valid = 0
-    let falls = 5
+  else
+    let first_fall = falls - 4
+    meas tran cycle_first when v(xdut.pulse)=$&half fall=$&first_fall from=$&window_start
+    meas tran cycle_last when v(xdut.pulse)=$&half fall=$&falls from=$&window_start
+    meas tran charge integ i(vdd) from=$&cycle_first to=$&cycle_last
+    let span = cycle_last - cycle_first
+    let frequency[level] = 2/span*1e-3
+    let current[level] = -charge/span*1e6
   end
-  let first_fall = falls - 4
-  meas tran cycle_first when v(xdut.pulse)=$&half fall=$&first_fall from=$&window_start
-  meas tran cycle_last when v(xdut.pulse)=$&half fall=$&falls from=$&window_start
-  meas tran charge integ i(vdd) from=$&cycle_first to=$&cycle_last
-  let span = cycle_last - cycle_first
-  let frequency[level] = 2/span*1e-3
-  let current[level] = -charge/span*1e6
   let level = level + 1
 end
 
@@ -81,7 +84,6 @@ let f_2v7_khz = frequency[0]
 let f_3v0_khz = frequency[1]
 let f_3v3_khz = frequency[2]
 let f_3v6_khz = frequency[3]
-* a level with fewer than five falling edges of pulse voids every figure
 if valid
   print idd_max_ua sensitivity_pct_per_v f_2v7_khz f_3v0_khz f_3v3_khz f_3v6_khz
 end

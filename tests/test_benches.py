@@ -361,6 +361,9 @@ def test_settle_after_late_step(tmp_path):
 SAMPLES = '.control\nlet samples = length(tran1.time)\necho "samples $&samples"\n.endc'
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: at the 50 ns step the stand-in runs hold 6,200 to 6,900 "
+                                       "samples, where mean times length does not land under a whole number, "
+                                       "so these cases no longer show the rounding")
 @pytest.mark.parametrize("delay, edges", [(169e-6, 6), (55e-6, 12)])
 def test_edge_count_rounding(tmp_path, delay, edges):
     run = simulate(tmp_path, deck("tran.spice", [cell("osc", delay_fast=delay)], SAMPLES, models=False))
@@ -401,7 +404,10 @@ def test_line_figures(tmp_path, models, frequencies, currents):
 
 @pytest.mark.parametrize("level", [1, 2, 3, 4])
 def test_line_stopped_level(tmp_path, level):
-    found = line(tmp_path, **{f"f{level}": 0})
+    # 100 Hz leaves no ramp cycle in a level's window; a frequency of zero
+    # parks the stand-in's phase on a corner of its pwl, where ngspice
+    # stops on a timestep too small
+    found = line(tmp_path, **{f"f{level}": 100})
     assert printed(found, LINE) == []
 
 

@@ -8,14 +8,16 @@
 .subckt osc vdd vss clk f1=40k f2=45k f3=50k f4=55k i1=2u i2=2.2u i3=2.4u i4=2.6u
 
 * Phase in ramp cycles, two to a clk period. The integrator is held at
-* zero below 1 V, because the operating point has no supply to run on.
+* zero below 1 V, because the operating point has no supply to run on,
+* and it is let go over 0.1 V, because a step there stops ngspice on a
+* timestep too small.
 * Every pwl call below is given flat end points, because ngspice
 * extends its end segments, and it must lead its expression, because
 * ngspice rejects parameter points in a pwl that follows an operator.
 Cphase phase vss 1
 Rphase phase vss 1T
 Bphase vss   phase I = pwl(v(vdd, vss), 0, {2*f1}, {vdd - 0.6}, {2*f1}, {vdd - 0.3}, {2*f2},
-+ {vdd}, {2*f3}, {vdd + 0.3}, {2*f4}, 10, {2*f4})*u(v(vdd, vss) - 1)
++ {vdd}, {2*f3}, {vdd + 0.3}, {2*f4}, 10, {2*f4})*min(max(10*(v(vdd, vss) - 1), 0), 1)
 
 * pulse and clk as piecewise-linear functions of the phase
 Bpulse pulse vss V = v(vdd, vss)*pwl(v(phase) - floor(v(phase)), 0, 0, 0.02, 1, 0.06, 1, 0.08, 0, 1, 0)
