@@ -14,9 +14,10 @@ covers it. Parts are numbered as in the order of work (the architecture,
 section 8). A test or run that does not exist yet is marked "not run yet" with
 the part that will add it.
 
-Figures of the bias reference and the comparator come from the schematic
-runs in the table below. Runs A and B cover the five corners of the locked
-limits file (tt, ss, ff, sf, fs).
+Figures of the cells and of the whole oscillator come from the schematic
+runs in the table below. Runs A, B and S cover the five corners of the
+locked limits file (tt, ss, ff, sf, fs), and runs F and G are the
+study of DR-5, stopped before their 200 samples.
 
 .. list-table:: Cell runs
    :header-rows: 1
@@ -34,6 +35,15 @@ limits file (tt, ss, ff, sf, fs).
    * - C
      - ``signoff sim signoff/osc.toml comparator --schematic --samples 40 --corner tt``
      - 40 samples at tt
+   * - S
+     - ``signoff run signoff/osc.toml`` as ``.ci/run`` runs it on a clean clone of commit 8f10599
+     - 15 and 40 samples at tt
+   * - F
+     - ``signoff sim signoff/osc.toml tran --schematic --samples 200 --corner tt``, with the ``tran`` bench of commit 74b3b1b (60 ns step), stopped early
+     - 119 samples at tt
+   * - G
+     - as F, on a copy whose charge mirror has 4 and 1 units (``layout/placement.yaml`` edited, schematic typed out again by ``make_charge_mirror.py``)
+     - 140 samples at tt
 
 
 1. First review of the plan
@@ -109,9 +119,9 @@ where m1 to m8 are the minor ones.
      - Budget moved onto the comparator offset, which the fault doubles
        through V_th (mirror 1.2%, comparator 1.0%). Clean reads about 1.56%
        and halved about 2.6%.
-     - ``halved_charge_mirror`` fault, after a 200-sample schematic Monte
-       Carlo of both designs. Not run yet (parts 5 and 7). The charge mirror
-       keeps even unit counts now.
+     - ``halved_charge_mirror`` fault, after a schematic Monte Carlo of
+       both designs (runs F and G, section 6 of this table). The fault is
+       not planted yet (part 7).
    * - DR-6
      - A missed ``[[fault]]`` fails the faults check, and the locked pending
        list held only ``thimo:fault:`` rows, which ``signoff`` does not read.
@@ -216,9 +226,9 @@ findings are listed in the table below.
        unless both starts oscillate.
      - Run A: the reference starts from 0 V on both ramps and settles
        within 1% at all 45 conditions, 75.8 to 86.8 us after the 10 us ramp
-       and at most 5 us after the 1 ms ramp. Passes at cell level. The
-       oscillator tran bench is not run yet (part 6) and stands under the
-       pending tran rows.
+       and at most 5 us after the 1 ms ramp. Run S: the oscillator starts
+       from both ramps at all 15 conditions and settles 84.4 to 124.7 us
+       after the 10 us ramp and 5.5 to 34.9 us after the 1 ms ramp.
    * - DR-10
      - LVS catches an untied well but not a missing guard ring. Where two
        substrate rings are drawn, deleting one leaves the substrate tied,
@@ -250,8 +260,9 @@ findings are listed in the table below.
      - serious
      - ``reset_latch`` and ``toggle`` get ``bp`` and ``bn`` ports, connected
        in ``osc``, and each cell names its starved gates.
-     - The ports are not built yet (part 6, with the cells), and the rule
-       stands in this table for that part.
+     - Both cells have the ports, and every gate in them is starved (the
+       oscillator datasheet, section 2). Run S: at most 0.337 uA, of
+       which about 28 nA at TT is logic and crowbar.
 
 
 3. Review of the work orders
@@ -280,8 +291,9 @@ feasibility study on the kit, and m9 to m11 are minor.
      - serious
      - One instance, started from both ramps in one run (``alterparam``,
        ``reset`` and a second ``tran``), which keeps its draw.
-     - ``frequency_mismatch`` row and the ``halved_charge_mirror`` fault.
-       Not run yet (parts 6 and 7).
+     - ``benches/tran.spice`` has one instance and both starts, and prints
+       each figure once. ``frequency_mismatch`` row on the schematic in CI
+       (run S) and runs F and G. The fault is not planted yet (part 7).
    * - DR-14
      - The trip alone was given the 5% dead-time budget (0.82 us), which
        must also hold discharge, release and latch. A dead time of 1.8 us
@@ -330,10 +342,10 @@ feasibility study on the kit, and m9 to m11 are minor.
        is reset only with the ramp near 0 V.
      - Run B: trip plus release 0.99 us at 78.8 nA (tt, 27 C, 3.3 V, V_th
        0.6 V) with the real reference, and 50.9 to 101.9 nA over a cycle
-       against 110 nA. Delay passes at cell level. Line and corner rows and
-       the ramp-start check not run yet (part 6, oscillator tran and line
-       benches, then layout). The early reset stays open until the latch
-       exists.
+       against 110 nA. Run S: line sensitivity at most 1.88 %/V,
+       frequency 28.59 to 32.02 kHz, and the lowest ramp voltage of every
+       cycle at most 4.0 mV from 0 V. The latch is reset once a minimum
+       pulse of 0.38 us has passed and the comparator has released.
    * - m9
      - With the nMOS bulks on ``vss``, n U_T ln(K)/R_b is the wrong hand
        formula, and its 29% error passes a factor-of-2 check.
@@ -347,7 +359,10 @@ feasibility study on the kit, and m9 to m11 are minor.
        draws.
      - minor
      - A fixed seed for each deck, and the study's tables re-run.
-     - Prediction test. Not run yet (the deck is not split).
+     - Prediction test. The deck is split into decks below 1,000 kit
+       devices with seeds 11, 12 and so on, and the study's tables are
+       re-run (mismatch study). nMOS at i_f 100 now reads +30.3 % and is a
+       listed miss.
    * - m11
      - C depends on the capacitance of an input pair that ``size`` then
        resizes, so a second run writes another C.
@@ -425,3 +440,93 @@ table below shaped both cells.
    * - m4
      - A pMOS input pair with its bulk on the tail covers the 0 to 0.85 V
        range at 2.7 V.
+
+
+6. Findings on the oscillator schematic
+=======================================
+
+The whole oscillator is drawn as a schematic (the oscillator datasheet) and
+held to the specification through the ``tran`` and ``line`` benches. The
+table below gives what runs S, F and G show for the findings that name the
+oscillator, and n1 to n5 are findings of this part.
+
+.. list-table:: Oscillator schematic
+   :header-rows: 1
+   :widths: 8 92
+
+   * - ID
+     - What the runs show
+   * - DR-5
+     - Runs F and G: sigma(f)/f is 1.05 % for the design (119 samples) and 1.68 % with the charge mirror halved (140 samples). The halved design reads 1.68 %, and a 40-sample estimate puts it over 2 % with a probability of only 0.04, so the row would not catch the fault reliably. The design is not weakened to change that, and the pending row of the fault says so.
+   * - DR-7
+     - The centre is 30.55 kHz at TT, 27 C (run S), and 28.59 to 32.02 kHz
+       over the transistor corners and temperatures. The passive corners
+       are not in the locked corners, and the crossings run that holds them
+       is not run yet.
+   * - DR-8
+     - R_t is 50 segments of 0.35 x 150 um, 7.509 Mohm by hand from the
+       kit's effective width and head resistance, against 7.510 Mohm
+       simulated. C was sized on the schematic, so the ramp-node
+       capacitance and the dead time as simulated are in the frequency
+       (oscillator datasheet, section 3).
+   * - DR-9
+     - Run S: both starts oscillate at every condition, and the later one
+       settles at most 124.7 us after its ramp (ff, 85 C).
+   * - DR-12
+     - Every gate of ``reset_latch`` and ``toggle`` is starved from ``bp``
+       and ``bn``. The logic and its crowbar draw about 28 nA at TT.
+   * - DR-13
+     - ``tran`` has one instance, starts it from both ramps in one run, and
+       prints each figure once.
+   * - DR-18
+     - The dead time read from the ramp is 1.69 us at TT, of which the
+       comparator's trip and the minimum pulse are about 1.24 us. The
+       line sensitivity is at most 1.88 %/V. The latch is reset after a
+       minimum pulse and the comparator's release, and the lowest ramp
+       voltage stays within 4.0 mV of 0 V.
+   * - n1
+     - A starved gate whose pull-up and pull-down currents are about equal
+       has almost no gain while both switches conduct, and a NOR latch of
+       such gates rested with both outputs near 2.2 V from power-up (scratch
+       runs of an earlier version, not kept). The nMOS starves are now
+       several times stronger than the pMOS ones.
+   * - n2
+     - The slow delay node of the reset latch sat at the threshold of the
+       next gate, and the coupling from ``q`` closed a five-stage ring that
+       oscillated near 3 MHz (scratch runs, not kept). The delay output has a
+       weak keeper now, which gives it hysteresis.
+   * - n3
+     - At fs, -40 C, ``pulse`` falls with a plateau near 1.7 V for about
+       0.2 us, and the toggle's master was written again while its slave
+       was open, which cancelled the toggle. The toggle squares ``pulse``
+       with a second inverter before using it.
+   * - n4
+     - With ngspice's default truncation tolerance, or with ``trtol=1`` and
+       a step of 60 ns at fs and -40 C, a starved latch of the toggle at
+       times settles in its other state within one step, with no input to
+       flip it, and at 50 ns the same happened at fs and 85 C (runs of
+       ``signoff sim signoff/osc.toml tran --schematic --samples 0`` with
+       each step). The toggle's
+       latch pull-ups were widened from 0.42 to 1 um, which holds their
+       nodes about twice as hard, and the benches use ``trtol=1`` and a
+       50 ns step. In scratch runs of the first 330 us at TT, 10 ns, 50 ns
+       and 70 ns steps agreed within 0.1 % in period. ``tran`` prints no frequency if any of the last
+       four periods is 1 % off their mean, so such a flip voids a run
+       rather than moving a figure.
+   * - n5
+     - The bench tests on stand-in cells found three bench faults: an edge
+       count that rounds down below a whole number, a ramp cycle window
+       that missed a larger positive dip, and a line level without pulses
+       that reused the level before. All three are mended, and their cases
+       stay in ``tests/test_benches.py``. At the 50 ns step the stand-in
+       runs no longer hold a sample count that rounds down, so the two
+       rounding cases show nothing and are listed misses there.
+   * - n6
+     - In the sign-off run of CI on commit c653682, 9 of the 40 mismatch
+       samples printed no frequency. In each the ramp ran and ``clk``
+       stood still, because the toggle's delay of ``pd`` outlasted the
+       discharge pulse, so the slave was never written. Both delays came
+       from 1/1 um pull-downs of about 20 nA. The toggle's is now 4/2 um
+       and the latch's 2/2 um, and samples 1 to 16 all print (a run of
+       ``signoff sim signoff/osc.toml tran --schematic --corner tt
+       --samples 16`` on the mended cells).
