@@ -202,7 +202,9 @@ length of 150.247 um, so its body is 325 ohm x 460.6 squares = 149.69 kohm
 at 30 C, or 149.47 kohm at 27 C with the model's first-order coefficient of
 0.514e-3 /K. Its two heads add 345.83 ohm um / (0.3262 + 0.1558) um =
 717.5 ohm. Fifty segments give 7.509 Mohm by hand, against 7.510 Mohm from
-an operating point of one segment at 27 C (+0.02 %).
+an operating point of one segment at 27 C in a scratch deck that is not
+kept (+0.02 %). V_th in the table below, 8 I_u R_t in the sign-off run,
+bears the same R_t out within 0.1 %.
 
 The frequency equation is compared with the sign-off run at TT in the table
 below. The hand column takes the unit current of 10.00 nA from the bias
