@@ -16,7 +16,7 @@ SOURCES   = $(wildcard thimo/*.py thimo/layout/*.py)
 DEVICES   = pfet_g5v0d10v5 nfet_g5v0d10v5
 FITS      = $(DEVICES:%=build/fit/%_tt.toml)
 
-.PHONY: all netlists schematics layout fit signoff test clean
+.PHONY: all netlists schematics layout fit size signoff test clean
 
 all: netlists layout
 
@@ -63,6 +63,15 @@ fit: $(FITS)
 
 build/fit/%_tt.toml: thimo/fit.py thimo/kit.py thimo/mismatch.py
 	$(PYTHON) -m thimo.cli fit --device $* --runs 40 --seed 7 --corner tt --out build/fit
+
+# ------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------
+
+# Writes committed sources (schematic sizes and the placement), so it is
+# run by hand after a change to the design file or the fits, never by CI.
+size:
+	$(PYTHON) -m thimo.cli size designs/osc.yaml
 
 # ------------------------------------------------------------------
 # Sign-off and tests

@@ -3,7 +3,7 @@
 * prediction_gmid.spice  kit gm/ID at each prediction point
 * ------------------------------------------------------------------
 
-* Sizes and currents are those that python3 -m thimo.prediction prints for
+* Sizes and currents are those that thimo predict prints for
 * the committed tt fits. The kit is read from PDK_ROOT=/opt/pdk.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 

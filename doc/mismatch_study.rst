@@ -116,7 +116,7 @@ committed sizes and for the sizes under the planted fault of section 4.
 2.2 Results
 -----------
 
-The table below was printed by ``python3 -m thimo.prediction --device
+The table below was printed by ``thimo predict --device
 DEVICE`` for both devices (200 copies, base seed 11, decks at seeds 11 to
 13). The command was run twice for each device, once with ``--workers 1``,
 and printed the same figures both times. The error of the simpler form is
@@ -346,7 +346,7 @@ The patch was applied to a copy of the repository, and the prediction test
 was run there with ``taskset -c 0,1 python3 -m pytest -q -p no:cacheprovider
 tests/test_prediction.py -k test_point``. It failed at six points, so the
 fault is caught. The figures in the table below were printed on the same
-patched copy by ``python3 -m thimo.prediction --device DEVICE`` (200 copies,
+patched copy by ``thimo predict --device DEVICE`` (200 copies,
 decks at seeds 11 to 15 for the pMOS and 11 to 14 for the nMOS). The sign-off
 faults check (``signoff run signoff/osc.toml --only faults``) was not run
 again with the split decks.

@@ -3,6 +3,9 @@
 # ------------------------------------------------------------------
 
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -10,6 +13,7 @@ from thimo import mismatch
 from thimo.area import rows
 from thimo.cli import main
 
+ROOT = Path(__file__).parents[1]
 HANDOUT = ["--avt", "4", "--abeta", "2", "--n", "1.2", "--sigma", "5"]
 
 
@@ -142,6 +146,21 @@ def test_smallest_inversion_accepted(capsys):
     assert "1e-09" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("option", ["--avt", "--abeta", "--n", "--sigma", "--if", "--temp"])
+@pytest.mark.parametrize("value", ["inf", "-inf", "nan", "1e400"])
+def test_non_finite_refused(option, value, capsys, tmp_path):
+    given = {"--avt": "4", "--abeta": "2", "--n": "1.2", "--sigma": "5", "--if": "1", "--temp": "300", option: value}
+    plot = tmp_path / "never.png"
+
+    # -inf standing alone reads as an option, so each value is joined to its option by =
+    with pytest.raises(SystemExit) as stop:
+        main(["area", *[f"{key}={text}" for key, text in given.items()], "--plot", str(plot)])
+    assert stop.value.code != 0
+    error = capsys.readouterr().err.splitlines()
+    assert len(error) == 1 and option in error[0] and repr(value) in error[0]
+    assert not plot.exists()
+
+
 def test_zero_abeta_accepted():
     assert mismatch.least_area(5, 4, 0, 1.2, 1) > 0
 
@@ -155,4 +174,83 @@ def test_zero_abeta_accepted():
 ])
 def test_module_refuses_bad_values(call):
     with pytest.raises(ValueError):
+        call()
+
+
+# ------------------------------------------------------------------
+# Areas out of float range
+# ------------------------------------------------------------------
+
+PROBE = ["--abeta", "1", "--n", "1.8"]
+
+
+@pytest.mark.parametrize("arguments, named", [
+    (["--avt", "inf", *PROBE, "--sigma", "2", "--if", "1"], "--avt: 'inf'"),
+    (["--avt", "12", *PROBE, "--sigma", "2", "--if", "inf"], "--if: 'inf'"),
+    (["--avt", "12", *PROBE, "--sigma", "1e-300", "--if", "1"], "--sigma 1e-300"),
+    (["--avt", "1e308", *PROBE, "--sigma", "2", "--if", "1"], "--avt 1e+308"),
+])
+def test_probe_refused_without_traceback(arguments, named, tmp_path):
+    plot = tmp_path / "never.png"
+    done = subprocess.run([sys.executable, "-m", "thimo.cli", "area", *arguments, "--plot", str(plot)],
+                          cwd=ROOT, capture_output=True, text=True, check=False)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    error = done.stderr.splitlines()
+    assert len(error) == 1 and error[0].startswith("thimo area: ") and named in error[0]
+    assert "Traceback" not in done.stderr
+    assert not plot.exists()
+
+
+@pytest.mark.parametrize("arguments, named", [
+    (["--avt", "1.1e154", *PROBE, "--sigma", "2", "--if", "1"], "--avt 1.1e+154"),
+    (["--avt", "12", *PROBE, "--sigma", "1e-153", "--if", "1"], "--sigma 1e-153"),
+    (["--avt", "1e-200", "--abeta", "0", "--n", "1.2", "--sigma", "5", "--if", "1"], "--avt 1e-200"),
+    (["--avt", "12", *PROBE, "--sigma", "2", "--if", "1", "--temp", "1e-300"], "--temp 1e-300"),
+])
+def test_area_out_of_range_refused(arguments, named, tmp_path, capsys):
+    plot = tmp_path / "never.png"
+    assert main(["area", *arguments, "--plot", str(plot)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    error = captured.err.splitlines()
+    assert len(error) == 1 and named in error[0]
+    assert not plot.exists()
+
+
+@pytest.mark.parametrize("arguments, area", [
+    (["--avt", "1e154", *PROBE, "--sigma", "2", "--if", "1"], 1.6005e308),
+    (["--avt", "12", *PROBE, "--sigma", "1e-150", "--if", "1"], 9.239e302),
+])
+def test_area_just_inside_range(arguments, area, capsys):
+    assert main(["area", *arguments, "--format", "csv"]) == 0
+    assert float(capsys.readouterr().out.splitlines()[1].split(",")[3]) == pytest.approx(area, rel=1e-4)
+
+
+def test_plot_sweep_out_of_range_draws_nothing(tmp_path, capsys):
+    # i_f 1 lies inside the range at this A_VT, the sweep's i_f 0.01 does not
+    plot = tmp_path / "never.png"
+    assert main(["area", "--avt", "1e154", *PROBE, "--sigma", "2", "--if", "1", "--plot", str(plot)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == [
+        "thimo area: --avt 1e+154 gives a least area at i_f 0.01 that is not a finite number above 0, "
+        "so the plot is not drawn"]
+    assert not plot.exists()
+
+
+def test_help_printed(capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["area", "--help"])
+    assert stop.value.code == 0
+    assert "A_beta, % um" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("call", [
+    lambda: mismatch.least_area(1e-300, 12, 1, 1.8, 1),
+    lambda: mismatch.least_area(2, 1e308, 1, 1.8, 1),
+    lambda: mismatch.pair_sigma(1e-320, 1e150, 1, 1.8, 1),
+])
+def test_module_refuses_results_out_of_range(call):
+    with pytest.raises(mismatch.RangeError):
         call()

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from thimo import fit
-from thimo.cli import main
+from thimo.cli import command_parser, main
 
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases" / "fit"
@@ -129,6 +129,7 @@ def test_pelgrom_line_by_hand():
 @pytest.mark.parametrize("arguments, named", [
     (["--device", "nokit"], "nokit"),
     (["--device", "pfet_g5v0d10v5", "--runs", "1"], "1"),
+    (["--device", "pfet_g5v0d10v5", "--runs", "forty"], "forty"),
     (["--device", "pfet_g5v0d10v5", "--seed", "7.5"], "7.5"),
     (["--device", "pfet_g5v0d10v5", "--corner", "nokit"], "nokit"),
     (["--device", "pfet_g5v0d10v5", "--grid", str(CASES / "garbled.yaml")], "garbled"),
@@ -150,6 +151,32 @@ def test_bad_input_refused(arguments, named, tmp_path, capsys):
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and named in error[0]
     assert not list(out.glob("*.toml")) if out.exists() else True
+
+
+def test_runs_past_limit_write_no_deck(tmp_path, capsys):
+    out = tmp_path / "fit"
+    with pytest.raises(SystemExit) as stop:
+        main(["fit", "--device", "pfet_g5v0d10v5", "--runs", "201", "--out", str(out)])
+    assert stop.value.code != 0
+    assert capsys.readouterr().err.splitlines() == [
+        "thimo fit: argument --runs: runs must be a whole number from 2 to 200, not 201"]
+    assert not out.exists()
+    with pytest.raises(fit.FitError, match="not 201"):
+        fit.fit("pfet_g5v0d10v5", 201, 7, ["tt"], fit.DEFAULT_GRID, out)
+    assert not out.exists()
+
+
+def test_runs_at_limits_accepted():
+    for runs in (fit.FEWEST_RUNS, fit.MOST_RUNS):
+        arguments = command_parser().parse_args(["fit", "--device", "pfet_g5v0d10v5", "--runs", str(runs)])
+        assert arguments.runs == fit.check_runs(runs) == runs
+
+
+def test_runs_limit_in_help(capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["fit", "--help"])
+    assert stop.value.code == 0
+    assert "2 to 200" in capsys.readouterr().out
 
 
 def test_grid_at_limits_accepted():

@@ -23,8 +23,8 @@ def test_committed_placement_loads():
     mirror = mirrors[0]
     assert mirror.device   == "pfet_g5v0d10v5"
     assert mirror.polarity == "p"
-    assert mirror.width    == 2.2
-    assert mirror.length   == 20
+    # written by thimo size at the held i_f of 5.6: W/(3 L) = 10 nA / (5.6 x 48.4827 nA)
+    assert mirror.width / (3 * mirror.length) == pytest.approx(10 / (5.6 * 48.4827), rel=0.005)
     assert mirror.series   == 3
     assert mirror.outputs  == {"ith": 8, "ich": 2}
     assert mirror.rows     == (("ith", "ith", "ich", "ith", "ith"),) * 2

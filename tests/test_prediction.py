@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from thimo import prediction
+from thimo.cli import command_parser, main
 from thimo.size import Pair, Side, read_fit, size_pair
 
 ROOT = Path(__file__).parents[1]
@@ -277,7 +278,56 @@ def test_unknown_device(tmp_path):
         prediction.predict("nokit", (1.0,), 4, prediction.SEED, tmp_path)
 
 
-def test_command_reports_in_one_line(tmp_path, capsys):
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, named", [
+    (["--device", "nokit"], "nokit"),
+    ([], "--device"),
+    (["--device", "pfet_g5v0d10v5", "--copies", "two"], "two"),
+    (["--device", "pfet_g5v0d10v5", "--copies", "0"], "0"),
+    (["--device", "pfet_g5v0d10v5", "--copies", "-5"], "-5"),
+    (["--device", "pfet_g5v0d10v5", "--copies", "1"], "1"),
+    (["--device", "pfet_g5v0d10v5", "--seed", "11.5"], "11.5"),
+    (["--device", "pfet_g5v0d10v5", "--workers", "0"], "0"),
+])
+def test_command_refuses_in_one_line(arguments, named, tmp_path, capsys):
+    out = tmp_path / "prediction"
+    try:
+        code = main(["predict", *arguments, "--out", str(out)])
+    except SystemExit as stop:
+        code = stop.code
+    assert code != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    error = captured.err.splitlines()
+    assert len(error) == 1 and error[0].startswith("thimo predict: ") and named in error[0]
+    assert not out.exists()
+
+
+def test_command_defaults_and_least_copies():
+    given = command_parser().parse_args(["predict", "--device", "pfet_g5v0d10v5"])
+    assert (given.copies, given.seed, given.out, given.workers) == (200, 11, "build/prediction", None)
+    assert command_parser().parse_args(["predict", "--device", "pfet_g5v0d10v5", "--copies", "2"]).copies == 2
+
+
+def test_command_prints_the_table(monkeypatch, capsys):
+    calls = []
+
+    def predict(*arguments, **options):
+        calls.append((arguments, options))
+        return "fit", ["point"]
+
+    monkeypatch.setattr(prediction, "predict", predict)
+    monkeypatch.setattr(prediction, "table", lambda fit, results: f"table of {fit} and {results}")
+    assert main(["predict", "--device", "nfet_g5v0d10v5", "--copies", "2", "--seed", "5", "--out", "elsewhere",
+                 "--workers", "3"]) == 0
+    assert calls == [(("nfet_g5v0d10v5", prediction.POINTS, 2, 5, "elsewhere"), {"workers": 3})]
+    assert capsys.readouterr().out == "table of fit and ['point']\n"
+
+
+def test_module_entry_runs_the_command(tmp_path, capsys):
     assert prediction.main(["--device", "nokit", "--out", str(tmp_path)]) == 1
     error = capsys.readouterr().err
-    assert error.count("\n") == 1 and "nokit" in error
+    assert error.count("\n") == 1 and error.startswith("thimo predict: ") and "nokit" in error

@@ -95,11 +95,14 @@ def plot(table, avt, abeta, slope, sigma, temperature, path):
     import matplotlib.pyplot as plt
     import numpy as np
 
-    levels = np.logspace(-2, 3, 200)
+    # sweep first, so that an area out of range leaves no figure behind
+    levels = np.logspace(-2, 3, 200).tolist()
+    curves = {form: [mismatch.least_area(sigma, avt, abeta, slope, level, temperature, form) for level in levels]
+              for form in ("ekv", "simple")}
+
     figure, axes = plt.subplots(figsize=(6, 4))
     for form, style in (("ekv", "-"), ("simple", "--")):
-        areas = [mismatch.least_area(sigma, avt, abeta, slope, level, temperature, form) for level in levels]
-        axes.loglog(levels, areas, style, label=f"{form} form")
+        axes.loglog(levels, curves[form], style, label=f"{form} form")
     axes.loglog([row.inversion for row in table], [row.area_ekv for row in table], "o", label="requested i_f")
     axes.set_xlabel("inversion level i_f")
     axes.set_ylabel("least gate area (um²)")

@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 
-from . import area, fit
+from . import area, fit, mismatch, prediction
 from .layout.build import build
 
 
@@ -33,21 +34,61 @@ def _not_negative(text):
 
 def _number(text):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
 
 
 # ------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------
 
+# Each option is set back to its handout value in turn, and the first one
+# whose change alone brings the area into range is named.
+ORDINARY = {
+    "--avt":   mismatch.HANDOUT["avt"],
+    "--abeta": mismatch.HANDOUT["abeta"],
+    "--n":     mismatch.HANDOUT["n"],
+    "--sigma": mismatch.HANDOUT["sigma"],
+    "--if":    1.0,
+    "--temp":  300.0,
+}
+
+
+def _in_range(values):
+    try:
+        for form in mismatch.FORMS:
+            mismatch.least_area(values["--sigma"], values["--avt"], values["--abeta"], values["--n"],
+                                values["--if"], values["--temp"], form)
+    except mismatch.RangeError:
+        return False
+    return True
+
+
+def _out_of_range(arguments, inversion):
+    given = {"--avt": arguments.avt, "--abeta": arguments.abeta, "--n": arguments.n, "--sigma": arguments.sigma,
+             "--if": inversion, "--temp": arguments.temp}
+    named = [option for option in given if _in_range({**given, option: ORDINARY[option]})][:1] or list(given)
+    listed = ", ".join(f"{option} {given[option]:g}" for option in named)
+    verb = "gives" if len(named) == 1 else "give"
+    return f"{listed} {verb} a least area at i_f {inversion:g} that is not a finite number above 0"
+
+
 def _area(arguments):
-    table = area.rows(arguments.avt, arguments.abeta, arguments.n, arguments.sigma, arguments.inversion,
-                      arguments.temp)
+    try:
+        table = area.rows(arguments.avt, arguments.abeta, arguments.n, arguments.sigma, arguments.inversion,
+                          arguments.temp)
+    except mismatch.RangeError as error:
+        raise ValueError(_out_of_range(arguments, error.inversion)) from None
     if arguments.plot:
-        area.plot(table, arguments.avt, arguments.abeta, arguments.n, arguments.sigma, arguments.temp,
-                  arguments.plot)
+        try:
+            area.plot(table, arguments.avt, arguments.abeta, arguments.n, arguments.sigma, arguments.temp,
+                      arguments.plot)
+        except mismatch.RangeError as error:
+            raise ValueError(f"{_out_of_range(arguments, error.inversion)}, so the plot is not drawn") from None
     if arguments.format == "csv":
         print(area.format_csv(table), end="")
     else:
@@ -59,10 +100,13 @@ def _layout(arguments):
         print(f"wrote {path}")
 
 
-def _not_written(name):
-    def run(arguments):
-        raise ValueError(f"thimo {name} is not written yet")
-    return run
+def _size(arguments):
+    from . import simulate, sizing
+
+    try:
+        sizing.size(arguments.design, arguments.root, ramp_file=arguments.ramp)
+    except simulate.SimulationError as error:
+        raise ValueError(str(error)) from None
 
 
 def _whole(text):
@@ -70,6 +114,22 @@ def _whole(text):
         return int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
+def _whole_from(lowest):
+    def convert(text):
+        value = _whole(text)
+        if value < lowest:
+            raise argparse.ArgumentTypeError(f"{text} must be {lowest} or more")
+        return value
+    return convert
+
+
+def _runs(text):
+    try:
+        return fit.check_runs(_whole(text))
+    except fit.FitError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def _fit(arguments):
@@ -83,15 +143,25 @@ def _fit(arguments):
         print(f"wrote {path}")
 
 
-def main(argv=None):
+def _predict(arguments):
+    fitted, results = prediction.predict(arguments.device, prediction.POINTS, arguments.copies, arguments.seed,
+                                         arguments.out, workers=arguments.workers)
+    print(prediction.table(fitted, results))
+
+
+# ------------------------------------------------------------------
+# Parser
+# ------------------------------------------------------------------
+
+def command_parser():
     parser = Parser(prog="thimo", description="mismatch-aware sizing of nanowatt current mirrors")
     commands = parser.add_subparsers(dest="command", required=True)
 
     least = commands.add_parser("area", help="least gate area of a mirror pair at each inversion level")
     least.add_argument("--avt", type=_positive, required=True, help="A_VT of one device, mV um")
-    least.add_argument("--abeta", type=_not_negative, required=True, help="A_beta, % um")
+    least.add_argument("--abeta", type=_not_negative, required=True, help="A_beta, %% um")
     least.add_argument("--n", type=_positive, required=True, help="slope factor")
-    least.add_argument("--sigma", type=_positive, required=True, help="pair sigma(dI/I), %")
+    least.add_argument("--sigma", type=_positive, required=True, help="pair sigma(dI/I), %%")
     least.add_argument("--if", dest="inversion", type=_positive, nargs="+", required=True, help="inversion levels")
     least.add_argument("--temp", type=_positive, default=300.0, help="temperature, K")
     least.add_argument("--format", choices=("table", "csv"), default="table")
@@ -105,17 +175,34 @@ def main(argv=None):
 
     fitting = commands.add_parser("fit", help="fit A_VT, A_beta, n and I_SQ from a pair Monte Carlo")
     fitting.add_argument("--device", required=True)
-    fitting.add_argument("--runs", type=_whole, default=40)
+    fitting.add_argument("--runs", type=_runs, default=40,
+                         help=f"Monte Carlo runs, {fit.FEWEST_RUNS} to {fit.MOST_RUNS} (default 40)")
     fitting.add_argument("--seed", type=_whole, default=7)
     fitting.add_argument("--corner", nargs="+", default=["tt"])
     fitting.add_argument("--grid", metavar="FILE", help="YAML with lists w and l in um")
     fitting.add_argument("--out", default="build/fit")
     fitting.set_defaults(run=_fit)
 
-    for name in ("size",):
-        commands.add_parser(name, help="not written yet").set_defaults(run=_not_written(name))
+    predicting = commands.add_parser("predict", help="predicted against Monte Carlo sigma of 2 %% mirrors")
+    predicting.add_argument("--device", required=True)
+    predicting.add_argument("--copies", type=_whole_from(2), default=prediction.COPIES,
+                            help=f"Monte Carlo copies of each mirror, 2 or more (default {prediction.COPIES})")
+    predicting.add_argument("--seed", type=_whole, default=prediction.SEED)
+    predicting.add_argument("--out", default="build/prediction")
+    predicting.add_argument("--workers", type=_whole_from(1), help="decks run side by side (default one a CPU)")
+    predicting.set_defaults(run=_predict)
 
-    arguments = parser.parse_args(argv)
+    sizing = commands.add_parser("size", help="size the oscillator and write its schematics and placement")
+    sizing.add_argument("design", nargs="?", default="designs/osc.yaml")
+    sizing.add_argument("--root", default=".", help="tree whose xschem/, layout/ and fits/ are read and written")
+    sizing.add_argument("--ramp", metavar="FILE", help="recorded ramp figures in place of the ramp runs")
+    sizing.set_defaults(run=_size)
+
+    return parser
+
+
+def main(argv=None):
+    arguments = command_parser().parse_args(argv)
     try:
         arguments.run(arguments)
     except (ValueError, OSError) as error:

@@ -24,6 +24,9 @@ FIT_RANGE = (0.05, 100.0)
 FIT_PASSES = 8
 LONG_CHANNEL = 2.0
 TEMPERATURE = 300.15
+FEWEST_RUNS = 2
+# ngspice holds about 26 MB a run of the default 16-size grid, so 200 runs need about 5 GB.
+MOST_RUNS = 200
 
 
 class FitError(ValueError):
@@ -383,11 +386,16 @@ def plot(result, path):
     plt.close(figure)
 
 
+def check_runs(runs):
+    if isinstance(runs, bool) or not isinstance(runs, int) or not FEWEST_RUNS <= runs <= MOST_RUNS:
+        raise FitError(f"runs must be a whole number from {FEWEST_RUNS} to {MOST_RUNS}, not {runs}")
+    return runs
+
+
 def fit(device, runs, seed, corners, grid, out):
     """Fits every corner, then writes the TOML and plot of each only when all succeeded."""
     kit.check_device(device)
-    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 2:
-        raise FitError(f"runs must be a whole number of at least 2, not {runs}")
+    check_runs(runs)
     if isinstance(seed, bool) or not isinstance(seed, int):
         raise FitError(f"seed must be a whole number, not {seed!r}")
     for corner in corners:

@@ -53,6 +53,14 @@ def _check_inversion(inversion):
 # Pair sigma and least area
 # ------------------------------------------------------------------
 
+class RangeError(ValueError):
+    """A result that overflows or underflows a float, at the i_f it was computed for."""
+
+    def __init__(self, message, inversion):
+        super().__init__(message)
+        self.inversion = inversion
+
+
 def _bracket(avt_mv_um, abeta_pct_um, slope, inversion, temperature, form):
     """(A_VT/(n U_T))^2 F(i_f) + A_beta^2, in um^2 as fractions."""
     if not avt_mv_um > 0:
@@ -70,16 +78,32 @@ def pair_sigma(area_um2, avt_mv_um, abeta_pct_um, slope, inversion, temperature=
     """sigma(dI/I) of a 1:1 pair in percent, for a gate area of each device."""
     if not area_um2 > 0:
         raise ValueError(f"gate area must be above 0 um^2, not {area_um2}")
-    bracket = _bracket(avt_mv_um, abeta_pct_um, slope, inversion, temperature, form)
-    return 100.0 * math.sqrt(2.0 / area_um2 * bracket)
+    try:
+        bracket = _bracket(avt_mv_um, abeta_pct_um, slope, inversion, temperature, form)
+        sigma = 100.0 * math.sqrt(2.0 / area_um2 * bracket)
+    except (OverflowError, ZeroDivisionError):
+        sigma = math.nan
+    return _in_range(sigma, "pair sigma", inversion)
 
 
 def least_area(sigma_pct, avt_mv_um, abeta_pct_um, slope, inversion, temperature=300.0, form="ekv"):
     """Least gate area of each device, in um^2, for a pair sigma(dI/I) in percent."""
     if not sigma_pct > 0:
         raise ValueError(f"sigma must be above 0 %, not {sigma_pct}")
-    bracket = _bracket(avt_mv_um, abeta_pct_um, slope, inversion, temperature, form)
-    return 2.0 / (sigma_pct / 100.0) ** 2 * bracket
+    try:
+        bracket = _bracket(avt_mv_um, abeta_pct_um, slope, inversion, temperature, form)
+        area = 2.0 / (sigma_pct / 100.0) ** 2 * bracket
+    except (OverflowError, ZeroDivisionError):
+        area = math.nan
+    return _in_range(area, "least area", inversion)
+
+
+def _in_range(value, name, inversion):
+    # Extreme inputs overflow a square (OverflowError) or take it to 0 ahead
+    # of a division, and either one is reported as a result out of range.
+    if not (math.isfinite(value) and value > 0):
+        raise RangeError(f"the {name} at i_f {inversion:g} is not a finite number above 0", inversion)
+    return value
 
 
 def is_handout_example(avt_mv_um, abeta_pct_um, slope, sigma_pct):

@@ -2,7 +2,6 @@
 # prediction.py  predicted against Monte Carlo mirror sigma
 # ------------------------------------------------------------------
 
-import argparse
 import math
 import os
 import shutil
@@ -345,21 +344,9 @@ def table(fit, results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m thimo.prediction")
-    parser.add_argument("--device", required=True)
-    parser.add_argument("--copies", type=int, default=COPIES)
-    parser.add_argument("--seed", type=int, default=SEED)
-    parser.add_argument("--out", default="build/prediction")
-    parser.add_argument("--workers", type=int, default=None)
-    arguments = parser.parse_args(argv)
-    try:
-        fit, results = predict(arguments.device, POINTS, arguments.copies, arguments.seed, arguments.out,
-                               workers=arguments.workers)
-    except (PredictionError, ValueError, FileNotFoundError) as error:
-        print(f"prediction: {error}", file=sys.stderr)
-        return 1
-    print(table(fit, results))
-    return 0
+    from .cli import main as command
+
+    return command(["predict", *(sys.argv[1:] if argv is None else argv)])
 
 
 if __name__ == "__main__":

@@ -28,6 +28,8 @@ class Fit:
     n: float
     i_sq: float
     path: Path
+    widths: tuple = (0.0, math.inf)
+    lengths: tuple = (0.0, math.inf)
 
 
 @dataclass(frozen=True)
@@ -87,7 +89,14 @@ def read_fit(device, corner="tt", folder=FITS):
         raise SizeError(f"fit file {path} is for {data.get('device')!r}, not {device}")
     if values["avt"] <= 0 or values["abeta"] < 0 or values["n"] <= 0 or values["i_sq"] <= 0:
         raise SizeError(f"fit file {path} holds a coefficient out of range")
-    return Fit(device, corner, values["avt"], values["abeta"], values["n"], values["i_sq"] * 1e-9, path)
+    sizes = data.get("size", [])
+    try:
+        widths = [float(entry["w_um"]) for entry in sizes]
+        lengths = [float(entry["l_um"]) for entry in sizes]
+    except (TypeError, KeyError, ValueError):
+        raise SizeError(f"fit file {path} has a size without w_um and l_um") from None
+    grid = ((min(widths), max(widths)), (min(lengths), max(lengths))) if sizes else ((0.0, math.inf),) * 2
+    return Fit(device, corner, values["avt"], values["abeta"], values["n"], values["i_sq"] * 1e-9, path, *grid)
 
 
 # ------------------------------------------------------------------

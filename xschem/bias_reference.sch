@@ -15,22 +15,22 @@ C {opin.sym} -440 -480 0 0 {name=p3 lab=bp}
 C {opin.sym} -440 -440 0 0 {name=p4 lab=bn}
 T {pMOS mirror branch (bn)} -60 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=Mpm1_3
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=Mpm1_2
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=Mpm1_1
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -57,22 +57,22 @@ C {lab_pin.sym} 110 -400 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 110 -300 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 110 -200 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -400 0 0 {name=Mpm2_3
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -300 0 0 {name=Mpm2_2
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -200 0 0 {name=Mpm2_1
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -99,22 +99,22 @@ C {lab_pin.sym} 390 -400 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 390 -300 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 390 -200 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -400 0 0 {name=Mpm3_3
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -300 0 0 {name=Mpm3_2
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -200 0 0 {name=Mpm3_1
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -141,22 +141,22 @@ C {lab_pin.sym} 670 -400 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 670 -300 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 670 -200 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -400 0 0 {name=Mpm4_3
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -300 0 0 {name=Mpm4_2
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -200 0 0 {name=Mpm4_1
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -192,22 +192,22 @@ C {lab_pin.sym} 20 -460 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -140 0 0 {name=l26 sig_type=std_logic lab=bn}
 T {pMOS diode branch (bp)} 1220 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -400 0 0 {name=Mpd1_3
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -300 0 0 {name=Mpd1_2
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -200 0 0 {name=Mpd1_1
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -234,22 +234,22 @@ C {lab_pin.sym} 1390 -400 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1390 -300 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1390 -200 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -400 0 0 {name=Mpd2_3
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -300 0 0 {name=Mpd2_2
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -200 0 0 {name=Mpd2_1
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -276,22 +276,22 @@ C {lab_pin.sym} 1670 -400 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1670 -300 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1670 -200 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1840 -400 0 0 {name=Mpd3_3
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1840 -300 0 0 {name=Mpd3_2
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1840 -200 0 0 {name=Mpd3_1
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -318,22 +318,22 @@ C {lab_pin.sym} 1950 -400 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1950 -300 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1950 -200 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 -400 0 0 {name=Mpd4_3
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 -300 0 0 {name=Mpd4_2
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 -200 0 0 {name=Mpd4_1
-L=20
-W=2.2
+L=19.64
+W=2.17
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -714,3 +714,4 @@ N 660 320 750 320 {lab=vss}
 C {lab_pin.sym} 660 260 0 1 {name=l105 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 660 380 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 750 320 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {sizes written by thimo size from designs/osc.yaml} -440 -760 0 0 0.3 0.3 {}

@@ -14,52 +14,52 @@ C {iopin.sym} -440 -520 0 0 {name=p2 lab=vss}
 T {series string, bodies on vss} -60 -620 0 0 0.4 0.4 {}
 T {Rt1 to Rt10} -60 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -400 2 1 {name=Rt1
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -300 2 1 {name=Rt2
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 2 1 {name=Rt3
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 2 1 {name=Rt4
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 2 1 {name=Rt5
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 2 1 {name=Rt6
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 2 1 {name=Rt7
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 2 1 {name=Rt8
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 2 1 {name=Rt9
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 2 1 {name=Rt10
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -117,52 +117,52 @@ C {lab_pin.sym} 0 560 0 1 {name=l11 sig_type=std_logic lab=r10}
 C {lab_pin.sym} -50 560 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {Rt11 to Rt20} 220 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 -400 2 1 {name=Rt11
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 -300 2 1 {name=Rt12
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 -200 2 1 {name=Rt13
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 -100 2 1 {name=Rt14
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 0 2 1 {name=Rt15
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 100 2 1 {name=Rt16
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 200 2 1 {name=Rt17
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 300 2 1 {name=Rt18
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 400 2 1 {name=Rt19
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 500 2 1 {name=Rt20
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -220,52 +220,52 @@ C {lab_pin.sym} 280 560 0 1 {name=l23 sig_type=std_logic lab=r20}
 C {lab_pin.sym} 230 560 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Rt21 to Rt30} 500 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 -400 2 1 {name=Rt21
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 -300 2 1 {name=Rt22
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 -200 2 1 {name=Rt23
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 -100 2 1 {name=Rt24
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 0 2 1 {name=Rt25
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 100 2 1 {name=Rt26
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 200 2 1 {name=Rt27
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 300 2 1 {name=Rt28
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 400 2 1 {name=Rt29
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 500 2 1 {name=Rt30
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -323,52 +323,52 @@ C {lab_pin.sym} 560 560 0 1 {name=l35 sig_type=std_logic lab=r30}
 C {lab_pin.sym} 510 560 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {Rt31 to Rt40} 780 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -400 2 1 {name=Rt31
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -300 2 1 {name=Rt32
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -200 2 1 {name=Rt33
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -100 2 1 {name=Rt34
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 0 2 1 {name=Rt35
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 100 2 1 {name=Rt36
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 200 2 1 {name=Rt37
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 300 2 1 {name=Rt38
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 400 2 1 {name=Rt39
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 500 2 1 {name=Rt40
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -426,52 +426,52 @@ C {lab_pin.sym} 840 560 0 1 {name=l47 sig_type=std_logic lab=r40}
 C {lab_pin.sym} 790 560 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {Rt41 to Rt50} 1060 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -400 2 1 {name=Rt41
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -300 2 1 {name=Rt42
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -200 2 1 {name=Rt43
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -100 2 1 {name=Rt44
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 0 2 1 {name=Rt45
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 100 2 1 {name=Rt46
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 200 2 1 {name=Rt47
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 300 2 1 {name=Rt48
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 400 2 1 {name=Rt49
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 500 2 1 {name=Rt50
-L=150
+L=149.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -527,3 +527,4 @@ C {lab_pin.sym} 1120 350 0 1 {name=l57 sig_type=std_logic lab=r48}
 C {lab_pin.sym} 1120 450 0 1 {name=l58 sig_type=std_logic lab=r49}
 C {lab_pin.sym} 1120 560 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1070 560 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {sizes written by thimo size from designs/osc.yaml} -440 -760 0 0 0.3 0.3 {}

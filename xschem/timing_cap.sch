@@ -14,8 +14,8 @@ C {iopin.sym} -440 -520 0 0 {name=p2 lab=vss}
 T {MIM capacitor, top plate on ramp} -60 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=Ct
 model=cap_mim_m3_1
-W=15.42
-L=15.42
+W=15.62
+L=15.62
 MF=1
 spiceprefix=X
 }
@@ -23,3 +23,4 @@ N 0 -430 0 -460 {lab=ramp}
 N 0 -370 0 -340 {lab=vss}
 C {lab_pin.sym} 0 -460 0 1 {name=l1 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 0 -340 0 1 {name=l2 sig_type=std_logic lab=vss}
+T {sizes written by thimo size from designs/osc.yaml} -440 -760 0 0 0.3 0.3 {}

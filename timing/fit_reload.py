@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from thimo import fit, kit  # noqa: E402
 
-OUT = ROOT / "build" / "bench" / "fit_reload"
+OUT = ROOT / "build" / "timing" / "fit_reload"
 
 
 class Parser(argparse.ArgumentParser):

@@ -1,0 +1,279 @@
+# ------------------------------------------------------------------
+# test_sizing.py  thimo size on the oscillator design
+# ------------------------------------------------------------------
+
+import math
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+import yaml
+
+from thimo import design as design_file
+from thimo import kit, schematic, sizing
+from thimo.size import SizeError, read_fit
+
+ROOT   = Path(__file__).resolve().parent.parent
+CASES  = Path(__file__).resolve().parent / "cases" / "size"
+DESIGN = ROOT / "designs" / "osc.yaml"
+RAMP   = CASES / "ramp.toml"
+PMOS   = "pfet_g5v0d10v5"
+NMOS   = "nfet_g5v0d10v5"
+
+
+def design():
+    return design_file.load(DESIGN)
+
+
+def tree(tmp_path):
+    """A copy of the sources that size reads and writes."""
+    for folder in ("xschem", "layout", "fits", "designs"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return tmp_path
+
+
+def snapshot(root):
+    return {path: path.read_bytes() for path in sorted(Path(root).rglob("*"))
+            if path.is_file() and "build" not in path.parts}
+
+
+# ------------------------------------------------------------------
+# Hand calculations
+# ------------------------------------------------------------------
+
+def test_bank_against_the_mirror_formula():
+    # ratio target 1.26 % / (1 + 2/sqrt(78)) = 1.0271 %, tighter than 1.2 % / 0.9
+    target = 1.26 / (1 + 2 / math.sqrt(78))
+    single = target / math.sqrt(1 / 8 + 1 / 2)
+    # (11.8882 mV um / (1.829 x 25.864 mV))^2 ln(6.6)/5.6 + 0.015408^2, in um^2
+    bracket = (11.8882 / (1.829 * 25.864)) ** 2 * math.log(6.6) / 5.6 + 0.015408 ** 2
+    area = 2 / (math.sqrt(2) * single / 100) ** 2 * bracket
+    fit = read_fit(PMOS)
+    found, ladder = sizing.bank_ladder(design(), fit, 0.9)
+    unit = ladder[0]
+    assert found == pytest.approx(target, rel=1e-4)
+    assert area == pytest.approx(127.3, rel=0.01)
+    assert area <= unit.area <= area * 1.01
+    # aspect from I_u = i_f I_SQ W/L: 10 nA / (5.6 x 48.4827 nA)
+    assert unit.aspect == pytest.approx(10 / (5.6 * 48.4827), rel=0.005)
+    assert unit.series == 3
+
+
+def test_offset_against_the_comparator_hand_calculation():
+    # comparator datasheet, section 2.1: 30 and 12 um2 at 31 nA give 3.57 mV
+    pair = sizing.Unit(PMOS, 6.0, 5.0)
+    load = sizing.Unit(NMOS, 0.6, 20.0)
+    sigma = sizing.offset(read_fit(PMOS), read_fit(NMOS), 31e-9, pair, load, 1)
+    assert sigma == pytest.approx(3.57, rel=0.01)
+
+
+def test_resistor_against_the_sheet_resistance():
+    # 325 ohm/sq over 0.32615 um x 150.247 um at 27 C with TC1 0.514e-3 from 30 C,
+    # and a head of 345.8312 ohm um / (0.32615 + 0.1558) um, fifty times
+    body = 325 * (1 + 0.514e-3 * (27 - 30)) * 150.247 / 0.32615
+    head = 345.8312 / (0.32615 + 0.1558)
+    terms = kit.resistor_terms()
+    assert 50 * sizing.segment_resistance(terms, 150.0) == pytest.approx(50 * (body + head), rel=1e-5)
+    assert 50 * (body + head) == pytest.approx(7.509e6, rel=2e-4)
+
+
+def test_resistor_length_meets_the_threshold():
+    terms = kit.resistor_terms()
+    total, length = sizing.resistor_length(design(), terms)
+    assert total == pytest.approx(0.6 / 80e-9)
+    assert 50 * sizing.segment_resistance(terms, length) == pytest.approx(total, rel=2e-4)
+
+
+def test_cap_side_from_the_ramp():
+    ramp = sizing.read_ramp(RAMP)
+    terms = kit.mim_terms()
+    resistance = 50 * sizing.segment_resistance(kit.resistor_terms(), 150.0)
+    side, ramp_capacitance, mim = sizing.cap_side(design(), terms, ramp, resistance, resistance)
+    # (16.393 us - dead time) x I_c / V_th, less the node's share, over 2 fF/um2
+    period = 1 / 61e3
+    charge = 0.6011 / 0.04097e6
+    dead = 16.37e-6 - charge
+    wanted = (period - dead) * 20e-9 / 0.6011 - (20e-9 / 0.04097e6 - 484.8e-15)
+    assert mim == pytest.approx(wanted, rel=1e-6)
+    assert side == pytest.approx(math.sqrt(wanted / 2e-15) - 0.15, abs=0.006)
+
+
+# ------------------------------------------------------------------
+# Targets just past what the limits allow
+# ------------------------------------------------------------------
+
+def largest_bank(fit):
+    # three 20 um devices at the held aspect
+    aspect = 10e-9 / (5.6 * fit.i_sq)
+    width = math.floor(60 * aspect / 0.01) * 0.01
+    unit = sizing.Unit(PMOS, width, round(width / aspect / 3, 2), 3)
+    return sizing.bank_sigma(fit, unit, 10e-9, [8, 2])
+
+
+@pytest.mark.parametrize("margin, reached", [(1.02, True), (0.98, False)])
+def test_bank_target_at_the_limit(margin, reached):
+    fit = read_fit(PMOS)
+    headroom = 1 + 2 / math.sqrt(78)
+    bank = replace(design().bank, sigma_row=largest_bank(fit) * headroom * margin)
+    case = replace(design(), bank=bank)
+    if reached:
+        target, ladder = sizing.bank_ladder(case, fit, 0.9)
+        assert ladder[0].l <= 20.0
+    else:
+        with pytest.raises(SizeError, match="no unit"):
+            sizing.bank_ladder(case, fit, 0.9)
+
+
+def test_comparator_target_out_of_reach():
+    shares = dict(design().shares, comparator=0.01)
+    with pytest.raises(SizeError, match="no pair and load"):
+        sizing.comparator_check(replace(design(), shares=shares), read_fit(PMOS), read_fit(NMOS), 0.9, "unused")
+
+
+def test_frequency_within_the_dead_time():
+    ramp = sizing.read_ramp(RAMP)
+    case = replace(design(), frequency=1 / (2 * ramp.dead_time) * 1.001)
+    with pytest.raises(SizeError, match="dead time"):
+        sizing.cap_side(case, kit.mim_terms(), ramp, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("margin, fits", [(1.001, True), (0.999, False)])
+def test_cap_side_limit(margin, fits):
+    # the frequency at which the MIM side reaches 30 um, with the node and dead time of the recorded run
+    ramp = sizing.read_ramp(RAMP)
+    ramp_capacitance = 2e-15 * 30.15 ** 2 + ramp.node_capacitance
+    period = ramp.dead_time + ramp_capacitance * ramp.vth / ramp.charge_current
+    case = replace(design(), frequency=margin / (2 * period))
+    if fits:
+        side, _, _ = sizing.cap_side(case, kit.mim_terms(), ramp, 1.0, 1.0)
+        assert 29.9 <= side <= 30.0
+    else:
+        with pytest.raises(SizeError, match="outside 2 to 30 um"):
+            sizing.cap_side(case, kit.mim_terms(), ramp, 1.0, 1.0)
+
+
+# ------------------------------------------------------------------
+# Counts and rows
+# ------------------------------------------------------------------
+
+def test_common_centroid_rows():
+    rows = sizing.common_centroid_rows({"ith": 8, "ich": 2})
+    assert rows == [["ith", "ith", "ich", "ith", "ith"]] * 2
+
+
+@pytest.mark.parametrize("counts", [{"ith": 7, "ich": 2}, {"ith": 6, "ich": 2}])
+def test_counts_without_a_centroid(counts):
+    with pytest.raises(SizeError, match="ith|centroid"):
+        sizing.common_centroid_rows(counts)
+
+
+def test_pair_needs_two_units(tmp_path):
+    text = DESIGN.read_text().replace("[[M1a, M1b], [M2a, M2b]]", "[[M1a], [M2a]]")
+    path = tmp_path / "osc.yaml"
+    path.write_text(text)
+    with pytest.raises(design_file.DesignError, match="at least two units"):
+        design_file.load(path)
+
+
+# ------------------------------------------------------------------
+# Schematic edits
+# ------------------------------------------------------------------
+
+SHEET = "C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -280 0 0 {name=M1\nL=5\nW=6\nnf=1 mult=1\n}\n" \
+        "C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -80 0 0 {name=M10\nL=5\nW=6\nnf=1 mult=1\n}\n"
+
+
+def test_write_by_instance_name():
+    text = schematic.write(SHEET, {"M1": {"W": 2.5, "L": 0.94}})
+    assert schematic.read(text, "M1", ["W", "L"]) == {"W": 2.5, "L": 0.94}
+    assert schematic.read(text, "M10", ["W", "L"]) == {"W": 6.0, "L": 5.0}
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"M2": {"W": 1}}, "no instance M2"),
+    ({"M1": {"MF": 2}}, "no single MF"),
+])
+def test_write_refuses(sizes, message):
+    with pytest.raises(schematic.SchematicError, match=message):
+        schematic.write(SHEET, sizes)
+
+
+def test_instance_drawn_twice():
+    with pytest.raises(schematic.SchematicError, match="drawn 2 times"):
+        schematic.read(SHEET + SHEET, "M1", ["W"])
+
+
+# ------------------------------------------------------------------
+# Whole command on a copy of the sources
+# ------------------------------------------------------------------
+
+def test_size_twice_gives_the_same_files(tmp_path):
+    root = tree(tmp_path)
+    lines = []
+    sizing.size(root / "designs" / "osc.yaml", root, ramp_file=RAMP, echo=lines.append)
+    first = snapshot(root)
+    again = []
+    sizing.size(root / "designs" / "osc.yaml", root, ramp_file=RAMP, echo=again.append)
+    assert snapshot(root) == first
+    assert all(line.startswith("unchanged") for line in again if line.startswith(("wrote", "unchanged")))
+    placement = yaml.safe_load((root / "layout" / "placement.yaml").read_text())
+    assert placement["charge_mirror"]["outputs"] == {"ith": 8, "ich": 2}
+    assert (root / "layout" / "placement.yaml").read_text().startswith("# generated by thimo size")
+    for cell in ("bias_reference", "comparator", "threshold_resistor", "timing_cap"):
+        assert "sizes written by thimo size" in (root / "xschem" / f"{cell}.sch").read_text()
+
+
+# ------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------
+
+BAD = [
+    ("  frequency_khz:     30.5\n", "", "missing key frequency_khz"),
+    ("  sigma_f_pct:       1.6\n", "  sigma_f_pct:       1.6\n  colour:            red\n", "unknown key colour"),
+    ("frequency_khz:     30.5", "frequency_khz:     30.5x", "not a number: '30.5x'"),
+    ("frequency_khz:     30.5", "frequency_khz:     .inf", "not a number: inf"),
+    ("sigma_row_pct: 1.26", "sigma_row_pct: 0.5", "needs .* um2 a unit"),
+    ("sigma_f_pct:       1.6", "sigma_f_pct:       1.5", "over the sigma_f_pct target 1.5"),
+    ("  device:        pfet_g5v0d10v5", "  device:        nokit", "'nokit' is not a device of the kit"),
+    ("    device: nfet_g5v0d10v5", "    device: nokit", "'nokit' is not a device of the kit"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", BAD)
+def test_bad_design_writes_nothing(tmp_path, capsys, old, new, message):
+    from thimo.cli import main
+
+    root = tree(tmp_path)
+    path = root / "designs" / "osc.yaml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    before = snapshot(root)
+    assert main(["size", str(path), "--root", str(root), "--ramp", str(RAMP)]) == 1
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1
+    assert error.startswith("thimo size: ")
+    assert __import__("re").search(message, error)
+    assert snapshot(root) == before
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("period_us = [", "garbled"),
+    ("period_us = 16.37\n", "vth_v"),
+    ("period_us = -16.37\nvth_v = 0.6\n", "period_us"),
+])
+def test_bad_ramp_file(tmp_path, text, message):
+    path = tmp_path / "ramp.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SizeError, match=message):
+        sizing.read_ramp(path)
+
+
+def test_missing_design(tmp_path, capsys):
+    from thimo.cli import main
+
+    assert main(["size", str(tmp_path / "none.yaml"), "--root", str(tmp_path)]) == 1
+    assert "none.yaml not found" in capsys.readouterr().err

@@ -62,15 +62,31 @@ stands in `signoff/pending`, and it is what CI accepts while rows are pending.
 | Command | Function |
 |---|---|
 | `thimo layout [PLACEMENT] [--out FOLDER]` | draws every cell of the placement file into GDS (default `layout/placement.yaml` into `build/gds/`) |
-| `thimo area --avt A --abeta B --n N --sigma S --if I...` | least gate area of a 1:1 pair at each inversion level, in the EKV and the simpler form (`--temp`, `--format csv`, `--plot FILE.png`) |
-| `thimo fit --device D [--runs 40] [--seed 7] [--corner tt ...] [--grid FILE]` | fixed-seed pair Monte Carlo over a W and L grid in one deck a corner, fitting A_VT, A_beta, n and I_SQ into `build/fit/DEVICE_CORNER.toml` with a Pelgrom plot |
-| `thimo size` | not written yet |
-| `python3 -m thimo.prediction --device D [--copies 200] [--seed 11]` | sizes a 1:1 mirror for a 2 % pair sigma at i_f 0.05, 1, 3, 10 and 100 from the committed fit, runs all of them in one Monte Carlo deck, and prints predicted against simulated sigma in both forms |
+| `thimo area --avt A --abeta B --n N --sigma S --if I...` | least gate area of a 1:1 pair at each inversion level, in the EKV and the simpler form (`--temp`, `--format csv`, `--plot FILE.png`), refusing a value that is not finite or that gives an area outside the float range |
+| `thimo fit --device D [--runs 40] [--seed 7] [--corner tt ...] [--grid FILE]` | fixed-seed pair Monte Carlo over a W and L grid in one deck a corner, fitting A_VT, A_beta, n and I_SQ into `build/fit/DEVICE_CORNER.toml` with a Pelgrom plot, at 2 to 200 runs (about 5 GB of ngspice memory at 200 runs of the default grid) |
+| `thimo size [designs/osc.yaml] [--root DIR] [--ramp FILE]` | sizes the oscillator from its design file to a fixed point of ramp runs at TT and writes the sizes into the drawn schematics by instance name, `layout/placement.yaml` and, through its generator, `xschem/charge_mirror.sch` (`make size`); `--ramp` takes recorded ramp figures in place of the runs |
+| `thimo predict --device D [--copies 200] [--seed 11]` | sizes a 1:1 mirror for a 2 % pair sigma at i_f 0.05, 1, 3, 10 and 100 from the committed fit, runs the copies of each (at least 2) in fixed-seed Monte Carlo decks of fewer than 1000 kit devices, and prints predicted against simulated sigma in both forms (`--out`, `--workers`) |
 
 `thimo layout` refuses a placement with a missing or unknown key, a size
 outside the kit's limits (W 0.42 to 100 um, L 0.5 to 20 um), a unit count
 below 1, or devices that do not share one centroid within 0.01 um. It then
 prints one line and writes nothing.
+
+`thimo size` reads A_VT, A_beta, n and I_SQ from the committed fits. For the
+charge mirror it holds the inversion level of the design file, because the
+gate line `bp` also biases the comparator tail and every starved gate, and
+takes the least unit area that meets the ratio share and the mirror's own
+40-sample row with two standard errors to spare. For the comparator it
+searches the inversion levels of the input pair and the load for the least
+gate area that meets the offset share, with two units a side. Each pick is
+checked by operating points of the candidate units: the charge mirror's
+ratio error at every corner and temperature and at 2.7 V, and the headroom
+of the pair and its tail at 2.7 V, ss and -40 C. R_t follows from the kit's
+resistor model, and the MIM side from a ramp run of the whole oscillator at
+TT, repeated until a pass changes no size. A missing or unknown key, a
+garbled number, a device that is not in the kit or a target that no size
+within the kit's limits and the fitted grid meets gets a one-line error, and
+no file is written.
 
 ## 4. Repository
 
@@ -78,9 +94,10 @@ prints one line and writes nothing.
 |---|---|
 | `thimo/` | the package, with the layout primitives in `thimo/layout/` |
 | `xschem/` | schematics, symbols and `xschemrc`; `charge_mirror.sch` is typed out by `make_charge_mirror.py`, and every other cell (`bias_reference`, `threshold_resistor`, `timing_cap`, `comparator`, `reset_latch`, `toggle` and the top cell `osc`) is drawn |
-| `layout/placement.yaml` | unit sizes and placement of the mirror arrays |
+| `designs/osc.yaml` | targets and design choices of the oscillator, read by `thimo size` |
+| `layout/placement.yaml` | unit sizes and placement of the mirror arrays, written by `thimo size` |
 | `fits/` | committed fits, each naming the command that made it |
-| `bench/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
+| `timing/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
 | `benches/` | ngspice benches run by `signoff` (`tran` and `line` of the specification, `mirror`, `bias`, `comparator`, and `hand`, the operating points behind the datasheets' hand calculations), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
 | `signoff/` | `osc.toml`, the locked `osc.limits.toml` and `pending` |
 | `tests/` | pytest files, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
