@@ -23,7 +23,7 @@ Xdut  vdd 0 clk osc
 Cload clk 0 100f
 
 * same integration settings as the tran bench
-.option method=gear trtol=1
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -17,12 +17,12 @@ Xdut  vdd 0 clk osc
 Cload clk 0 100f
 
 * Gear integration, because trapezoidal ringing on the supply current
-* corrupts its integral. With the default truncation tolerance, and
-* with trtol=1 at a 60 ns step, ngspice at times settled both latches
-* of the toggle in their other state within one step as pd fell, which
-* shows as a missed or doubled toggle. At 50 ns this is left at fs and
-* 85 C, where the run prints no figure.
-.option method=gear trtol=1
+* corrupts its integral. The Newton tolerance is tightened to 1e-4,
+* because at the default ngspice at times accepted a step in which both
+* latches of the toggle had settled in their other state as pd fell, a
+* state that no device can drive there, which shows as a missed or
+* doubled toggle at fs and in some Monte Carlo samples.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
