@@ -55,11 +55,12 @@ print drop_mv vth_source_0 vth_source_82 body_factor current_ratio local_slope
 * Comparator at balance
 * ------------------------------------------------------------------
 
-let gm_pair_us = @m.xdut.xm2.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e6
-let gm_load_us = @m.xdut.xm4.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e6
-let pair_na = @m.xdut.xm2.msky130_fd_pr__pfet_g5v0d10v5[id]*1e9
-let c_o1_ff = (@m.xdut.xm2.msky130_fd_pr__pfet_g5v0d10v5[capbd] + @m.xdut.xm2.msky130_fd_pr__pfet_g5v0d10v5[cgdo] + @m.xdut.xm4.msky130_fd_pr__nfet_g5v0d10v5[capbd] + @m.xdut.xm4.msky130_fd_pr__nfet_g5v0d10v5[cgdo] + @m.xdut.xm5.msky130_fd_pr__nfet_g5v0d10v5[cgg])*1e15
-let c_d1_ff = (@m.xdut.xm3.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xdut.xm4.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xdut.xm3.msky130_fd_pr__nfet_g5v0d10v5[capbd] + @m.xdut.xm1.msky130_fd_pr__pfet_g5v0d10v5[capbd] + @m.xdut.xm1.msky130_fd_pr__pfet_g5v0d10v5[cgdo])*1e15
+* pair and load are two units a side, so their figures are sums
+let gm_pair_us = (@m.xdut.xm2a.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xdut.xm2b.msky130_fd_pr__pfet_g5v0d10v5[gm])*1e6
+let gm_load_us = (@m.xdut.xm4a.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xdut.xm4b.msky130_fd_pr__nfet_g5v0d10v5[gm])*1e6
+let pair_na = (@m.xdut.xm2a.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xm2b.msky130_fd_pr__pfet_g5v0d10v5[id])*1e9
+let c_o1_ff = (@m.xdut.xm2a.msky130_fd_pr__pfet_g5v0d10v5[capbd] + @m.xdut.xm2b.msky130_fd_pr__pfet_g5v0d10v5[capbd] + @m.xdut.xm2a.msky130_fd_pr__pfet_g5v0d10v5[cgdo] + @m.xdut.xm2b.msky130_fd_pr__pfet_g5v0d10v5[cgdo] + @m.xdut.xm4a.msky130_fd_pr__nfet_g5v0d10v5[capbd] + @m.xdut.xm4b.msky130_fd_pr__nfet_g5v0d10v5[capbd] + @m.xdut.xm4a.msky130_fd_pr__nfet_g5v0d10v5[cgdo] + @m.xdut.xm4b.msky130_fd_pr__nfet_g5v0d10v5[cgdo] + @m.xdut.xm5.msky130_fd_pr__nfet_g5v0d10v5[cgg])*1e15
+let c_d1_ff = (@m.xdut.xm3a.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xdut.xm3b.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xdut.xm4a.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xdut.xm4b.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xdut.xm3a.msky130_fd_pr__nfet_g5v0d10v5[capbd] + @m.xdut.xm3b.msky130_fd_pr__nfet_g5v0d10v5[capbd] + @m.xdut.xm1a.msky130_fd_pr__pfet_g5v0d10v5[capbd] + @m.xdut.xm1b.msky130_fd_pr__pfet_g5v0d10v5[capbd] + @m.xdut.xm1a.msky130_fd_pr__pfet_g5v0d10v5[cgdo] + @m.xdut.xm1b.msky130_fd_pr__pfet_g5v0d10v5[cgdo])*1e15
 let vth_m5 = @m.xdut.xm5.msky130_fd_pr__nfet_g5v0d10v5[vth]
 print gm_pair_us gm_load_us pair_na c_o1_ff c_d1_ff vth_m5
 
