@@ -237,6 +237,8 @@ BAD = [
     ("sigma_f_pct:       1.6", "sigma_f_pct:       1.5", "over the sigma_f_pct target 1.5"),
     ("  device:        pfet_g5v0d10v5", "  device:        nokit", "'nokit' is not a device of the kit"),
     ("    device: nfet_g5v0d10v5", "    device: nokit", "'nokit' is not a device of the kit"),
+    ("  offset_row_mv:   6\n", "", "missing key offset_row_mv"),
+    ("offset_row_mv:   6", "offset_row_mv:   -6", "offset_row_mv -6 is out of range"),
 ]
 
 
@@ -277,3 +279,23 @@ def test_missing_design(tmp_path, capsys):
 
     assert main(["size", str(tmp_path / "none.yaml"), "--root", str(tmp_path)]) == 1
     assert "none.yaml not found" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Tighter of share and row, in both orders
+# ------------------------------------------------------------------
+
+HEADROOM = 1 + 2 / math.sqrt(78)
+
+
+@pytest.mark.parametrize("row, expected", [(6.0, 6.0 / HEADROOM), (100.0, 0.6 * 1.0 / 0.9 * 10)])
+def test_comparator_target_takes_the_tighter(row, expected):
+    case = replace(design(), comparator=replace(design().comparator, offset_row=row))
+    assert sizing.comparator_target(case, 0.9) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("row, share, expected", [(1.26, 1.2, 1.26 / HEADROOM), (100.0, 1.2, 1.2 / 0.9)])
+def test_bank_target_takes_the_tighter(row, share, expected):
+    case = replace(design(), bank=replace(design().bank, sigma_row=row),
+                   shares=dict(design().shares, charge_mirror=share))
+    assert sizing.bank_target(case, 0.9) == pytest.approx(expected, rel=1e-9)

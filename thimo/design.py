@@ -35,6 +35,7 @@ class Bank:
 class Pairs:
     schematic: str
     current: float
+    offset_row: float
     pair_device: str
     pair_sides: tuple
     load_device: str
@@ -156,7 +157,7 @@ def _bank(entry):
 
 def _comparator(entry):
     where = "comparator"
-    _table(entry, where, ["schematic", "pair_current_na", "pair", "load"])
+    _table(entry, where, ["schematic", "pair_current_na", "offset_row_mv", "pair", "load"])
     pair = _table(entry["pair"], f"{where}.pair", ["device", "sides"])
     load = _table(entry["load"], f"{where}.load", ["device", "sides"])
     pair_sides = _sides(pair["sides"], f"{where}.pair.sides")
@@ -166,6 +167,7 @@ def _comparator(entry):
     return Pairs(
         schematic=_name(entry["schematic"], f"{where}.schematic"),
         current=_number(entry["pair_current_na"], f"{where}.pair_current_na", high=1e4) * 1e-9,
+        offset_row=_number(entry["offset_row_mv"], f"{where}.offset_row_mv", high=1e3),
         pair_device=_device(pair["device"], f"{where}.pair.device", DEVICES),
         pair_sides=pair_sides,
         load_device=_device(load["device"], f"{where}.load.device", DEVICES),

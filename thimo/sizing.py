@@ -327,9 +327,16 @@ def headroom_deck(design, candidates):
     return "\n".join(lines), names
 
 
+def comparator_target(design, factor):
+    """The tighter of the offset share of f and the cell's own offset row with two standard errors to spare."""
+    share = design.shares["comparator"] / 100.0 / factor * design.threshold * 1e3
+    row = design.comparator.offset_row / _estimate_headroom(design.samples)
+    return min(share, row)
+
+
 def comparator_check(design, pair_fit, load_fit, factor, folder):
     """Least-area pair and load that keep the pair and tail in saturation over the input range."""
-    target = design.shares["comparator"] / 100.0 / factor * design.threshold * 1e3
+    target = comparator_target(design, factor)
     candidates = comparator_candidates(design, pair_fit, load_fit, target)
     if not candidates:
         raise SizeError(f"comparator: no pair and load within the fitted grid and the kit's limits reach an "
@@ -640,8 +647,10 @@ def _pass(design, fits, ramp, terms, root, folder, echo):
     sigma_offset = offset(pair_fit, nfit, design.comparator.current, pair, load, units)
     actual_pair = design.comparator.current / (pair_fit.i_sq * pair.aspect * units)
     actual_load = design.comparator.current / (nfit.i_sq * load.aspect * units)
+    share = design.shares["comparator"] / 100.0 / factor * design.threshold * 1e3
     echo(f"  comparator: offset target {offset_target:.3f} mV (share {design.shares['comparator']:g} % of f over "
-         f"{factor:.3f}, of V_th {design.threshold:g} V)")
+         f"{factor:.3f} of V_th {design.threshold:g} V is {share:.3f} mV, row {design.comparator.offset_row:g} mV "
+         f"over {_estimate_headroom(design.samples):.3f} for {design.samples} samples)")
     echo(f"    pair {units} x {pair.w:g}/{pair.l:g} um a side, i_f {actual_pair:.3g}, gm/ID "
          f"{gm_over_id(pair_fit, actual_pair):.3g} /V; load {units} x {load.w:g}/{load.l:g} um a side, "
          f"i_f {actual_load:.3g}, gm/ID {gm_over_id(nfit, actual_load):.3g} /V; offset {sigma_offset:.3f} mV; "

@@ -37,8 +37,8 @@ C {lab_pin.sym} 120 -400 0 0 {name=l2 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 270 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -340 0 0 {name=l4 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -280 0 0 {name=M1a
-L=0.94
-W=5.37
+L=1.43
+W=6.12
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -48,8 +48,8 @@ N 20 -280 110 -280 {lab=tail}
 C {lab_pin.sym} -40 -280 0 0 {name=l5 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 110 -280 0 1 {name=l6 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -280 0 0 {name=M2a
-L=0.94
-W=5.37
+L=1.43
+W=6.12
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -70,8 +70,8 @@ N 320 -190 320 -130 {lab=o1}
 C {lab_pin.sym} 20 -190 0 0 {name=l9 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 320 -190 0 1 {name=l10 sig_type=std_logic lab=o1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 -100 0 1 {name=M3a
-L=5.18
-W=0.52
+L=8.96
+W=0.5
 nf=1 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -80,8 +80,8 @@ N 20 -100 -70 -100 {lab=vss}
 N 20 -70 20 -40 {lab=vss}
 C {lab_pin.sym} -70 -100 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=M4a
-L=5.18
-W=0.52
+L=8.96
+W=0.5
 nf=1 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -363,8 +363,8 @@ C {lab_pin.sym} 1910 -200 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1910 -100 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {second units of the pair and the load} -340 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 200 0 0 {name=M1b
-L=0.94
-W=5.37
+L=1.43
+W=6.12
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -378,8 +378,8 @@ C {lab_pin.sym} -200 200 0 1 {name=l102 sig_type=std_logic lab=tail}
 N -280 230 -200 230 {lab=d1}
 C {lab_pin.sym} -200 230 0 1 {name=l103 sig_type=std_logic lab=d1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=M2b
-L=0.94
-W=5.37
+L=1.43
+W=6.12
 nf=1 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -393,8 +393,8 @@ C {lab_pin.sym} 100 200 0 1 {name=l106 sig_type=std_logic lab=tail}
 N 20 230 100 230 {lab=o1}
 C {lab_pin.sym} 100 230 0 1 {name=l107 sig_type=std_logic lab=o1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 400 0 0 {name=M3b
-L=5.18
-W=0.52
+L=8.96
+W=0.5
 nf=1 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -408,8 +408,8 @@ C {lab_pin.sym} -200 400 0 1 {name=l110 sig_type=std_logic lab=vss}
 N -280 430 -200 430 {lab=vss}
 C {lab_pin.sym} -200 430 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=M4b
-L=5.18
-W=0.52
+L=8.96
+W=0.5
 nf=1 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X

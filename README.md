@@ -78,7 +78,8 @@ gate line `bp` also biases the comparator tail and every starved gate, and
 takes the least unit area that meets the ratio share and the mirror's own
 40-sample row with two standard errors to spare. For the comparator it
 searches the inversion levels of the input pair and the load for the least
-gate area that meets the offset share, with two units a side. Each pick is
+gate area that meets the tighter of the offset share and the cell's own
+6 mV row with the same two standard errors, with two units a side. Each pick is
 checked by operating points of the candidate units: the charge mirror's
 ratio error at every corner and temperature and at 2.7 V, and the headroom
 of the pair and its tail at 2.7 V, ss and -40 C. R_t follows from the kit's
