@@ -15,11 +15,17 @@ to carry the same current. The pMOS gate line ``bp`` biases the charge mirror,
 the comparator tail and every starved pull-up of the oscillator. The nMOS gate
 line ``bn`` biases every starved pull-down.
 
-The pMOS mirror is built from the charge mirror's own unit, a series stack of
-three ``pfet_g5v0d10v5`` devices of W = 2.2 um and L = 20 um. Each branch has
-four units, so a branch current of 40 nA puts 10 nA into every unit of the
-charge mirror that shares ``bp``. The nMOS bulks are on ``vss``, because the
-5 V nMOS has no isolated well in this design.
+The pMOS mirror is built from the unit of the charge mirror, a series stack
+of three ``pfet_g5v0d10v5`` devices of W = 2.17 um and L = 19.64 um, so a
+stack is 58.92 um long. These sizes are written by
+``thimo size designs/osc.yaml`` into the eight stacks of this schematic as
+well as into the charge mirror. The design file holds the inversion level of
+the bank at i_f = 5.6 instead of trading it for area, because ``bp`` also
+biases the comparator tail and every starved gate. A stack has
+W/L = 2.17/58.92 = 0.0368, against 0.0367 for the earlier hand-sized unit of
+2.2 x 20 um. Each branch has four units, so a branch current of 40 nA puts
+10 nA into every unit of the charge mirror that shares ``bp``. The nMOS bulks
+are on ``vss``, because the 5 V nMOS has no isolated well in this design.
 
 R_b is a string of 16 ``res_high_po`` segments of 0.35 um by 131.5 um, about
 2.11 Mohm at 27 C. R_t of the oscillator is made of the same resistor, so the
@@ -67,11 +73,11 @@ The devices are listed in the table below.
      - Function
    * - ``Mpd1_1`` to ``Mpd4_3``
      - ``pfet_g5v0d10v5``, 4 units of 3
-     - 2.2 / 20
+     - 2.17 / 19.64
      - diode branch, drains on ``bp``
    * - ``Mpm1_1`` to ``Mpm4_3``
      - ``pfet_g5v0d10v5``, 4 units of 3
-     - 2.2 / 20
+     - 2.17 / 19.64
      - mirror branch into ``bn``
    * - ``Mn1``
      - ``nfet_g5v0d10v5``
@@ -108,10 +114,12 @@ does not follow it closely, because its subthreshold slope n holds more than
 the body factor. In that model the drop is n U_T ln(K)/(1 + b), where b is the
 threshold shift per volt of source-bulk voltage. The value of b was read from
 the threshold that ngspice reports for one ``Mn2`` unit at V_SB of 0 and
-82 mV (0.7936 and 0.8287 V at tt, 27 C). These and the other operating-point
-values of this section were printed by
-``signoff sim signoff/osc.toml hand --schematic --corner tt``
-(``benches/hand.spice``).
+82 mV (0.79355 and 0.82874 V at tt, 27 C), so b = 0.03519 V / 0.082 V =
+0.429. These and the other operating-point values of this section were
+printed by ``signoff sim signoff/osc.toml hand --schematic --corner tt``
+(``benches/hand.spice``) on the sized design, the schematics of commit
+134cddd. At the precision given here they read the same as with the earlier
+2.2 x 20 um unit.
 
 R_b follows from the kit's model of ``res_high_po``. At W = 0.35 um the
 effective width is 0.3262 um, the effective length is L + 0.247 um, the body
@@ -146,8 +154,11 @@ The values used are listed in the table below.
      - 2.109 Mohm
      - 16 segments
 
-The two relations are compared with the simulation in the table below, at tt,
-27 C and 3.3 V. The unit current is a quarter of the branch current.
+With these inputs U_T ln(K) = 25.865 mV x 2.0794 = 53.8 mV, and
+n U_T ln(K)/(1 + b) = 1.9705 x 53.8 mV / 1.429 = 74.2 mV. Each drop over
+R_b = 2.109 Mohm gives the branch current, and the unit current of a relation
+is a quarter of its branch current. The two relations are compared with the
+simulation in the table below, at tt, 27 C and 3.3 V.
 
 .. list-table:: Reference current against the hand calculation
    :header-rows: 1
@@ -171,16 +182,18 @@ The two relations are compared with the simulation in the table below, at tt,
    * - simulation
      - 82.0
      - 39.4
-     - 10.00
+     - 10.01
      -
 
-The second relation lands within 12 % of the simulation, which is tight
-enough to catch a factor of 2 in R_b, K or the mirror. The rest of the gap is
-the moderate inversion of ``Mn1`` (i_f about 0.13) and the local slope of
-``Mn2``, which reads 2.14 at the operating point (from the current ratio of
-8.35 between the two ``Mn2`` units of that run) against the fitted 1.97. The
-simulated drop is the voltage of node ``nr`` in the same run, and the branch
-current is half the reference's supply current of the bias bench.
+The second relation lands 12 % below the simulation, which is tight enough
+to catch a factor of 2 in R_b, K or the mirror. The rest of the gap is the
+moderate inversion of ``Mn1`` (i_f = 39.4 nA / (156.3 nA x 16/8) = 0.13, with
+I_SQ of the committed nMOS fit) and the local slope of ``Mn2``, which reads
+2.14 at the operating point (from the current ratio of 8.35 between the two
+``Mn2`` units of that run) against the fitted 1.97. The simulated drop is the
+voltage of node ``nr`` in the same run. The branch current is half the supply
+current of the reference in run A (section 4), and the unit current is
+``unit_na`` of that run.
 
 3. Bench
 ========
@@ -220,9 +233,10 @@ The figures are given in the table below.
 4. Simulated figures
 ====================
 
-The tables of this section were printed by the command below, on the
-schematic, at the five corners of the specification (resistor and capacitor
-models typical) and at every temperature and supply of the specification.
+The tables of this section come from run A, the command below on the sized
+design (the schematics of commit 134cddd, pMOS stacks of 2.17 x 19.64 um).
+It covers the five corners of the specification (resistor and capacitor
+models typical) and every temperature and supply of the specification.
 
 ::
 
@@ -237,26 +251,27 @@ unit current of the charge mirror is given in the table below.
    Corner  Temp (C)  2.7 V  3.3 V  3.6 V
    ======  ========  =====  =====  =====
    tt           -40   8.08   8.26   8.35
-   tt            27   9.82  10.00  10.09
-   tt            85  10.81  10.98  11.07
+   tt            27   9.83  10.01  10.09
+   tt            85  10.81  10.99  11.07
    ss           -40   8.33   8.51   8.60
-   ss            27  10.13  10.31  10.40
+   ss            27  10.13  10.32  10.41
    ss            85  11.16  11.34  11.43
-   ff           -40   7.83   8.01   8.10
+   ff           -40   7.84   8.02   8.10
    ff            27   9.52   9.69   9.78
    ff            85  10.46  10.63  10.72
    sf           -40   8.06   8.24   8.33
    sf            27   9.81   9.98  10.07
-   sf            85  10.79  10.96  11.05
+   sf            85  10.79  10.97  11.05
    fs           -40   8.10   8.29   8.38
    fs            27   9.85  10.03  10.12
    fs            85  10.83  11.01  11.10
    ======  ========  =====  =====  =====
 
-The unit current is 10.00 nA at tt, 27 C and 3.3 V. It rises with
-temperature, because U_T grows faster than R_b, and changes by about 2.7 %
-from 2.7 V to 3.6 V. The supply current of the reference is given in the
-table below.
+The unit current is 10.01 nA at tt, 27 C and 3.3 V, and every entry lies
+within 0.01 nA of the earlier run with the 2.2 x 20 um unit. It rises with
+temperature, because U_T grows faster than R_b, and changes by about
+2.7 % from 2.7 V to 3.6 V. The supply current of the reference is given in
+the table below.
 
 .. table:: Supply current of the reference (nA)
 
@@ -282,8 +297,9 @@ table below.
 
 The reference draws 78.9 nA at tt, 27 C and 3.3 V, and the start-up circuit
 adds nothing measurable, so the pair stays inside its 85 nA share at the
-typical corner. It exceeds the share at 85 C (up to 90.1 nA at ss and 3.6 V),
-which the total current budget of 1 uA absorbs.
+typical corner. It exceeds the share at 85 C outside ff (up to 90.1 nA at ss
+and 3.6 V), which the total current budget of 1 uA absorbs. No entry of this
+table moved from the earlier run at the precision given.
 
 The settling times after the two ramps are given in the two tables below.
 
@@ -292,21 +308,21 @@ The settling times after the two ramps are given in the two tables below.
    ======  ========  =====  =====  =====
    Corner  Temp (C)  2.7 V  3.3 V  3.6 V
    ======  ========  =====  =====  =====
-   tt           -40   78.8   76.8   75.8
-   tt            27   81.2   79.2   78.8
-   tt            85   86.2   84.2   83.8
-   ss           -40   78.8   76.2   75.8
-   ss            27   80.8   78.8   78.2
-   ss            85   85.2   83.8   83.2
-   ff           -40   79.6   77.1   76.8
-   ff            27   81.8   79.8   79.2
-   ff            85   86.8   85.2   84.2
-   sf           -40   79.2   77.2   76.7
-   sf            27   81.2   79.8   78.9
-   sf            85   86.2   84.8   83.8
-   fs           -40   78.2   76.2   75.8
-   fs            27   80.8   79.1   78.2
-   fs            85   85.8   84.2   83.2
+   tt           -40   76.8   74.8   73.8
+   tt            27   78.8   76.8   76.1
+   tt            85   83.2   81.8   81.2
+   ss           -40   76.2   74.2   73.2
+   ss            27   78.2   76.2   75.8
+   ss            85   82.8   81.2   80.2
+   ff           -40   76.8   75.2   74.2
+   ff            27   79.2   77.2   76.8
+   ff            85   84.2   82.8   81.8
+   sf           -40   77.2   74.8   74.2
+   sf            27   79.2   77.2   76.8
+   sf            85   83.8   82.2   81.2
+   fs           -40   76.2   74.2   73.2
+   fs            27   78.2   76.7   75.8
+   fs            85   83.2   81.3   80.8
    ======  ========  =====  =====  =====
 
 
@@ -315,13 +331,13 @@ The settling times after the two ramps are given in the two tables below.
    ======  ========  =====  =====  =====
    Corner  Temp (C)  2.7 V  3.3 V  3.6 V
    ======  ========  =====  =====  =====
-   tt           -40    1.4    3.0    5.0
+   tt           -40    1.4    3.0    3.0
    tt            27    0.0    0.6    1.4
    tt            85    0.0    0.0    0.6
-   ss           -40    1.4    3.0    5.0
+   ss           -40    1.4    3.0    3.0
    ss            27    0.0    0.6    1.4
    ss            85    0.0    0.0    0.6
-   ff           -40    1.4    3.0    5.0
+   ff           -40    1.4    3.0    3.0
    ff            27    0.0    0.6    1.4
    ff            85    0.0    0.0    0.6
    sf           -40    0.0    1.4    3.0
@@ -332,10 +348,18 @@ The settling times after the two ramps are given in the two tables below.
    fs            85    0.0    0.6    1.4
    ======  ========  =====  =====  =====
 
+After the 10 us ramp the unit current settles in 73.2 to 84.2 us. These
+times are 1.9 to 3.0 us (2.4 to 3.6 %) shorter than with the earlier
+2.2 x 20 um unit. That is close to the 3.1 % by which the gate area of each
+pMOS device on ``bp`` fell (42.6 against 44.0 um²), although no run was made
+to separate the causes.
+
 On the 1 ms ramp the unit current follows the supply, and it lies within 1 %
 of its final value at most 5 us after the ramp ends. These times are coarse,
-because that run limits its time step to 2 us. The
-current of the start-up circuit after the start is given in the table below.
+because that run limits its time step to 2 us. At -40 C and 3.6 V the tt, ss
+and ff entries now read 3.0 us against 5.0 us before, one step of that
+coarse grid. The current of the start-up circuit after the start is given in
+the table below.
 
 .. table:: Start-up current after start (pA)
 
@@ -360,12 +384,13 @@ current of the start-up circuit after the start is given in the table below.
    ======  ========  =====  =====  =====
 
 The start-up circuit draws at most 6.5 pA once the reference runs (sf, 85 C),
-against the 5 nA allowed.
+against the 5 nA allowed. These entries are the same as in the earlier run.
 
 5. Targets
 ==========
 
-The targets of the cell and their status are given in the table below.
+The targets of the cell and their status in run A are given in the table
+below.
 
 .. list-table:: Targets
    :header-rows: 1
@@ -377,7 +402,7 @@ The targets of the cell and their status are given in the table below.
      - Status
    * - unit current at tt, 27 C, 3.3 V
      - 10 nA
-     - 10.00 nA
+     - 10.01 nA
      - met
    * - start from 0 V on 10 us and 1 ms ramps
      - every condition

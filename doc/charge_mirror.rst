@@ -16,10 +16,12 @@ Because the ramp frequency depends on I_c/I_t and not on either current alone,
 the ratio and its mismatch are the figures that matter.
 
 Each output is built from units of 10 nA. A unit is a series stack of three
-``sky130_fd_pr__pfet_g5v0d10v5`` devices, each W = 2.2 um and L = 20 um, so a
-unit has a drawn gate length of 60 um within the kit's limit of 20 um a
-device. I_t has 8 units and I_c has 2, and both counts are even so that the
-halved_charge_mirror fault can halve them.
+``sky130_fd_pr__pfet_g5v0d10v5`` devices, each W = 2.17 um and L = 19.64 um,
+so a unit has a drawn gate length of 58.92 um within the kit's limit of
+20 um a device. I_t has 8 units and I_c has 2, and both counts are even so
+that the halved_charge_mirror fault can halve them. The unit is written by
+``thimo size designs/osc.yaml`` into ``layout/placement.yaml``, and the
+bias reference's pMOS stacks carry the same unit.
 
 The ports are listed in the table below.
 
@@ -60,19 +62,27 @@ p+ diffusion within 15 um of an n-tap, and a single row of twelve columns
 would put the middle columns farther than that from the ring.
 
 The layout is drawn by ``thimo layout`` from ``layout/placement.yaml``. It
-measures 3,104 um² (``charge_mirror.area_um2`` of ``signoff run
-signoff/osc.toml``).
+measures 3,026 um² (``charge_mirror.area_um2`` of ``signoff run
+signoff/osc.toml --only drc,lvs,pex,rebuilt`` on commit 46416b0), against
+3,104 um² for the earlier hand-sized unit of 2.2 x 20 um.
 
-3. Hand sizing
-==============
+3. Sizing
+=========
 
-The sizes come from the handout's EKV form for one device against an ideal
-one, sigma(dI/I)² = (A_VT/(n U_T))² (ln(1+i_f)/i_f)/(W L), with the kit's
-values for the pMOS. The ratio I_c/I_t does not depend on the diode that sets
-``bp``, so only the output units enter it. With n_c = 2 and n_t = 8 units of
-sigma_u each, sigma(I_c/I_t)² = sigma_u² (1/2 + 1/8) = 0.625 sigma_u².
+The unit is sized by ``thimo size`` from the committed pMOS fit at tt with
+the EKV form of the mirror sigma for one device,
+sigma_u² = [(A_VT/(n U_T))² ln(1+i_f)/i_f + A_beta²]/(W L). The ratio
+I_c/I_t does not depend on the diode that sets ``bp``, so only the output
+units enter it. With n_c = 2 and n_t = 8 units of sigma_u each,
+sigma(I_c/I_t)² = sigma_u² (1/2 + 1/8) = 0.625 sigma_u².
 
-The values used are listed in the table below.
+The inversion level is held at 5.6 by the design file and not traded for
+area, because ``bp`` also biases the comparator tail and every starved gate.
+The target is the tighter of the mirror's share of the frequency budget
+(1.2 % of f over the charge-time fraction 0.917, which is 1.31 %) and the
+project's own row of 1.26 % over 1 + 2/sqrt(78), two standard errors of a
+40-sample estimate, which is 1.027 %. The values used are listed in the table
+below.
 
 .. list-table:: Sizing inputs
    :header-rows: 1
@@ -82,48 +92,50 @@ The values used are listed in the table below.
      - Value
      - Source
    * - A_VT
-     - 12 mV um
-     - kit model, one device, threshold only
+     - 11.89 mV um
+     - committed fit, one device
    * - A_beta
-     - 0
-     - the kit has no current-factor term
-   * - n
-     - 1.9
-     - kit gm/ID plateau of 20.8 /V at W = 16 um, L = 20 um (1.86)
-   * - I_SQ
-     - 77 nA
-     - kit gm/ID of 14.7 /V at 146 nA on the same device
+     - 1.54 % um
+     - committed fit (over the fit's own test bound, listed in ``signoff/pending``)
+   * - n, I_SQ
+     - 1.829, 48.48 nA
+     - committed fit
    * - U_T
-     - 25.85 mV
-     - 300 K
+     - 25.865 mV
+     - 300.15 K
+   * - i_f
+     - 5.6
+     - design file, held
    * - target sigma(I_c/I_t)
-     - 1.1 %
-     - ratio share of 1.26 % less one standard error of a 40-sample estimate
+     - 1.027 %
+     - own row with two standard errors to spare
 
-The steps are:
+By hand, A_VT/(n U_T) = 11.89 / (1.829 x 25.865) = 0.2513 um, so the
+bracket is 0.2513² x ln(6.6)/5.6 + 0.0154² = 0.02151 um², and the least area
+for sigma_u = 1.027 % / sqrt(0.625) = 1.299 % is 0.02151 / 0.01299² =
+127.4 um². At i_f = 5.6 a unit has W/L = 10 nA / (5.6 x 48.48 nA) = 0.0368,
+so W = sqrt(127.4 x 0.0368) = 2.17 um and the stack is 58.9 um long. On the
+0.01 um grid that is 3 x 19.64 um, 127.9 um², and the ratio sigma is
+1.026 %.
 
-1. sigma_u = 1.1 % / sqrt(0.625) = 1.391 %.
-2. A_VT/(n U_T) = 12 / (1.9 x 25.85) = 0.244 um.
-3. For the stack, W/L = 2.2/60, so i_f = 10 nA / (77 nA x 0.0367) = 3.54 and
-   ln(1+i_f)/i_f = 0.427.
-4. sigma_u = 0.244 x sqrt(0.427 / (2.2 x 60)) = 1.39 %, and the ratio sigma is
-   1.10 %.
-
-With the measured plateau value n = 1.86 the same unit gives 1.12 %.
-
-The series count was set by the ratio error and not by matching. The two
-outputs sit at different drain voltages (``ith`` at 0.6 V, ``ich`` at 0.3 V),
-and a single device of L = 20 um gave a ratio error of 2.2 % at TT through
-drain-induced barrier lowering in weak inversion. Three devices in series
-bring it to 0.5 %.
+Least area is checked against the systematic ratio error before it is
+taken. The two outputs sit at different drain voltages (``ith`` at 0.6 V,
+``ich`` at 0.3 V), and a single device of L = 20 um gave a ratio error of
+2.2 % at TT through drain-induced barrier lowering in weak inversion. An
+operating point of the candidate unit at every corner and temperature, and
+at 2.7 V, ss, -40 C with ``ich`` at 0.85 V, gave a worst ratio error of
++0.576 %, inside the 1 % row.
 
 4. Results after extraction
 ===========================
 
-The figures below were printed by ``signoff run signoff/osc.toml`` on the
-netlist extracted from the layout by Magic, with the ``mirror`` bench
-(``benches/mirror.spice``): a one-unit diode at 10 nA sets ``bp``, ``ith`` is
-held at 0.6 V and ``ich`` at 0.3 V.
+The figures below were printed by ``signoff sim signoff/osc.toml mirror``
+on the netlist extracted from the layout of commit 46416b0 by Magic, with the
+``mirror`` bench (``benches/mirror.spice``): a diode of three 2.2 x 20 um
+devices at 10 nA sets ``bp``, ``ith`` is held at 0.6 V and ``ich`` at 0.3 V.
+The diode keeps the earlier unit, whose W/L is 0.4 % below that of the
+sized unit, so ``bp`` sits within a fraction of a millivolt of where a sized
+diode would put it.
 
 The ratio error against 1/4 is given in the table below, in percent.
 
@@ -141,25 +153,26 @@ The ratio error against 1/4 is given in the table below, in percent.
      - 0.444
    * - ss
      - 0.565
-     - 0.488
+     - 0.487
      - 0.440
    * - ff
-     - 0.575
+     - 0.574
      - 0.496
      - 0.448
    * - sf
-     - 0.566
-     - 0.489
+     - 0.565
+     - 0.488
      - 0.441
    * - fs
      - 0.574
-     - 0.496
+     - 0.495
      - 0.447
 
-The 40-sample Monte Carlo at tt gives sigma/mean of the ratio of 1.144 %,
-against the hand calculation's 1.10 % (n = 1.9) and the 1.26 % limit of the
-project's row. The two differ by 4 %, which is inside the 11 % standard error
-of a 40-sample estimate.
+The worst is 0.574 % at ff, -40 C, against +0.576 % from the operating
+points of ``thimo size`` on the schematic unit. The 40-sample Monte Carlo at
+tt gives sigma/mean of the ratio of 1.062 %, against 1.026 % by hand and the
+1.26 % limit of the project's row. The two differ by 3.5 %, which is inside
+the 11 % standard error of a 40-sample estimate.
 
 The own rows held by the sign-off run are given in the table below.
 
