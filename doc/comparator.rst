@@ -16,18 +16,48 @@ the change of that dead time over supply, corner and temperature, and keeps
 its edges sharp enough that no logic gate after it draws a large crowbar
 current.
 
-The input stage is a pMOS pair (``M1``, ``M2``) with its bulk on the common
-source node ``tail``, which keeps the pair in saturation for inputs from 0 V
-to 0.85 V at 2.7 V. Its tail (``Mt``) is fed from ``bp`` at about 62 nA, and
-its load is an nMOS mirror (``M3``, ``M4``) of long, narrow devices, which run
-in moderate inversion so that their mismatch adds little to the offset. Node
-``o1`` rises when ``inp`` passes ``inn``.
+The input stage is a pMOS pair with its bulk on the common source node
+``tail``, which keeps the pair in saturation for inputs from 0 V to 0.85 V at
+2.7 V. Each side of the pair is two parallel units (``M1a`` and ``M1b`` on
+``inp``, ``M2a`` and ``M2b`` on ``inn``), so that the pair can be placed as a
+common centroid. Its tail (``Mt``) is fed from ``bp`` at about 61 nA. Its load
+is an nMOS mirror, also of two units a side (``M3a`` and ``M3b`` on the diode
+side ``d1``, ``M4a`` and ``M4b`` on ``o1``). Node ``o1`` rises when ``inp``
+passes ``inn``.
+
+The unit sizes of the pair and the load are written by
+``thimo size designs/osc.yaml`` (commit b9343e1). It picks the inversion level
+of each for the least gate area that meets the offset target of section 2.1
+at 31 nA a side. The pair runs in weak inversion (i_f = 0.0747) and the load
+in moderate inversion (i_f = 1.78), and the four sides hold 52.93 um² of gate
+in all. The hand-sized comparator that came before (commit 8588289) had one
+device a side, a 6 / 5 um pair on a 0.6 / 20 um load, with 84 um² of gate.
+``thimo size`` also checks the headroom by operating points at ss, -40 C and
+2.7 V, where it printed the values in the table below.
+
+.. list-table:: Headroom at ss, -40 C, 2.7 V, printed by thimo size
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Quantity
+     - Value
+   * - V_SG of the pair
+     - 1.051 V
+   * - V_GS of the load
+     - 0.949 V
+   * - headroom of the pair
+     - 0.553 V
+   * - headroom of the tail
+     - 0.799 V
+   * - least headroom allowed
+     - 0.2 V
 
 The second stage is an nMOS common-source device (``M5``) on ``o1`` with a
 pull-up starved from ``bp`` (``M6``, about 160 nA). Node ``o2`` falls fast on
 the trip, because ``M5`` can sink far more than ``M6`` delivers, and rises at
 the starved current on the release. ``M6`` conducts only while the comparator
-is tripped, which is about 6 % of a period.
+is tripped, which is at most about 6 % of the cycle on the bench of section 3
+(run B).
 
 The output stage is regenerative and starved on both sides. Each inverter
 (``M7`` to ``M10``, ``M11`` to ``M14``, ``M15`` to ``M18`` and ``M19`` to
@@ -73,9 +103,9 @@ The ports are listed in the table below.
      - high while ``inp`` is above ``inn``
 
 The devices are listed in the table below, with the current of each starving
-device at tt, 27 C and 3.3 V with its drain at 1.65 V, as printed by
-``signoff sim signoff/osc.toml hand --schematic --corner tt``
-(``benches/hand.spice``).
+device at tt, 27 C and 3.3 V with its drain at 1.65 V. The currents were
+printed by ``signoff sim signoff/osc.toml hand --schematic --corner tt``
+(``benches/hand.spice``) on the schematic of the sized design, commit b9343e1.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -89,18 +119,18 @@ device at tt, 27 C and 3.3 V with its drain at 1.65 V, as printed by
    * - ``Mt``
      - pMOS
      - 6.6 / 20
-     - 62 nA
+     - 61 nA
      - tail
-   * - ``M1``, ``M2``
+   * - ``M1a``, ``M1b``, ``M2a``, ``M2b``
      - pMOS
-     - 6 / 5
+     - 6.12 / 1.43
      -
-     - input pair, bulk on ``tail``
-   * - ``M3``, ``M4``
+     - input pair, two units a side, bulk on ``tail``
+   * - ``M3a``, ``M3b``, ``M4a``, ``M4b``
      - nMOS
-     - 0.6 / 20
+     - 0.5 / 8.96
      -
-     - load mirror
+     - load mirror, two units a side
    * - ``M5``
      - nMOS
      - 0.42 / 0.5
@@ -109,17 +139,17 @@ device at tt, 27 C and 3.3 V with its drain at 1.65 V, as printed by
    * - ``M6``
      - pMOS
      - 0.42 / 2
-     - 156 nA
+     - 155 nA
      - second-stage pull-up
    * - ``M7``, ``M10``
      - pMOS, nMOS
      - 0.42 / 2, 9 / 1
-     - 156 nA, 158 nA
+     - 155 nA, 158 nA
      - starving of the inverter ``o2`` to ``o3``
    * - ``M11``, ``M14``
      - pMOS, nMOS
      - 0.42 / 0.5, 5 / 0.5
-     - 1.85 uA, 0.54 uA
+     - 1.84 uA, 0.54 uA
      - starving of the inverter ``o3`` to ``o4``
    * - ``M15``, ``M18``
      - pMOS, nMOS
@@ -137,6 +167,12 @@ device at tt, 27 C and 3.3 V with its drain at 1.65 V, as printed by
      -
      - inverter switches
 
+The tail, the second stage and the output stage are those of the hand-sized
+comparator. Their pMOS currents read one unit lower in the last digit given
+than they did for it (61 nA against 62 nA on ``Mt``, 155 nA against 156 nA on
+``M6`` and ``M7``, 1.84 uA against 1.85 uA on ``M11``), so the change is in
+``bp``. Their nMOS currents are the same to the digits given.
+
 The starving devices of L = 0.5 um follow ``bp`` and ``bn`` loosely over the
 corners, because their threshold differs from that of the long devices in the
 bias reference. Their currents only set edge rates, which the tables of
@@ -148,11 +184,24 @@ section 4 hold over every corner.
 2.1 Input offset
 ----------------
 
-The offset is the pair's threshold mismatch and the load's mismatch referred
-to the input by the ratio of the transconductances. The gm/ID of each device
-follows from the fitted n and I_SQ at tt by the ACM relation
-gm/ID = 2/(n U_T (1 + sqrt(1 + i_f))), at 31 nA a device. The values used
-are listed in the table below.
+The offset is the mismatch of the pair and of the load referred to the
+input, where the load's threshold mismatch is scaled by the ratio of the
+transconductances. With A the gate area of one side (both units), the offset
+is given below.
+
+::
+
+   sigma² = (2/A_pair) (A_VT,p² + (A_beta,p/(gm/ID)_p)²)
+          + (2/A_load) (A_VT,n² ((gm/ID)_n/(gm/ID)_p)² + (A_beta,n/(gm/ID)_p)²)
+
+The gm/ID of each side follows from the fitted n and I_SQ at tt by the ACM
+relation gm/ID = 2/(n U_T (1 + sqrt(1 + i_f))), with U_T taken at 300.15 K
+and 31 nA a side. ``thimo size`` holds this sigma to the tighter of two
+targets. The comparator's 1.0 % share of the frequency budget, divided by the
+charge-time fraction 0.906 and taken of V_th = 0.6 V, gives 6.622 mV. The
+6 mV row of section 5, divided by 1 + 2/sqrt(78) = 1.226 so that a 40-sample
+sigma can read two standard errors high and still meet it, gives 4.892 mV.
+The second is the target. The values used are listed in the table below.
 
 .. list-table:: Offset inputs
    :header-rows: 1
@@ -166,32 +215,58 @@ are listed in the table below.
      - 11.89 mV um
      - 8.03 mV um
      - fits at tt
-   * - W L
-     - 30 um²
-     - 12 um²
-     - drawn
-   * - sigma(V_T)
-     - 2.171 mV
-     - 2.318 mV
-     - A_VT / sqrt(W L)
+   * - A_beta
+     - 1.54 % um
+     - 0.59 % um
+     - fits at tt
    * - n, I_SQ
      - 1.829, 48.5 nA
      - 1.971, 156.3 nA
      - fits at tt
+   * - units, W / L
+     - 2 x 6.12 / 1.43 um
+     - 2 x 0.5 / 8.96 um
+     - ``thimo size``
+   * - A
+     - 17.50 um²
+     - 8.96 um²
+     - both units of a side
    * - i_f
-     - 0.533
-     - 6.61
-     - 31 nA / (I_SQ W/L)
+     - 0.0747
+     - 1.78
+     - 31 nA / (I_SQ x 2 W/L)
    * - gm/ID
-     - 18.9 /V
-     - 10.4 /V
+     - 20.8 /V
+     - 14.7 /V
      - ACM relation
+   * - sigma(V_T)
+     - 2.842 mV
+     - 2.682 mV
+     - A_VT / sqrt(A)
+   * - current term
+     - 0.177 mV
+     - 0.095 mV
+     - A_beta / ((gm/ID)_p sqrt(A))
 
-The offset is then sigma = sqrt(2 x 2.171² + 2 x (0.553 x 2.318)²) mV =
-3.57 mV. The Monte Carlo of section 4 gives 4.50 mV, which is 26 % more. A
-40-sample sigma has a standard error of about 11 %, and the hand value leaves
-out the second stage and the spread of the trip delay, which the Monte Carlo
-contains. The two agree well enough to catch a factor of 2.
+The offset is then sigma = sqrt(2 x (2.842² + 0.177²) + 2 x ((0.709 x
+2.682)² + 0.095²)) mV = 4.84 mV, where 0.709 is the ratio of the load's gm/ID
+to the pair's. This is the 4.844 mV that ``thimo size`` printed, 1 % under
+its target. Taken alone, the pair gives 4.03 mV and the load 2.69 mV, which
+add in squares. The A_beta terms add only 0.01 mV. The earlier form of this
+section left them out and gave 3.57 mV for the hand-sized comparator, which
+they would change by less than 0.01 mV. The sized design trades offset for
+gate area (52.93 um² against 84 um², 37 % less), so the hand value has grown
+by 36 %.
+
+The Monte Carlo of section 4 (run C) gives 5.58 mV, which is 15 % more than
+the hand value (26 % more for the hand-sized comparator, 3.57 mV against
+4.50 mV). A 40-sample sigma has a standard error of about 11 %, and the hand
+value leaves out the second stage and the spread of the trip delay, which the
+Monte Carlo contains. The ratio of the transconductances also differs from
+the ACM relation. The operating point of the hand bench named in section 1
+gives 0.481 uS on a load side against 0.649 uS on a pair side, a ratio of
+0.742, and with it the hand value becomes 4.91 mV, which run C exceeds by
+14 %. The two agree well enough to catch a factor of 2.
 
 2.2 Trip delay
 --------------
@@ -204,8 +279,9 @@ of ``M6``. Charge balance then gives
 t_1 = (tau_m + sqrt(4 A - tau_m²))/2 with A = 2 C_o1 V_sw/(gm s). The node
 capacitances, the transconductances and the threshold of ``M5`` are those
 that ngspice reports at the balanced operating point (tt, 27 C, 3.3 V, both
-inputs at 0.6 V) in the run named in section 1. V_sw is taken as the
-threshold of ``M5``. The values used are listed in the table below.
+inputs at 0.6 V) in the hand bench named in section 1, and each figure of the
+pair and the load is the sum over the two units of a side. V_sw is taken as
+the threshold of ``M5``. The values used are listed in the table below.
 
 .. list-table:: Delay inputs
    :header-rows: 1
@@ -217,29 +293,40 @@ threshold of ``M5``. The values used are listed in the table below.
    * - s
      - 41.4 mV/us
      - bench ramp at 0.6 V
-   * - gm of one input device
-     - 0.584 uS
-     - operating point, 31 nA
+   * - gm of one input side
+     - 0.649 uS
+     - operating point, ``M2a`` and ``M2b``, 30.8 nA
    * - gm_3
-     - 0.351 uS
-     - operating point
+     - 0.481 uS
+     - operating point, ``M4a`` and ``M4b``
    * - C_o1
-     - 4.5 fF
-     - drain junction and overlap of ``M2`` and ``M4``, gate of ``M5``
+     - 8.6 fF
+     - drain junction and overlap of ``M2a``, ``M2b``, ``M4a`` and ``M4b``,
+       gate of ``M5``
    * - C_d1
-     - 54 fF
-     - gates of ``M3`` and ``M4``, drain of ``M1``
+     - 45.1 fF
+     - gates of the four load units, drain junction of ``M3a`` and ``M3b``,
+       drain junction and overlap of ``M1a`` and ``M1b``
    * - V_sw
-     - 0.80 V
+     - 0.795 V
      - threshold of ``M5``
 
-With these values tau_m = 155 ns, A = 0.296 us² and t_1 = 0.62 us. The
-inverter on ``o2`` then charges an estimated 5 fF at 156 nA to mid-supply in
-about 50 ns, and the faster stages after it add about 15 ns, so the hand
-estimate of the trip delay is 0.68 us. The bench gives 0.857 us at the same
-condition (section 4), so the hand estimate is 21 % short. It leaves out the
-Miller capacitance of ``M5``, which grows on ``o1`` as ``o2`` starts to fall,
-and it catches a factor of 2.
+With these values tau_m = 93.8 ns, A = 0.509 us² and t_1 = 0.76 us. For the
+hand-sized comparator they were 155 ns, 0.296 us² and 0.62 us. The mirror
+pole is faster because C_d1 fell from 54 fF to 45.1 fF and gm_3 rose from
+0.351 uS to 0.481 uS, but C_o1 grew from 4.5 fF to 8.6 fF, and that sets most
+of t_1. The inverter on ``o2`` then charges an estimated 5 fF at 155 nA to
+mid-supply in about 50 ns, and the faster stages after it add about 15 ns, so
+the hand estimate of the trip delay is 0.82 us.
+
+Run B gives 0.796 us at the same condition (section 4), so the hand estimate
+is now 3 % long, where it was 21 % short for the hand-sized comparator
+(0.68 us against 0.857 us). The simulated trip delay fell by 7 % while the
+hand estimate rose by 21 %, so the estimate does not follow this change of
+size, and the close agreement at this size does not confirm the model. The
+Miller capacitance of ``M5`` that it leaves out would only lengthen it
+further, and the runs do not show which of its other simplifications moved.
+It still catches a factor of 2.
 
 3. Bench
 ========
@@ -285,140 +372,151 @@ The figures are given in the table below.
 4. Simulated figures
 ====================
 
-The delay and current tables were printed by the command below, on the
-schematic, at the five corners of the specification and at every
-temperature, supply and threshold voltage named.
+The delay and current tables come from run B, made on the schematic of the
+sized design (commit b9343e1) at the five corners of the specification and at
+every temperature, supply and threshold voltage named. Run B was printed by
+the command below.
 
 ::
 
    signoff sim signoff/osc.toml comparator --schematic --at vdd=2.7,3.3,3.6 --at temp=-40,27,85 --at vth=0.3,0.6,0.85
 
-The comparator tripped and released at all 135 conditions. The delays are
-given in the table below, with ``vth`` in volts in the column heads.
+The comparator tripped and released at all 135 conditions, at most 1.166 us
+after the crossing. The delays are given in the table below, with ``vth`` in
+volts in the column heads.
 
-.. table:: Trip and release delays (us) at vth of 0.3, 0.6 and 0.85 V
+.. table:: Trip and release delays (us) at vth of 0.3, 0.6 and 0.85 V, run B
 
    ======  ========  =======  ========  ========  =========  ===========  ===========  ============
    Corner  Temp (C)  vdd (V)  trip 0.3  trip 0.6  trip 0.85  release 0.3  release 0.6  release 0.85
    ======  ========  =======  ========  ========  =========  ===========  ===========  ============
-   tt           -40      2.7     1.201     0.965      0.866        0.160        0.130         0.115
-   tt           -40      3.3     1.207     0.976      0.878        0.161        0.132         0.119
-   tt           -40      3.6     1.211     0.981      0.885        0.162        0.133         0.121
-   tt            27      2.7     1.042     0.846      0.760        0.156        0.131         0.117
-   tt            27      3.3     1.052     0.857      0.773        0.157        0.133         0.119
-   tt            27      3.6     1.057     0.863      0.778        0.158        0.134         0.120
-   tt            85      2.7     0.966     0.793      0.716        0.164        0.140         0.126
-   tt            85      3.3     0.976     0.804      0.728        0.165        0.142         0.128
-   tt            85      3.6     0.981     0.811      0.734        0.165        0.143         0.128
-   ss           -40      2.7     1.220     0.984      0.884        0.165        0.136         0.123
-   ss           -40      3.3     1.228     0.995      0.899        0.167        0.140         0.127
-   ss           -40      3.6     1.233     1.003      0.905        0.168        0.142         0.129
-   ss            27      2.7     1.059     0.861      0.775        0.158        0.135         0.123
-   ss            27      3.3     1.071     0.875      0.791        0.161        0.138         0.125
-   ss            27      3.6     1.077     0.882      0.798        0.162        0.139         0.127
-   ss            85      2.7     0.981     0.807      0.729        0.164        0.143         0.129
-   ss            85      3.3     0.994     0.821      0.745        0.165        0.145         0.132
-   ss            85      3.6     1.000     0.828      0.752        0.166        0.146         0.134
-   ff           -40      2.7     1.188     0.955      0.856        0.157        0.125         0.111
-   ff           -40      3.3     1.194     0.964      0.868        0.157        0.126         0.113
-   ff           -40      3.6     1.197     0.970      0.874        0.157        0.128         0.114
-   ff            27      2.7     1.030     0.834      0.750        0.155        0.128         0.113
-   ff            27      3.3     1.039     0.845      0.761        0.156        0.130         0.115
-   ff            27      3.6     1.043     0.850      0.767        0.157        0.131         0.116
-   ff            85      2.7     0.952     0.782      0.704        0.166        0.139         0.124
-   ff            85      3.3     0.962     0.793      0.716        0.167        0.141         0.126
-   ff            85      3.6     0.966     0.798      0.722        0.167        0.142         0.126
-   sf           -40      2.7     1.200     0.973      0.875        0.177        0.136         0.121
-   sf           -40      3.3     1.195     0.966      0.871        0.185        0.145         0.130
-   sf           -40      3.6     1.189     0.966      0.870        0.187        0.150         0.134
-   sf            27      2.7     1.015     0.825      0.744        0.171        0.140         0.126
-   sf            27      3.3     1.020     0.834      0.753        0.176        0.146         0.134
-   sf            27      3.6     1.021     0.836      0.754        0.179        0.149         0.136
-   sf            85      2.7     0.920     0.760      0.685        0.175        0.148         0.134
-   sf            85      3.3     0.935     0.774      0.703        0.179        0.153         0.139
-   sf            85      3.6     0.938     0.778      0.707        0.181        0.154         0.142
-   fs           -40      2.7     1.217     0.980      0.879        0.150        0.120         0.110
-   fs           -40      3.3     1.216     0.984      0.886        0.150        0.123         0.113
-   fs           -40      3.6     1.216     0.986      0.887        0.150        0.123         0.114
-   fs            27      2.7     1.063     0.865      0.778        0.156        0.128         0.112
-   fs            27      3.3     1.066     0.872      0.786        0.156        0.130         0.114
-   fs            27      3.6     1.068     0.876      0.790        0.157        0.130         0.114
-   fs            85      2.7     0.978     0.817      0.737        0.171        0.143         0.124
-   fs            85      3.3     0.982     0.825      0.745        0.172        0.144         0.125
-   fs            85      3.6     0.984     0.829      0.750        0.172        0.144         0.125
+   tt           -40      2.7     1.119     0.901      0.808        0.140        0.120         0.111
+   tt           -40      3.3     1.125     0.913      0.820        0.142        0.123         0.115
+   tt           -40      3.6     1.130     0.919      0.828        0.143        0.124         0.117
+   tt            27      2.7     0.959     0.783      0.703        0.124        0.110         0.104
+   tt            27      3.3     0.969     0.796      0.716        0.126        0.113         0.107
+   tt            27      3.6     0.973     0.802      0.722        0.127        0.114         0.108
+   tt            85      2.7     0.879     0.730      0.657        0.119        0.108         0.102
+   tt            85      3.3     0.889     0.742      0.670        0.121        0.111         0.105
+   tt            85      3.6     0.894     0.748      0.676        0.122        0.112         0.106
+   ss           -40      2.7     1.151     0.928      0.831        0.143        0.125         0.117
+   ss           -40      3.3     1.161     0.941      0.846        0.147        0.129         0.123
+   ss           -40      3.6     1.166     0.949      0.855        0.148        0.132         0.125
+   ss            27      2.7     0.989     0.807      0.723        0.125        0.114         0.108
+   ss            27      3.3     1.001     0.821      0.738        0.128        0.117         0.113
+   ss            27      3.6     1.007     0.828      0.747        0.130        0.119         0.114
+   ss            85      2.7     0.910     0.753      0.677        0.119        0.110         0.105
+   ss            85      3.3     0.922     0.767      0.692        0.122        0.113         0.109
+   ss            85      3.6     0.929     0.774      0.700        0.123        0.115         0.110
+   ff           -40      2.7     1.089     0.882      0.791        0.138        0.117         0.107
+   ff           -40      3.3     1.098     0.893      0.803        0.139        0.119         0.111
+   ff           -40      3.6     1.100     0.899      0.809        0.139        0.120         0.112
+   ff            27      2.7     0.929     0.763      0.686        0.124        0.108         0.102
+   ff            27      3.3     0.939     0.774      0.698        0.126        0.111         0.104
+   ff            27      3.6     0.943     0.779      0.704        0.127        0.112         0.106
+   ff            85      2.7     0.849     0.708      0.639        0.121        0.107         0.100
+   ff            85      3.3     0.858     0.720      0.651        0.123        0.110         0.102
+   ff            85      3.6     0.863     0.726      0.657        0.123        0.110         0.103
+   sf           -40      2.7     1.100     0.894      0.804        0.183        0.138         0.124
+   sf           -40      3.3     1.096     0.891      0.801        0.189        0.148         0.134
+   sf           -40      3.6     1.091     0.891      0.801        0.192        0.152         0.139
+   sf            27      2.7     0.914     0.750      0.675        0.156        0.131         0.119
+   sf            27      3.3     0.919     0.758      0.684        0.161        0.138         0.125
+   sf            27      3.6     0.921     0.759      0.686        0.164        0.141         0.129
+   sf            85      2.7     0.820     0.685      0.620        0.146        0.128         0.117
+   sf            85      3.3     0.835     0.700      0.634        0.151        0.133         0.122
+   sf            85      3.6     0.841     0.703      0.638        0.153        0.135         0.125
+   fs           -40      2.7     1.146     0.928      0.831        0.110        0.104         0.101
+   fs           -40      3.3     1.145     0.932      0.837        0.112        0.107         0.103
+   fs           -40      3.6     1.144     0.935      0.841        0.113        0.108         0.105
+   fs            27      2.7     0.985     0.813      0.730        0.099        0.096         0.092
+   fs            27      3.3     0.988     0.821      0.738        0.101        0.098         0.095
+   fs            27      3.6     0.989     0.824      0.742        0.102        0.099         0.096
+   fs            85      2.7     0.887     0.764      0.688        0.094        0.094         0.090
+   fs            85      3.3     0.890     0.771      0.696        0.097        0.096         0.092
+   fs            85      3.6     0.891     0.775      0.701        0.099        0.097         0.093
    ======  ========  =======  ========  ========  =========  ===========  ===========  ============
 
-At tt, 27 C, 3.3 V and ``vth`` = 0.6 V, the trip delay is 0.857 us and the
-release delay 0.133 us, 0.99 us in all. The largest sum is 1.401 us (ss,
--40 C, 3.6 V, ``vth`` = 0.3 V), and at ``vth`` = 0.6 V it is 1.145 us. The
-sum changes by at most 0.030 us from 2.7 V to 3.6 V at any corner,
-temperature and threshold, and spreads by at most 0.290 us over the corners
-and temperatures at one supply and threshold.
+At tt, 27 C, 3.3 V and ``vth`` = 0.6 V, the trip delay is 0.796 us and the
+release delay 0.113 us, 0.909 us in all. For the hand-sized comparator they
+were 0.857 us, 0.133 us and 0.99 us, so the trip is 7 % shorter, the release
+15 % shorter and the sum 8 % shorter. The largest sum is 1.313 us (ss,
+-40 C, 3.6 V, ``vth`` = 0.3 V), and at ``vth`` = 0.6 V it is 1.080 us (ss,
+-40 C, 3.6 V), against 1.401 us and 1.145 us before. The sum changes by at
+most 0.032 us from 2.7 V to 3.6 V at any corner, temperature and threshold
+(ss, -40 C, ``vth`` = 0.85 V), and spreads by at most 0.328 us over the
+corners and temperatures at one supply and threshold (2.7 V,
+``vth`` = 0.3 V). Both have grown from the 0.030 us and 0.290 us of the
+hand-sized comparator and stay within their targets (section 5).
 
 The supply current and the crowbar current are given in the table below. The
 worst columns take the largest value over the three threshold voltages, and
 the gate charge column the larger edge.
 
-.. table:: Supply current and crowbar (nA)
+.. table:: Supply current and crowbar (nA), run B
 
    ======  ========  =======  ===============  =================  ================  ==================  =======================
    Corner  Temp (C)  vdd (V)  supply at 0.6 V  supply, worst vth  crowbar at 0.6 V  crowbar, worst vth  gate charge, worst (fC)
    ======  ========  =======  ===============  =================  ================  ==================  =======================
-   tt           -40      2.7             52.2               52.4               5.5                 6.3                       15
-   tt           -40      3.3             56.9               57.1               9.0                 9.9                       30
-   tt           -40      3.6             59.3               59.5              13.2                13.3                       59
-   tt            27      2.7             74.0               74.2               7.2                 7.2                       13
-   tt            27      3.3             78.8               79.1              11.7                11.8                       44
-   tt            27      3.6             81.4               81.5              11.8                12.8                       33
-   tt            85      2.7             89.1               89.3               8.8                 9.9                       37
-   tt            85      3.3             94.3               94.4              11.2                13.7                       45
-   tt            85      3.6             96.9               97.0              14.3                16.8                       44
-   ss           -40      2.7             52.0               52.3               5.6                 6.1                       23
-   ss           -40      3.3             56.4               56.6               9.9                 9.9                       45
-   ss           -40      3.6             58.6               58.8              11.2                12.9                       62
-   ss            27      2.7             74.3               74.6               7.4                 7.4                       28
-   ss            27      3.3             78.8               79.1               8.4                 9.0                       10
-   ss            27      3.6             81.3               81.4              14.1                14.1                       57
-   ss            85      2.7             89.8               90.0               6.9                 7.8                       18
-   ss            85      3.3             94.6               94.8              10.6                10.6                       23
-   ss            85      3.6             97.1               97.2              13.0                14.0                       53
-   ff           -40      2.7             52.6               53.0               6.3                 6.7                        6
-   ff           -40      3.3             58.5               58.8              11.7                12.1                       19
-   ff           -40      3.6             61.7               62.1              15.0                15.6                       38
-   ff            27      2.7             73.9               74.2               7.4                 9.9                       22
-   ff            27      3.3             79.4               79.7              14.1                14.1                       42
-   ff            27      3.6             82.4               82.7              15.5                16.0                       48
-   ff            85      2.7             89.1               89.3              10.9                10.9                       24
-   ff            85      3.3             94.7               94.8              15.0                15.2                       47
-   ff            85      3.6             97.8               97.9              17.7                18.5                       58
-   sf           -40      2.7             52.8               52.9               7.8                 9.3                       35
-   sf           -40      3.3             58.3               58.3              11.1                11.1                        3
-   sf           -40      3.6             61.6               61.6              13.3                13.3                        3
-   sf            27      2.7             74.2               74.4               8.2                12.2                       48
-   sf            27      3.3             80.7               80.7              17.4                17.6                       84
-   sf            27      3.6             84.4               84.5              15.2                24.8                       99
-   sf            85      2.7             90.7               90.8               9.8                10.3                        7
-   sf            85      3.3             97.8               98.0              16.3                16.3                       36
-   sf            85      3.6            101.4              101.9              21.0                25.8                      109
-   fs           -40      2.7             53.5               53.6               5.5                 5.5                        9
-   fs           -40      3.3             57.4               57.7               7.4                10.1                       39
-   fs           -40      3.6             59.5               59.8              10.2                12.2                       47
-   fs            27      2.7             75.2               75.5               5.8                 7.4                       23
-   fs            27      3.3             79.4               79.7               8.5                11.4                       42
-   fs            27      3.6             81.6               82.0              12.2                12.2                       49
-   fs            85      2.7             90.2               90.4               8.4                 8.4                       22
-   fs            85      3.3             94.8               94.9              11.2                11.2                       36
-   fs            85      3.6             97.2               97.3              13.8                13.9                       58
+   tt           -40      2.7             52.2               52.4               5.5                 6.4                       15
+   tt           -40      3.3             57.0               57.2               8.6                 9.0                       10
+   tt           -40      3.6             59.5               59.7              13.6                14.8                       64
+   tt            27      2.7             74.0               74.1               7.3                 8.1                       23
+   tt            27      3.3             78.9               79.1              10.8                12.8                       37
+   tt            27      3.6             81.4               81.7              14.5                14.5                       42
+   tt            85      2.7             89.3               89.4               9.6                 9.7                       35
+   tt            85      3.3             94.4               94.4              12.8                13.5                       37
+   tt            85      3.6             97.0               97.1              14.7                16.7                       56
+   ss           -40      2.7             52.0               52.1               6.2                 7.1                       24
+   ss           -40      3.3             56.3               56.4              10.2                10.4                       49
+   ss           -40      3.6             58.5               58.6               9.2                12.1                       40
+   ss            27      2.7             74.2               74.4               8.3                 8.3                       26
+   ss            27      3.3             78.7               78.9               9.4                10.8                       37
+   ss            27      3.6             81.1               81.3              13.1                14.5                       57
+   ss            85      2.7             89.8               89.9               7.1                 7.8                       13
+   ss            85      3.3             94.5               94.6              10.2                11.7                       30
+   ss            85      3.6             97.0               97.1              15.2                16.1                       58
+   ff           -40      2.7             53.2               53.4               6.8                 7.5                       13
+   ff           -40      3.3             58.9               59.1              13.5                13.5                       48
+   ff           -40      3.6             62.2               62.3              16.9                16.9                       46
+   ff            27      2.7             74.2               74.3               9.2                 9.2                       25
+   ff            27      3.3             79.8               79.9              11.8                12.2                       10
+   ff            27      3.6             82.7               83.0              14.9                16.7                       47
+   ff            85      2.7             89.3               89.4              10.8                10.8                       34
+   ff            85      3.3             94.8               95.4              13.7                16.5                       43
+   ff            85      3.6             98.1               98.7              18.9                20.7                       73
+   sf           -40      2.7             53.2               53.3              10.3                10.3                       22
+   sf           -40      3.3             58.6               58.6              11.3                11.9                       11
+   sf           -40      3.6             61.9               61.9              15.4                15.4                       35
+   sf            27      2.7             74.0               74.3               9.3                10.9                       37
+   sf            27      3.3             80.9               81.0              17.3                21.1                       81
+   sf            27      3.6             84.4               84.5              17.7                17.7                       44
+   sf            85      2.7             90.6               90.8               9.8                11.4                       20
+   sf            85      3.3             97.7               98.2              15.0                16.4                       42
+   sf            85      3.6            101.3              102.0              20.4                22.9                       68
+   fs           -40      2.7             53.4               53.8               5.1                 5.4                        3
+   fs           -40      3.3             57.3               57.8               7.6                10.2                       46
+   fs           -40      3.6             59.5               59.8               9.2                11.9                       61
+   fs            27      2.7             75.0               75.3               7.2                 7.2                       20
+   fs            27      3.3             79.5               79.7               8.8                11.4                       43
+   fs            27      3.6             81.8               82.0              13.1                13.1                       60
+   fs            85      2.7             90.0               90.2               7.9                 8.7                       26
+   fs            85      3.3             94.7               94.9              11.9                12.5                       44
+   fs            85      3.6             97.1               97.4              12.3                14.3                       42
    ======  ========  =======  ===============  =================  ================  ==================  =======================
 
-The comparator draws 78.8 nA at tt, 27 C and 3.3 V (62 nA idle and 226 nA
-while tripped) and at most 101.9 nA (sf, 85 C, 3.6 V). The crowbar current is
-at most 25.8 nA (sf, 85 C, 3.6 V, ``vth`` = 0.85 V). At the two conditions of
-the plan it is at most 18.5 nA (ff, 85 C, 3.6 V) and 12.2 nA (fs, -40 C,
-3.6 V). A minimum gate on ``out`` draws at most 109 fC per edge.
+The comparator draws 78.9 nA at tt, 27 C and 3.3 V (62 nA idle and 225 nA
+while tripped) and at most 102.0 nA (sf, 85 C, 3.6 V), within 0.1 nA of the
+78.8 nA and 101.9 nA of the hand-sized comparator. The crowbar current is at
+most 22.9 nA (sf, 85 C, 3.6 V, ``vth`` = 0.85 V), against 25.8 nA before. At
+the two conditions of the crowbar target in section 5 it is at most 20.7 nA
+(ff, 85 C, 3.6 V, 18.5 nA before) and 11.9 nA (fs, -40 C, 3.6 V, 12.2 nA
+before). A minimum gate on ``out`` draws at most 81 fC per edge (sf, 27 C,
+3.3 V), against 109 fC before.
 
 The input offset was taken from 40 mismatch samples at tt, 27 C, 3.3 V and
-``vth`` = 0.6 V, printed by the command below.
+``vth`` = 0.6 V. This is run C, made on the schematic of the sized design
+(commit b9343e1) and printed by the command below.
 
 ::
 
@@ -426,7 +524,7 @@ The input offset was taken from 40 mismatch samples at tt, 27 C, 3.3 V and
 
 The results are given in the table below.
 
-.. list-table:: Mismatch at tt, 40 samples
+.. list-table:: Mismatch at tt, 40 samples, run C
    :header-rows: 1
    :widths: 30 20 20 20
 
@@ -435,29 +533,35 @@ The results are given in the table below.
      - Greatest
      - Sigma
    * - ``vtrip_mv``
-     - 26.05
-     - 46.90
-     - 4.50
+     - 22.31
+     - 45.61
+     - 5.58
    * - ``trip_us``
-     - 0.629
-     - 1.133
-     - 0.109
+     - 0.539
+     - 1.102
+     - 0.135
    * - ``release_us``
-     - 0.123
-     - 0.144
-     - 0.0038
+     - 0.103
+     - 0.120
+     - 0.0036
    * - ``idd_na``
-     - 74.8
-     - 84.6
-     - 2.41
+     - 74.1
+     - 85.7
+     - 2.74
    * - ``crowbar_na``
-     - 9.2
-     - 13.7
-     - 1.01
+     - 9.6
+     - 14.0
+     - 1.09
 
-The spread of the trip delay over mismatch (0.109 us) is the offset divided
-by the ramp slope, so it enters the oscillator's frequency mismatch through
-the comparator's share of the budget and not as a separate term.
+Against the hand-sized comparator, the sigma of ``vtrip_mv`` and of
+``trip_us`` have both grown by 24 % (from 4.50 mV and 0.109 us), that of
+``idd_na`` by 14 % (from 2.41 nA) and that of ``crowbar_na`` by 8 % (from
+1.01 nA). That of ``release_us`` fell by 4 % (from 0.0038 us).
+
+The spread of the trip delay over mismatch (0.135 us) is the offset divided
+by the ramp slope (5.58 mV over 41.4 mV/us), so it enters the oscillator's
+frequency mismatch through the comparator's share of the budget and not as a
+separate term.
 
 5. Targets
 ==========
@@ -474,31 +578,40 @@ The targets of the cell and their status are given in the table below.
      - Status
    * - change of trip plus release, 2.7 to 3.6 V
      - at most 0.15 us
-     - 0.030 us
+     - 0.032 us (run B)
      - met
    * - spread of trip plus release over corners and temperatures
      - at most 0.5 us
-     - 0.290 us
+     - 0.328 us (run B)
      - met
    * - input offset sigma, load included
      - at most 6 mV
-     - 4.50 mV
+     - 5.58 mV (run C)
      - met
    * - comparator with its output stage
      - about 110 nA
-     - at most 101.9 nA
+     - at most 102.0 nA (run B)
      - met
    * - crowbar at 61 kHz, ff 85 C 3.6 V and fs -40 C 3.6 V
      - at most 30 nA
-     - 18.5 nA and 12.2 nA
+     - 20.7 nA and 11.9 nA (run B)
      - met
    * - input range at 2.7 V
      - 0 to 0.85 V
-     - trips at 0.3, 0.6 and 0.85 V
+     - trips at 0.3, 0.6 and 0.85 V (run B)
      - met
 
-The trip plus release of 0.99 us at 78.8 nA is shorter than the 1.19 us at
-about 100 nA that the feasibility study of the design review (DR-18) reached
-with ideal bias currents. The resistor corners were not run (see the bias
-reference datasheet), and the substrate-ring fault of this cell comes with
-its layout.
+The offset row is met, as it was by the hand-sized comparator (4.50 mV), but
+with less margin. Run C reads 7 % under the 6 mV row and 14 % above the
+4.892 mV that ``thimo size`` held the hand value to, which is about 1.2
+standard errors of a 40-sample sigma and inside the two that the target
+allows for. At 5.58 mV the comparator takes about 0.84 % of f, within its
+1.0 % share. On the same schematic the oscillator's sign-off benches give
+sigma(f)/f = 1.214 % over 40 samples at tt, against the 2 % row and the
+1.6 % target, and every corner row was met (oscillator datasheet, section 6).
+
+The trip plus release of 0.909 us at 78.9 nA (run B) is shorter than the
+1.19 us at about 100 nA that the feasibility study reached with ideal bias
+currents (Thimo design review, section 3, DR-18). The resistor corners were
+not run (bias reference datasheet, section 5), and the substrate-ring fault
+of this cell comes with its layout.
