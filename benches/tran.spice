@@ -163,13 +163,18 @@ if $steady_all = 1
   * discharge pulse width, threshold, ramp slope, and the dead time that
   * they leave in a ramp period
   meas tran vth_level avg v(xdut.top) from=$&fourth to=$&last
-  meas tran ramp_low when v(xdut.ramp)=0.1 rise=1 from=$&fourth
-  meas tran ramp_high when v(xdut.ramp)=0.4 rise=1 from=$&ramp_low
+
+  * The slope is read from a sixth to two thirds of V_th (0.1 to 0.4 V at
+  * 0.6 V), so that a design with a lower threshold still crosses both.
+  let slope_from = vth_level/6
+  let slope_to = vth_level*2/3
+  meas tran ramp_low when v(xdut.ramp)=$&slope_from rise=1 from=$&fourth
+  meas tran ramp_high when v(xdut.ramp)=$&slope_to rise=1 from=$&ramp_low
   meas tran pulse_on when v(xdut.pulse)=$&pulse_half rise=1 from=$&cycles_from
   meas tran pulse_off when v(xdut.pulse)=$&pulse_half fall=1 from=$&pulse_on
   let pulse_us = (pulse_off - pulse_on)*1e6
   let vth_mv = vth_level*1e3
-  let slope_mv_per_us = 0.3/(ramp_high - ramp_low)*1e-3
+  let slope_mv_per_us = (slope_to - slope_from)/(ramp_high - ramp_low)*1e-3
   let dead_us = (period/2 - vth_level/(slope_mv_per_us*1e3))*1e6
 
   let startup_fast = $startup_1

@@ -263,7 +263,10 @@ def step(deviation):
 SLOWER = {"period": 25e-6, "duty": 0.3, "idd": 3.5e-6, "vth": 0.7, "slope": 60e3, "width": 0.6e-6}
 
 
-@pytest.mark.parametrize("models, values", [(True, {}), (False, SLOWER)], ids=["default", "slower"])
+# V_th of 0.3 V is that of the halved charge mirror; its ramp tops out at
+# 0.34 V, below the 0.4 V where the slope was read before
+@pytest.mark.parametrize("models, values", [(True, {}), (False, SLOWER), (False, {"vth": 0.3, "slope": 35e3})],
+                         ids=["default", "slower", "low_threshold"])
 def test_tran_figures(tmp_path, models, values):
     found = tran(tmp_path, models, **values)
     period = values.get("period", CLOCK)

@@ -37,7 +37,7 @@ Bpulse pulse vss V = v(vdd, vss)*v(p)
 
 * Ramp rise from the end of each pulse into the plateau of the next. The
 * dip selection changes just ahead of each pulse, where the ramp is
-* highest, so it never crosses the bench's 0.1 V and 0.4 V levels.
+* highest, so it never crosses the levels where the bench reads the slope.
 Vr     r     vss PULSE(0 {slope*charge} {pulsed + 2*edge + width} {charge} {edge} {edge} {period/2})
 Vd     d     vss PULSE(0 1 {pulsed - 2*edge} {edge} {edge} {period/2 - edge} {period})
 Bramp  ramp  vss V = v(d)*{dip_one} + (1 - v(d))*{dip_two} + (1 - v(p))*v(r)
