@@ -37,6 +37,11 @@ constant of a few nanoseconds the ramp is then within a few millivolts of
 after the ramp starts to fall and could leave charge on C (design review
 DR-18).
 
+The sizes of the charge mirror, of the bias reference's pMOS stacks, of the
+comparator's input pair and load, of R_t and of the timing capacitor are
+written by ``thimo size designs/osc.yaml`` (section 3). Every other device is
+sized on the schematic.
+
 The cells and their ports are listed in the table below. Every device is a
 kit device (``nfet_g5v0d10v5``, ``pfet_g5v0d10v5``, ``res_high_po_0p35``,
 ``cap_mim_m3_1``).
@@ -53,16 +58,16 @@ kit device (``nfet_g5v0d10v5``, ``pfet_g5v0d10v5``, ``res_high_po_0p35``,
      - beta multiplier, nMOS 1:8, R_b of 2.11 Mohm, start-up (52 devices)
    * - ``charge_mirror``
      - ``vdd bp ith ich``
-     - pMOS bank of 3 x (2.2/20 um) units, 8 on ``ith``, 2 on ``ich``, common centroid with dummies (42 devices)
+     - pMOS bank of 3 x (2.17/19.64 um) units, 8 on ``ith``, 2 on ``ich``, common centroid with dummies (42 devices)
    * - ``threshold_resistor``
      - ``top vss``
-     - R_t, 50 segments of ``res_high_po_0p35``, L = 150 um, 7.51 Mohm
+     - R_t, 50 segments of ``res_high_po_0p35``, L = 149.8 um, 7.50 Mohm
    * - ``timing_cap``
      - ``ramp vss``
-     - one ``cap_mim_m3_1`` of 15.42 x 15.42 um, top plate on ``ramp``
+     - one ``cap_mim_m3_1`` of 15.52 x 15.52 um, top plate on ``ramp``
    * - ``comparator``
      - ``vdd vss inp inn bp bn out``
-     - pMOS-input stage and a starved regenerative output stage (23 devices)
+     - pMOS-input stage with two units a side in the pair and the load, and a starved regenerative output stage (27 devices)
    * - ``reset_latch``
      - ``vdd vss set ramp pulse bp bn``
      - starved NOR latch, minimum-width delay, reset gate, buffer, discharge switch (39 devices)
@@ -156,11 +161,11 @@ The gates and their starve devices are listed in the table below.
      - ``pd`` (``pbb`` delayed through ``e1``) and ``pdb``
    * -
      - ``x1``, ``x2``
-     - 1/0.5 / 20/0.5
+     - 0.42/0.5 / 20/0.5
      - master latch ``m``, ``mb``
    * -
      - ``y1``, ``y2``
-     - 1/0.5 / 20/0.5
+     - 0.42/0.5 / 20/0.5
      - slave latch ``t``, ``tb``
    * -
      - ``o1``
@@ -189,29 +194,40 @@ times the area of the earlier devices.
 ============
 
 The figures below come from the sign-off run, ``signoff run
-signoff/osc.toml`` as CI runs it on a clean clone of commit 8f10599, which
+signoff/osc.toml`` as CI runs it on a clean clone of commit 81cf35b, which
 simulates the schematic of ``osc`` for every row of the specification. The
-frequency at TT, 27 C and 3.3 V is 30.55 kHz, against the 30.5 kHz centre
-that keeps the passive corners inside the corner row (design review DR-7).
-The timing capacitor was sized to that centre on the schematic, with the
-ramp-node capacitance and the dead time as simulated (DR-8).
+frequency at TT, 27 C and 3.3 V is 30.50 kHz, against the 30.5 kHz target of
+the design file, the centre that keeps the passive corners inside the corner
+row (design review DR-7).
 
-R_t is computed from the kit's resistor model rather than from drawn
-squares. A segment of 0.35 x 150 um has an effective width of 0.3262 um and
-length of 150.247 um, so its body is 325 ohm x 460.6 squares = 149.69 kohm
-at 30 C, or 149.47 kohm at 27 C with the model's first-order coefficient of
-0.514e-3 /K. Its two heads add 345.83 ohm um / (0.3262 + 0.1558) um =
-717.5 ohm. Fifty segments give 7.509 Mohm by hand, against 7.510 Mohm from
-an operating point of one segment at 27 C in a scratch deck that is not
-kept (+0.02 %). V_th in the table below, 8 I_u R_t in the sign-off run,
-bears the same R_t out within 0.1 %.
+R_t and the timing capacitor are set by ``thimo size``. R_t is V_th / I_t =
+0.6 V / 80 nA = 7.5 Mohm over the 50 drawn segments, computed from the
+kit's resistor model rather than from drawn squares (DR-8). A 0.35 um
+segment has an effective width of 0.32615 um and a body L + 0.247 um long at
+325 ohm/sq with 0.514e-3 /K from 30 C, and its head adds 345.83 ohm um /
+(0.32615 + 0.1558) um = 717.6 ohm. A segment of 149.8 um then gives
+324.50 ohm x 460.06 squares + 717.6 ohm = 150.00 kohm at 27 C, and fifty
+give 7.500 Mohm. The size tests hold this against the same sum by hand.
+
+For C, ``thimo size`` runs the whole oscillator at TT, 27 C and 3.3 V from
+a 10 us supply ramp for 300 us, with a meter on the charge current, and
+reads the ramp period, V_th, the slope between 0.1 and 0.4 V and I_c. The
+ramp capacitance is I_c over the slope and the dead time is the period less
+V_th over the slope. The MIM side then follows from the target period, and
+the run is repeated on the new sizes until a pass changes none (DR-8 and
+the fixed point of m11). On the written sizes its last pass read a ramp
+period of 16.40 us, V_th 600.3 mV, 40.41 mV/us and I_c 20.03 nA, so a dead
+time of 1.541 us and a ramp capacitance of 495.5 fF, of which the MIM
+capacitor of 15.52 x 15.52 um is 491.0 fF. The input pair is much smaller
+than in the plan (comparator datasheet), so the ramp node adds only about
+4.5 fF to the MIM capacitor at the slope's voltages.
 
 The frequency equation is compared with the sign-off run at TT in the table
-below. The hand column takes the unit current of 10.00 nA from the bias
-reference datasheet, C as the MIM capacitor alone (2 fF/um2 x (15.42 +
-0.15 um)^2 = 484.8 fF, so 4 R_t C = 14.56 us), and the dead time as the
-comparator's trip delay at V_th = 0.6 V (0.857 us, comparator datasheet)
-plus the simulated pulse of 0.380 us.
+below. The hand column takes the unit current of 10.01 nA from the bias
+reference datasheet, C as the MIM capacitor alone (2 fF/um2 x (15.52 +
+0.15 um)^2 = 491.1 fF, so 4 R_t C = 14.73 us), and the dead time as the
+comparator's trip delay at V_th = 0.6 V (0.796 us, comparator datasheet)
+plus the simulated pulse of 0.382 us.
 
 .. list-table:: Frequency equation at TT, 27 C, 3.3 V
    :header-rows: 1
@@ -222,51 +238,48 @@ plus the simulated pulse of 0.380 us.
      - Sign-off run
      - Gap
    * - V_th = 8 I_u R_t (mV)
-     - 600.7
-     - 601.1
-     - +0.1 %
+     - 600.3
+     - 600.3
+     - +0.0 %
    * - ramp slope I_c / C_ramp (mV/us)
-     - 41.25
-     - 40.97 (0.1 to 0.4 V)
-     - -0.7 %
+     - 40.75
+     - 40.42 (0.1 to 0.4 V)
+     - -0.8 %
    * - dead time (us)
-     - 1.24
-     - 1.69
-     - +37 %
+     - 1.18
+     - 1.54
+     - +31 %
    * - f_clk (kHz)
-     - 31.65
-     - 30.55
-     - -3.5 %
+     - 31.42
+     - 30.50
+     - -2.9 %
 
 The simulated dead time is the half period less V_th over the slope
 measured between 0.1 and 0.4 V. It also holds whatever makes the ramp
 non-linear above 0.4 V, such as the input pair's gate capacitance as the
-pair switches, so it reads higher than the delays that it is made of. The
-slope puts C_ramp within about 1 % of the MIM capacitor, which is less than
-the input pair's gate capacitance alone by hand, so the split between the
-slope and the dead time is not exact. Their sum, the frequency, is within
-3.5 % of the hand equation.
+pair switches, so it reads higher than the delays that it is made of, and
+the split between the slope and the dead time is not exact. Their sum, the
+frequency, is within 2.9 % of the hand equation.
 
 4. Specification on the schematic
 =================================
 
-The schematic meets every binding row of the specification at every
-corner and temperature where the ``tran`` bench prints its figures, and the
-stretch rows for start-up and duty cycle there too. The ``tran`` bench
-prints no figure at fs and 85 C: there ngspice settles both latches of the
-toggle in their other state within one 50 ns step as ``pd`` falls, which
-shows as a doubled toggle of ``clk``, and the bench refuses a start whose
-last four periods are not within 1 % of each other. That condition stands
-in ``signoff/pending`` under ``frequency_corners/schematic`` and
-``supply_current/schematic``. It is taken for a simulator artefact, because
-no node of the toggle's master has a path to move then, but no run at a
-smaller step was made at that condition to show it.
+The schematic meets every row of the specification at every corner and
+temperature, and the stretch rows for start-up and duty cycle too. The
+``tran`` and ``line`` benches run ngspice at a Newton tolerance (reltol) of
+1e-4. At the default ngspice at times accepted a step in which both latches
+of the toggle had settled in their other state as ``pd`` fell, a state that
+no device can drive there, which showed as a missed or doubled toggle at fs
+and in some Monte Carlo samples (design review n4). The bench refuses a
+start whose last four periods are not within 1 % of each other, so such a
+flip voids a run rather than moving a figure.
 
 The figures of every row are given in the table below, from the sign-off
 run. The corners are the five of the locked limits file at 3.3 V, with
 resistor and capacitor models typical. The ``line`` bench steps the supply
 through 2.7, 3.0, 3.3 and 3.6 V in one run and measures two clk periods at
-the end of each level. The tables were formatted from the run logs.
+the end of each level. The three tables of this section are typed out
+from the run's folder by ``doc/spec_tables.py``.
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -282,139 +295,139 @@ the end of each level. The tables were formatted from the run logs.
      - Duty cycle (%)
    * - tt
      - -40
-     - 31.16
-     - 0.241
-     - 0.252
-     - 1.08
+     - 30.94
+     - 0.240
+     - 0.251
+     - 1.12
      - 96
      - 50.25
    * - tt
      - 27
-     - 30.55
-     - 0.296
-     - 0.308
-     - 1.21
-     - 100
-     - 50.27
+     - 30.50
+     - 0.295
+     - 0.307
+     - 1.15
+     - 115
+     - 50.28
    * - tt
      - 85
-     - 29.49
-     - 0.332
+     - 29.60
+     - 0.331
      - 0.344
-     - 1.28
-     - 105
+     - 1.15
+     - 103
      - 50.30
    * - ss
      - -40
-     - 32.02
-     - 0.243
-     - 0.253
+     - 31.77
+     - 0.242
+     - 0.252
      - 1.57
      - 94
-     - 50.69
+     - 50.68
    * - ss
      - 27
-     - 31.43
-     - 0.300
-     - 0.311
-     - 1.57
-     - 114
+     - 31.36
+     - 0.299
+     - 0.310
+     - 1.52
+     - 113
      - 50.61
    * - ss
      - 85
-     - 30.37
-     - 0.337
-     - 0.349
-     - 1.63
-     - 103
+     - 30.48
+     - 0.336
+     - 0.348
+     - 1.47
+     - 101
      - 50.56
    * - ff
      - -40
-     - 30.29
-     - 0.243
-     - 0.256
-     - 0.72
-     - 98
+     - 30.08
+     - 0.242
+     - 0.255
+     - 0.74
+     - 97
      - 50.07
    * - ff
      - 27
-     - 29.66
+     - 29.62
      - 0.295
      - 0.308
-     - 0.93
-     - 102
+     - 0.85
+     - 101
      - 50.12
    * - ff
      - 85
-     - 28.59
+     - 28.70
      - 0.331
      - 0.345
-     - 0.98
-     - 125
+     - 0.87
+     - 105
      - 50.15
    * - sf
      - -40
-     - 31.32
-     - 0.237
-     - 0.247
+     - 31.15
+     - 0.236
+     - 0.245
      - 0.46
-     - 112
-     - 49.91
+     - 111
+     - 49.90
    * - sf
      - 27
-     - 30.90
-     - 0.291
-     - 0.302
-     - 0.53
-     - 116
+     - 30.78
+     - 0.289
+     - 0.300
+     - 0.58
+     - 115
      - 49.97
    * - sf
      - 85
-     - 29.91
-     - 0.332
-     - 0.344
-     - 0.65
-     - 120
+     - 29.85
+     - 0.330
+     - 0.342
+     - 0.66
+     - 119
      - 50.01
    * - fs
      - -40
-     - 31.04
+     - 30.92
      - 0.236
-     - 0.247
-     - 1.00
+     - 0.245
+     - 1.11
      - 112
-     - 51.70
+     - 51.69
    * - fs
      - 27
-     - 30.27
-     - 0.291
-     - 0.303
-     - 1.48
-     - 84
+     - 30.34
+     - 0.290
+     - 0.302
+     - 1.31
+     - 83
      - 51.23
    * - fs
      - 85
-     - no figure
-     - no figure
-     - 0.339
-     - 1.88
-     - no figure
-     - no figure
+     - 29.45
+     - 0.325
+     - 0.338
+     - 1.37
+     - 103
+     - 51.04
 
 The limits are 28.8 to 35.2 kHz at TT and 20.8 to 43.2 kHz elsewhere, at
 most 1 uA, at most 4 %/V, at most 500 us of start-up and 45 to 55 % of duty
-cycle. Over the 14 conditions with figures the frequency spans 28.59
-kHz (ff, 85 C) to 32.02 kHz (ss, -40 C).
+cycle. Over the 15 conditions with figures the frequency spans 28.70
+kHz (ff, 85 C) to 31.77 kHz (ss, -40 C).
 The start-up time is the later of the two starts, counted from the end of
 the ramp to the first clk period from which every later one lies within
-0.2 % of the mean of the last four. It is longest at ff, 85 C (124.7 us).
+0.2 % of the mean of the last four. It is longest at sf, 85 C (119.0 us).
 
 The inner figures of the ``tran`` bench are given in the table below. The
 lowest ramp voltage is the one furthest from 0 V over the eight ramp
-cycles of the last four clk periods. Its worst is -3.96 mV (sf, -40 C),
+cycles of the last four clk periods. Its worst is -3.95 mV (sf, -40 C),
 negative from the charge that the switch injects as it turns off, so the
-reset does not leave charge on C. The start-up takes 84.4 to
-124.7 us after the 10 us ramp and 5.5 to 34.9 us after the
+reset does not leave charge on C. The start-up takes 82.6 to
+119.0 us after the 10 us ramp and 0.1 to 25.9 us after the
 1 ms ramp.
 
 .. list-table:: Inner figures of the tran bench
@@ -432,139 +445,139 @@ reset does not leave charge on C. The start-up takes 84.4 to
      - Start, 1 ms ramp (us)
    * - tt
      - -40
-     - 484
-     - 33.89
-     - 1.77
-     - 0.382
-     - -1.82
+     - 483
+     - 33.48
+     - 1.73
+     - 0.384
+     - -1.81
      - 96
-     - 19
+     - 26
    * - tt
      - 27
-     - 601
-     - 40.97
-     - 1.69
-     - 0.380
-     - -1.57
-     - 100
-     - 25
+     - 600
+     - 40.42
+     - 1.54
+     - 0.382
+     - -1.61
+     - 115
+     - 3
    * - tt
      - 85
-     - 681
-     - 44.49
-     - 1.64
-     - 0.391
-     - -1.38
-     - 105
-     - 16
+     - 680
+     - 44.25
+     - 1.51
+     - 0.392
+     - -1.47
+     - 103
+     - 20
    * - ss
      - -40
-     - 482
-     - 34.89
-     - 1.81
-     - 0.417
-     - -0.98
+     - 481
+     - 34.47
+     - 1.78
+     - 0.418
+     - -0.99
      - 94
-     - 16
+     - 23
    * - ss
      - 27
      - 599
-     - 42.22
-     - 1.71
-     - 0.404
-     - -0.86
-     - 114
-     - 6
+     - 41.67
+     - 1.57
+     - 0.406
+     - -0.90
+     - 113
+     - 0
    * - ss
      - 85
-     - 680
-     - 45.90
-     - 1.64
-     - 0.407
-     - -0.94
-     - 103
-     - 12
+     - 679
+     - 45.70
+     - 1.54
+     - 0.408
+     - -0.95
+     - 101
+     - 25
    * - ff
      - -40
      - 485
-     - 32.88
-     - 1.75
-     - 0.334
+     - 32.47
+     - 1.69
+     - 0.336
      - -2.77
-     - 98
-     - 7
-   * - ff
-     - 27
-     - 603
-     - 39.71
-     - 1.68
-     - 0.345
-     - -2.37
-     - 102
+     - 97
      - 13
    * - ff
+     - 27
+     - 602
+     - 39.16
+     - 1.51
+     - 0.347
+     - -2.41
+     - 101
+     - 5
+   * - ff
      - 85
-     - 682
-     - 43.00
-     - 1.62
+     - 681
+     - 42.77
+     - 1.49
      - 0.363
-     - -2.06
-     - 125
-     - 32
+     - -2.14
+     - 105
+     - 12
    * - sf
      - -40
      - 482
-     - 33.81
-     - 1.70
-     - 0.292
-     - -3.96
-     - 112
-     - 9
+     - 33.39
+     - 1.63
+     - 0.293
+     - -3.95
+     - 111
+     - 14
    * - sf
      - 27
-     - 600
-     - 40.94
-     - 1.53
-     - 0.298
+     - 599
+     - 40.34
+     - 1.39
+     - 0.299
      - -3.35
-     - 116
-     - 27
+     - 115
+     - 3
    * - sf
      - 85
-     - 680
-     - 44.68
-     - 1.50
-     - 0.311
+     - 679
+     - 44.02
+     - 1.32
+     - 0.312
      - -2.93
-     - 120
-     - 30
+     - 119
+     - 20
    * - fs
      - -40
-     - 485
-     - 33.83
-     - 1.78
+     - 484
+     - 33.45
+     - 1.70
      - 0.257
-     - -1.10
+     - -1.09
      - 112
-     - 35
+     - 8
    * - fs
      - 27
      - 602
-     - 39.96
-     - 1.44
-     - 0.255
+     - 40.09
+     - 1.47
+     - 0.254
      - -1.09
-     - 84
-     - 7
+     - 83
+     - 23
    * - fs
      - 85
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 682
+     - 43.63
+     - 1.36
+     - 0.261
+     - -1.05
+     - 103
+     - 25
 
 The frequency at each supply level of the ``line`` bench is given in the
 table below.
@@ -581,103 +594,103 @@ table below.
      - 3.6 V (kHz)
    * - tt
      - -40
-     - 31.368
-     - 31.276
-     - 31.165
-     - 31.064
+     - 31.146
+     - 31.048
+     - 30.942
+     - 30.835
    * - tt
      - 27
-     - 30.778
-     - 30.670
-     - 30.558
-     - 30.445
+     - 30.709
+     - 30.608
+     - 30.500
+     - 30.395
    * - tt
      - 85
-     - 29.725
-     - 29.609
-     - 29.493
-     - 29.385
+     - 29.808
+     - 29.708
+     - 29.605
+     - 29.503
    * - ss
      - -40
-     - 32.319
-     - 32.178
-     - 32.022
-     - 31.867
+     - 32.069
+     - 31.926
+     - 31.771
+     - 31.618
    * - ss
      - 27
-     - 31.726
-     - 31.585
-     - 31.431
-     - 31.281
+     - 31.643
+     - 31.506
+     - 31.359
+     - 31.214
    * - ss
      - 85
-     - 30.669
-     - 30.520
-     - 30.368
-     - 30.222
+     - 30.749
+     - 30.616
+     - 30.480
+     - 30.345
    * - ff
      - -40
-     - 30.417
-     - 30.350
-     - 30.289
-     - 30.221
+     - 30.219
+     - 30.156
+     - 30.083
+     - 30.018
    * - ff
      - 27
-     - 29.828
-     - 29.747
-     - 29.663
-     - 29.581
+     - 29.775
+     - 29.703
+     - 29.624
+     - 29.548
    * - ff
      - 85
-     - 28.766
-     - 28.679
-     - 28.593
-     - 28.514
+     - 28.852
+     - 28.775
+     - 28.701
+     - 28.628
    * - sf
      - -40
-     - 31.412
-     - 31.348
-     - 31.313
-     - 31.283
+     - 31.243
+     - 31.187
+     - 31.150
+     - 31.115
    * - sf
      - 27
-     - 31.010
-     - 30.952
-     - 30.902
-     - 30.862
+     - 30.887
+     - 30.828
+     - 30.776
+     - 30.725
    * - sf
      - 85
-     - 30.024
-     - 29.970
-     - 29.908
-     - 29.849
+     - 29.967
+     - 29.909
+     - 29.847
+     - 29.789
    * - fs
      - -40
-     - 31.185
-     - 31.140
-     - 31.045
-     - 30.907
+     - 31.100
+     - 31.028
+     - 30.924
+     - 30.791
    * - fs
      - 27
-     - 30.528
-     - 30.391
-     - 30.274
-     - 30.125
+     - 30.564
+     - 30.473
+     - 30.346
+     - 30.206
    * - fs
      - 85
-     - 29.609
-     - 29.397
-     - 29.264
-     - 29.114
+     - 29.687
+     - 29.584
+     - 29.451
+     - 29.325
 
-The line sensitivity is at most 1.88 %/V (fs, 85 C), within the 4 %/V
+The line sensitivity is at most 1.57 %/V (ss, -40 C), within the 4 %/V
 row. It is above the 0.2 to 0.45 %/V of the feasibility study of DR-18,
 which had ideal bias currents.
 
 5. Budgets
 ==========
 
-The supply current at TT, 27 C and 3.3 V is 0.296 uA against the 375 nA
+The supply current at TT, 27 C and 3.3 V is 0.295 uA against the 375 nA
 budget and the 1 uA row. The oscillator has one supply, so the split in the
 table below takes the bias reference and the comparator from their own
 benches, the mirror outputs from the unit current, and the load as C V f.
@@ -697,11 +710,11 @@ The rest is the starved logic with its crowbar current.
      - bias reference datasheet, run A
    * - I_t and I_c
      - 100
-     - 100.0
-     - 10 units of 10.00 nA
+     - 100.1
+     - 10 units of 10.01 nA
    * - comparator
      - 110
-     - 78.8
+     - 78.9
      - comparator datasheet, run B
    * - load, 100 fF x 3.3 V x f_clk
      - 10
@@ -709,20 +722,20 @@ The rest is the starved logic with its crowbar current.
      - by hand
    * - starved logic and crowbar
      - 70
-     - 28
+     - 27
      - remainder
    * - total
      - 375
-     - 296
+     - 295
      - sign-off run
 
-The highest current is 0.337 uA (ss, 85 C) over the corners and
-temperatures at 3.3 V, and 0.349 uA (ss, 85 C) over 2.7 to 3.6 V.
+The highest current is 0.336 uA (ss, 85 C) over the corners and
+temperatures at 3.3 V, and 0.348 uA (ss, 85 C) over 2.7 to 3.6 V.
 
 The frequency mismatch is shared as in the table below. The charge mirror
 and comparator terms are their 40-sample figures from the cell benches,
-referred to frequency by the charge time over the ramp period (14.67 us
-of 16.37 us at TT, a factor of 0.897). The passives' terms are by hand
+referred to frequency by the charge time over the ramp period (14.85 us
+of 16.40 us at TT, a factor of 0.906). The passives' terms are by hand
 from the kit's mismatch coefficients, and the dead time's mismatch is not
 split out.
 
@@ -736,45 +749,53 @@ split out.
      - Source
    * - charge mirror ratio
      - 1.2
-     - 1.03
-     - 1.144 % ratio sigma (charge mirror datasheet)
+     - 0.96
+     - 1.062 % ratio sigma after extraction (run S)
    * - comparator offset
      - 1.0
-     - 0.67
-     - 4.50 mV (comparator datasheet, run C) over V_th
+     - 0.84
+     - 5.58 mV (comparator datasheet, run C) over V_th
    * - R_t and C
      - 0.1
      - below 0.05
-     - MIM 0.47 % um / 15.57 um; R_t of 50 segments
+     - MIM 0.47 % um / 15.67 um; R_t of 50 segments
    * - sum of squares
      - 1.56
-     - 1.23
+     - 1.28
      - by hand
 
 6. Mismatch
 ===========
 
-The sign-off run gives sigma(f)/f = 1.06 % over the 39 of its
-40 samples at TT that print a frequency (mean 30.520 kHz), against
-the 2 % row and the 1.6 % target, and near the 1.23 % that the shares above
-add up to. Sample 37 prints none, because its 10 us start is still settling
-in the first of the last four periods (33.05 us against 32.3 us, 1.7 % off
-their mean) when the bench ends 280 us after the ramp. The row stands in
-``signoff/pending`` under ``frequency_mismatch/schematic`` with that
-figure. A longer run after the fast ramp would mend it, at the cost of CI
-time.
+The sign-off run gives sigma(f)/f = 1.21 % over the 40 of its
+40 samples at TT that print a frequency (mean 30.458 kHz), against
+the 2 % row and the 1.6 % target. ``thimo size`` predicts 1.184 % from the
+fitted coefficients and the sizes it wrote, referred to frequency by the
+charge-time fraction of its last ramp run, and the cell figures of the
+table above add up to 1.28 %. The comparator's 40-sample
+offset is 15 % above the 4.84 mV that ``size`` predicts. The
+prediction leaves out the second stage and the spread of the trip delay,
+which the Monte Carlo holds.
 
 Whether the ``frequency_mismatch`` row would catch the planted fault that
 halves the charge mirror (8 and 2 units to 4 and 1) was checked on the
-schematic with a Monte Carlo of each design at TT, with ``signoff sim
-signoff/osc.toml tran --schematic --samples 200 --corner tt``. Both runs
-were stopped before their 200 samples, at 119 and 140
-samples, to end within the time of this issue. The halved
-design ran on a copy whose ``layout/placement.yaml`` has 4 and 1 units in one
-row and whose charge mirror schematic was typed out again by
-``make_charge_mirror.py``. Both ran the ``tran`` bench of commit 74b3b1b,
-whose only difference from the signed-off bench is a 60 ns step in place of
-50 ns. The results are given in the table below.
+sized schematic with a Monte Carlo of each design at TT, with ``signoff sim
+signoff/osc.toml tran --schematic --samples 200 --corner tt`` on two copies
+of the tree of commit b9343e1. The halved design ran on a copy whose
+``layout/placement.yaml`` has 4 and 1 units in one row and whose charge
+mirror schematic was typed out again by ``make_charge_mirror.py``; its
+comparator, R_t and C are those of the design. In both copies the ``tran``
+bench starts the oscillator twice from the 10 us ramp, in place of the
+second start from the 1 ms ramp, which leaves the 1 ms ramp out of every
+sample and cuts the run time about three times. The frequency is that of
+the last four periods of the second start, as in the sign-off bench.
+``signoff`` voided every run of the halved design, because the bench then
+read the ramp slope between fixed levels of 0.1 and 0.4 V, and a ramp that
+tops out near 0.3 V never reaches 0.4 V. Each run had printed its frequency
+before that measure, so the halved design's figures are read from those
+lines of the run logs. The bench now reads the slope at a sixth and two
+thirds of V_th (design review n7). The results are given in the table
+below.
 
 .. list-table:: Study of the halved charge mirror at TT, 27 C, 3.3 V
    :header-rows: 1
@@ -786,19 +807,19 @@ whose only difference from the signed-off bench is a 60 ns step in place of
      - P(40-sample estimate over 2 %)
      - sigma/mean of each whole group of 40 samples (%)
    * - charge mirror 8 and 2 units
-     - 119 of 119
-     - 1.05
+     - 200 of 200
+     - 1.26
      - 0.00
-     - 1.07, 1.26
+     - 1.21, 1.35, 0.91, 1.38, 1.40
    * - charge mirror 4 and 1 units
-     - 140 of 140
-     - 1.68
-     - 0.04
-     - 1.84, 1.65, 1.42
+     - 200 of 200
+     - 2.04
+     - 0.57
+     - 2.15, 2.00, 1.77, 1.93, 2.33
 
 The probability is that of a 40-sample estimate of sigma, whose standard
 error is sigma/sqrt(78), landing above 2 % when the true value is the
-figure of the whole run. The halved design reads 1.68 %, and a 40-sample estimate puts it over 2 % with a probability of only 0.04, so the row would not catch the fault reliably. The design is not weakened to change that, and the pending row of the fault says so. The clean design passes a 40-sample estimate with a probability of 1.00.
+figure of the whole run. The halved design reads 2.04 %, and a 40-sample estimate puts it over 2 % with a probability of only 0.57, so the row would not catch the fault reliably. The design is not weakened to change that, and the pending row of the fault says so. The clean design passes a 40-sample estimate with a probability of 1.00.
 
 7. Not run and open
 ===================
@@ -815,10 +836,8 @@ The items below are not run yet or stay open, and each has its row in
 - The jitter bench is not written.
 - The ``halved_charge_mirror`` and ``shrunk_timing_cap`` faults come with the
   layout.
-- The ``tran`` bench prints no figure at fs and 85 C (section 4), so
-  ``frequency_corners`` and ``supply_current`` are open there on the
-  schematic, and none for sample 37 of the Monte Carlo (section 6), so
-  ``frequency_mismatch`` is open on the schematic.
 - The line bench names its figures by the supply of the 3.3 V corners
   (``f_2v7_khz`` and so on). A corner at another supply would shift every
   level and keep the names.
+- The ``mirror`` bench sets ``bp`` with a diode of the earlier 2.2 x 20 um
+  unit, not of the sized unit.

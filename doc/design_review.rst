@@ -15,9 +15,9 @@ section 8). A test or run that does not exist yet is marked "not run yet" with
 the part that will add it.
 
 Figures of the cells and of the whole oscillator come from the schematic
-runs in the table below. Runs A, B and S cover the five corners of the
-locked limits file (tt, ss, ff, sf, fs), and runs F and G are the
-study of DR-5, stopped before their 200 samples.
+runs in the table below, all on the sizes that ``thimo size`` wrote. Runs A,
+B and S cover the five corners of the locked limits file (tt, ss, ff, sf,
+fs), and runs F and G are the study of DR-5.
 
 .. list-table:: Cell runs
    :header-rows: 1
@@ -27,23 +27,23 @@ study of DR-5, stopped before their 200 samples.
      - Command
      - Conditions
    * - A
-     - ``signoff sim signoff/osc.toml bias --schematic --at vdd=2.7,3.3,3.6 --at temp=-40,27,85``
+     - ``signoff sim signoff/osc.toml bias --schematic --at vdd=2.7,3.3,3.6 --at temp=-40,27,85`` on commit 134cddd, whose bias reference and charge mirror are those of b9343e1
      - 45
    * - B
-     - ``signoff sim signoff/osc.toml comparator --schematic --at vdd=2.7,3.3,3.6 --at temp=-40,27,85 --at vth=0.3,0.6,0.85``
+     - ``signoff sim signoff/osc.toml comparator --schematic --at vdd=2.7,3.3,3.6 --at temp=-40,27,85 --at vth=0.3,0.6,0.85`` on commit b9343e1
      - 135
    * - C
-     - ``signoff sim signoff/osc.toml comparator --schematic --samples 40 --corner tt``
+     - ``signoff sim signoff/osc.toml comparator --schematic --samples 40 --corner tt`` on commit b9343e1
      - 40 samples at tt
    * - S
-     - ``signoff run signoff/osc.toml`` as ``.ci/run`` runs it on a clean clone of commit 8f10599
+     - ``signoff run signoff/osc.toml`` as ``.ci/run`` runs it on a clean clone of commit 81cf35b
      - 15 and 40 samples at tt
    * - F
-     - ``signoff sim signoff/osc.toml tran --schematic --samples 200 --corner tt``, with the ``tran`` bench of commit 74b3b1b (60 ns step), stopped early
-     - 119 samples at tt
+     - ``signoff sim signoff/osc.toml tran --schematic --samples 200 --corner tt`` on a copy of commit b9343e1 whose ``tran`` bench starts both times from the 10 us ramp
+     - 200 samples at tt
    * - G
      - as F, on a copy whose charge mirror has 4 and 1 units (``layout/placement.yaml`` edited, schematic typed out again by ``make_charge_mirror.py``)
-     - 140 samples at tt
+     - 200 samples at tt
 
 
 1. First review of the plan
@@ -147,8 +147,9 @@ where m1 to m8 are the minor ones.
      - serious
      - ``size`` computes R_t from the kit's effective width and head terms,
        and C from a simulated ramp-node capacitance.
-     - ``size`` test against a hand calculation of R_t, and the TT frequency
-       row on the extracted netlist. Not run yet (parts 5 and 6).
+     - ``size`` tests against a hand calculation of R_t and of the MIM side
+       (``tests/test_sizing.py``). The TT frequency row on the extracted
+       netlist is not run yet, because the oscillator is not laid out.
    * - m1
      - ``mult`` alone on a kit MOS scales only the mismatch term, and ``m``
        alone shares one draw among the copies.
@@ -227,8 +228,8 @@ findings are listed in the table below.
      - Run A: the reference starts from 0 V on both ramps and settles
        within 1% at all 45 conditions, 75.8 to 86.8 us after the 10 us ramp
        and at most 5 us after the 1 ms ramp. Run S: the oscillator starts
-       from both ramps at all 15 conditions and settles 84.4 to 124.7 us
-       after the 10 us ramp and 5.5 to 34.9 us after the 1 ms ramp.
+       from both ramps at all 15 conditions and settles 82.6 to 119.0 us
+       after the 10 us ramp and 0.1 to 25.9 us after the 1 ms ramp.
    * - DR-10
      - LVS catches an untied well but not a missing guard ring. Where two
        substrate rings are drawn, deleting one leaves the substrate tied,
@@ -261,8 +262,8 @@ findings are listed in the table below.
      - ``reset_latch`` and ``toggle`` get ``bp`` and ``bn`` ports, connected
        in ``osc``, and each cell names its starved gates.
      - Both cells have the ports, and every gate in them is starved (the
-       oscillator datasheet, section 2). Run S: at most 0.337 uA, of
-       which about 28 nA at TT is logic and crowbar.
+       oscillator datasheet, section 2). Run S: at most 0.336 uA, of
+       which about 27 nA at TT is logic and crowbar.
 
 
 3. Review of the work orders
@@ -301,10 +302,9 @@ feasibility study on the kit, and m9 to m11 are minor.
      - serious
      - Hold the change of trip plus release to 0.15 us over 2.7 to 3.6 V and
        0.5 us over corners and temperatures, and tabulate both delays.
-     - Run B: trip 0.685 to 1.233 us, release 0.110 to 0.187 us. The sum
-       moves at most 0.030 us over supply and 0.290 us over corners and
-       temperatures. Passes at cell level. Line row not run yet (part 6,
-       oscillator line bench).
+     - Run B: trip 0.620 to 1.166 us, release 0.090 to 0.192 us. The sum
+       moves at most 0.032 us over supply and 0.328 us over corners and
+       temperatures. Run S: line sensitivity at most 1.57 %/V.
    * - DR-15
      - Least-area sizing of a 10 nA unit picks W = 0.42 um, below the
        fitted grid, with four 16.75 um devices in series. It matches, but
@@ -312,7 +312,12 @@ feasibility study on the kit, and m9 to m11 are minor.
      - serious
      - ``size`` bounds each mirror's ratio error at its corners by an
        operating point, and keeps W inside the fitted grid.
-     - ``mirror_ratio_error`` row after sizing. Not run yet (part 5).
+     - ``size`` checks the charge mirror's unit by operating points at the
+       15 corners and temperatures and at 2.7 V, ss, -40 C (worst +0.576 %),
+       and the design file holds its i_f at 5.6, because ``bp`` also biases
+       every starved gate, so W = 2.17 um. Run S: ``mirror_ratio_error`` at
+       most 0.574 % after extraction. The comparator's load mirror has
+       no ratio row and is not checked for it.
    * - DR-16
      - ``signoff run`` skips benches that no row uses, so after sizing the
        cell figures and the 200-sample halved study stay those of the hand
@@ -320,7 +325,9 @@ feasibility study on the kit, and m9 to m11 are minor.
      - serious
      - Re-run the cell benches and the 200-sample pair on the written
        sizes, and rewrite the datasheets and this table.
-     - Not run yet (part 5). Runs A to C are of the hand-sized cells.
+     - Runs A, B, C and the ``hand`` bench re-run on the written sizes, and
+       runs F and G of 200 samples each. The cell datasheets and this table
+       are rewritten from them.
    * - DR-17
      - The charge mirror schematic is typed from the placement and held by
        the rebuilt check, which a schematic edited by ``size`` fails. An
@@ -328,8 +335,9 @@ feasibility study on the kit, and m9 to m11 are minor.
      - serious
      - For generated cells ``size`` writes the placement and the generator
        types the schematic.
-     - Rebuilt check of ``signoff run``. Not run yet on a sized placement
-       (part 5).
+     - ``size`` writes ``layout/placement.yaml`` and runs
+       ``make_charge_mirror.py`` for the schematic. Rebuilt check of run S
+       on the sized placement.
    * - DR-18
      - With ideal bias, the best of three comparators needed about 1.19 us
        of trip plus release at about 100 nA, and 0.6 us would take about
@@ -340,11 +348,11 @@ feasibility study on the kit, and m9 to m11 are minor.
      - About 1.2 us of dead time (7%) enters the frequency equation, with
        110 nA for the comparator and 40 nA for the starved logic. The latch
        is reset only with the ramp near 0 V.
-     - Run B: trip plus release 0.99 us at 78.8 nA (tt, 27 C, 3.3 V, V_th
-       0.6 V) with the real reference, and 50.9 to 101.9 nA over a cycle
-       against 110 nA. Run S: line sensitivity at most 1.88 %/V,
-       frequency 28.59 to 32.02 kHz, and the lowest ramp voltage of every
-       cycle at most 4.0 mV from 0 V. The latch is reset once a minimum
+     - Run B: trip plus release 0.91 us at 78.9 nA (tt, 27 C, 3.3 V, V_th
+       0.6 V) with the real reference, and 51.2 to 102.0 nA over a cycle
+       against 110 nA. Run S: line sensitivity at most 1.57 %/V,
+       frequency 28.70 to 31.77 kHz, and the lowest ramp voltage of every
+       cycle at most 3.9 mV from 0 V. The latch is reset once a minimum
        pulse of 0.38 us has passed and the comparator has released.
    * - m9
      - With the nMOS bulks on ``vss``, n U_T ln(K)/R_b is the wrong hand
@@ -368,7 +376,10 @@ feasibility study on the kit, and m9 to m11 are minor.
        resizes, so a second run writes another C.
      - minor
      - ``size`` iterates to a fixed point.
-     - A second ``size`` run giving the same C. Not run yet (part 5).
+     - ``size`` reached its fixed point in four passes, and a second
+       ``thimo size`` on the written files changed no file. The
+       idempotence test of ``tests/test_sizing.py`` runs it twice on
+       recorded ramp figures.
 
 
 4. Findings on the charge mirror
@@ -404,7 +415,7 @@ DR-11 also run on the charge mirror now, as their rows state.
 Neither cell is laid out yet. The bias reference is a beta multiplier (nMOS
 1:8, bulks on ``vss``, R_b of 16 ``res_high_po`` segments of 0.35 x 131.5 um,
 about 2.11 Mohm) mirrored by 4 + 4 charge-mirror units. It gives 10.00 nA a
-unit at tt, 27 C, 3.3 V (run A, 7.83 to 11.43 nA in all). The findings in the
+unit at tt, 27 C, 3.3 V (run A, 7.84 to 11.43 nA in all). The findings in the
 table below shaped both cells.
 
 .. list-table:: Bias reference and comparator
@@ -414,11 +425,14 @@ table below shaped both cells.
    * - ID
      - Effect on the bias reference and the comparator
    * - DR-1
-     - The comparator is a pMOS pair (W 6 um, L 5 um) on an nMOS mirror load
-       (W 0.6 um, L 20 um) with a tail of about 62 nA, then an nMOS
-       common-source stage with a pull-up starved to about 160 nA, a latch
-       of starved inverters and a starved output inverter. Its offset is
-       4.50 mV against 6 mV (run C, load devices included).
+     - The comparator is a pMOS pair (two units a side of W 6.12 um,
+       L 1.43 um) on an nMOS mirror load (two units a side of W 0.5 um,
+       L 8.96 um) with a tail of about 62 nA, then an nMOS common-source
+       stage with a pull-up starved to about 160 nA, a latch of starved
+       inverters and a starved output inverter. ``thimo size`` picked the
+       pair and the load for an offset of 4.84 mV, the cell's 6 mV row with
+       two standard errors of a 40-sample estimate to spare, and run C
+       gives 5.58 mV.
    * - DR-2
      - Every pull-up and pull-down of the output stage is starved from
        ``bp`` and ``bn``. Crowbar is the current above the quiescent
@@ -448,7 +462,7 @@ table below shaped both cells.
 The whole oscillator is drawn as a schematic (the oscillator datasheet) and
 held to the specification through the ``tran`` and ``line`` benches. The
 table below gives what runs S, F and G show for the findings that name the
-oscillator, and n1 to n5 are findings of this part.
+oscillator, and n1 to n7 are findings of this part.
 
 .. list-table:: Oscillator schematic
    :header-rows: 1
@@ -457,33 +471,33 @@ oscillator, and n1 to n5 are findings of this part.
    * - ID
      - What the runs show
    * - DR-5
-     - Runs F and G: sigma(f)/f is 1.05 % for the design (119 samples) and 1.68 % with the charge mirror halved (140 samples). The halved design reads 1.68 %, and a 40-sample estimate puts it over 2 % with a probability of only 0.04, so the row would not catch the fault reliably. The design is not weakened to change that, and the pending row of the fault says so.
+     - Runs F and G: sigma(f)/f is 1.26 % for the design (200 samples) and 2.04 % with the charge mirror halved (200 samples). The halved design reads 2.04 %, and a 40-sample estimate puts it over 2 % with a probability of only 0.57, so the row would not catch the fault reliably. The design is not weakened to change that, and the pending row of the fault says so. The plan expected about 2.6 %. Sizing the comparator to its own 6 mV row with two standard errors to spare gave it a smaller offset than its share of f allowed, so halving V_th doubles a smaller term.
    * - DR-7
-     - The centre is 30.55 kHz at TT, 27 C (run S), and 28.59 to 32.02 kHz
+     - The centre is 30.50 kHz at TT, 27 C (run S), and 28.70 to 31.77 kHz
        over the transistor corners and temperatures. The passive corners
        are not in the locked corners, and the crossings run that holds them
        is not run yet.
    * - DR-8
-     - R_t is 50 segments of 0.35 x 150 um, 7.509 Mohm by hand from the
-       kit's effective width and head resistance, against 7.510 Mohm
-       simulated. C was sized on the schematic, so the ramp-node
+     - R_t is 50 segments of 0.35 x 149.8 um, 7.500 Mohm from the kit's
+       effective width and head resistance, written by ``thimo size``. C
+       is set by its ramp runs of the whole oscillator, so the ramp-node
        capacitance and the dead time as simulated are in the frequency
        (oscillator datasheet, section 3).
    * - DR-9
      - Run S: both starts oscillate at every condition, and the later one
-       settles at most 124.7 us after its ramp (ff, 85 C).
+       settles at most 119.0 us after its ramp (sf, 85 C).
    * - DR-12
      - Every gate of ``reset_latch`` and ``toggle`` is starved from ``bp``
-       and ``bn``. The logic and its crowbar draw about 28 nA at TT.
+       and ``bn``. The logic and its crowbar draw about 27 nA at TT.
    * - DR-13
      - ``tran`` has one instance, starts it from both ramps in one run, and
        prints each figure once.
    * - DR-18
-     - The dead time read from the ramp is 1.69 us at TT, of which the
-       comparator's trip and the minimum pulse are about 1.24 us. The
-       line sensitivity is at most 1.88 %/V. The latch is reset after a
+     - The dead time read from the ramp is 1.54 us at TT, of which the
+       comparator's trip and the minimum pulse are about 1.18 us. The
+       line sensitivity is at most 1.57 %/V. The latch is reset after a
        minimum pulse and the comparator's release, and the lowest ramp
-       voltage stays within 4.0 mV of 0 V.
+       voltage stays within 3.9 mV of 0 V.
    * - n1
      - A starved gate whose pull-up and pull-down currents are about equal
        has almost no gain while both switches conduct, and a NOR latch of
@@ -501,16 +515,20 @@ oscillator, and n1 to n5 are findings of this part.
        was open, which cancelled the toggle. The toggle squares ``pulse``
        with a second inverter before using it.
    * - n4
-     - With ngspice's default truncation tolerance, or with ``trtol=1`` and
-       a step of 60 ns at fs and -40 C, a starved latch of the toggle at
-       times settles in its other state within one step, with no input to
-       flip it, and at 50 ns the same happened at fs and 85 C (runs of
-       ``signoff sim signoff/osc.toml tran --schematic --samples 0`` with
-       each step). The toggle's
-       latch pull-ups were widened from 0.42 to 1 um, which holds their
-       nodes about twice as hard, and the benches use ``trtol=1`` and a
-       50 ns step. In scratch runs of the first 330 us at TT, 10 ns, 50 ns
-       and 70 ns steps agreed within 0.1 % in period. ``tran`` prints no frequency if any of the last
+     - At ngspice's default Newton tolerance a starved latch of the toggle
+       at times settles in its other state within one step as ``pd`` falls,
+       with no input to flip it. Before sizing this voided fs, 85 C at a
+       50 ns step. With the first sizes that ``thimo size`` wrote (a
+       comparator sized to the share alone, 6.54 mV) it voided fs at every
+       temperature, and widening the latch pull-ups to 2 um moved it to
+       other conditions and to 9 of 31 Monte Carlo samples. At fs, 27 C a rerun of the deck with
+       a 20 ns step, or at 50 ns with reltol 1e-4, toggled at every pulse
+       (scratch reruns, not kept). The ``tran`` and ``line`` benches and the
+       ramp run of ``size`` now use reltol 1e-4 and the default truncation
+       tolerance, at about 10 % more run time than ``trtol=1``. Reruns at
+       fs at every temperature, ss, 85 C and three samples agreed with the
+       runs at the earlier tolerance within 0.03 % in frequency wherever
+       both printed one. ``tran`` prints no frequency if any of the last
        four periods is 1 % off their mean, so such a flip voids a run
        rather than moving a figure.
    * - n5
@@ -530,3 +548,12 @@ oscillator, and n1 to n5 are findings of this part.
        and the latch's 2/2 um, and samples 1 to 16 all print (a run of
        ``signoff sim signoff/osc.toml tran --schematic --corner tt
        --samples 16`` on the mended cells).
+   * - n7
+     - The ``tran`` bench read the ramp slope between 0.1 and 0.4 V. With
+       the charge mirror halved, V_th is about 0.3 V and the ramp never
+       reaches 0.4 V, so every run of run G was voided by ``signoff``
+       although each had printed its frequency. A planted halved mirror
+       would then have failed the mismatch row through a void and not
+       through its statistic. The bench reads the slope at a sixth and two
+       thirds of V_th now (0.1 and 0.4 V at 0.6 V), and a case with a
+       stand-in ramp that tops out at 0.34 V is in the bench tests.

@@ -13,15 +13,17 @@ signed off after extraction over corners and mismatch.
 
 The charge mirror of the oscillator is built so far with its schematic,
 layout, bench and sign-off rows. The whole oscillator is drawn as a
-schematic, and `signoff run` holds that schematic to every row of the
-specification at every corner and temperature and with the 40-sample Monte
-Carlo (the items ROW/schematic), through the `tran` and `line` benches. The
-bias reference and the comparator are characterised with their own benches.
-The datasheets are in `doc/` (`datasheet.rst` for the oscillator), as are the
-mismatch commands `area` and `fit`, and the prediction test, which holds
-Thimo's predicted mirror sigma against a Monte Carlo of the kit. Every part
-that is not built yet, the layout of every cell but the charge mirror among
-them, stands in `signoff/pending`.
+schematic, whose mirror, comparator pair and load, R_t and C are sized by
+`thimo size designs/osc.yaml`, and `signoff run` holds that schematic to
+every row of the specification at every corner and temperature and with the
+40-sample Monte Carlo (the items ROW/schematic), through the `tran` and
+`line` benches. The bias reference and the comparator are characterised
+with their own benches. The datasheets are in `doc/` (`datasheet.rst` for
+the oscillator), as are the mismatch commands `area` and `fit`, and the
+prediction (`thimo predict`), which holds Thimo's predicted mirror sigma
+against a Monte Carlo of the kit. Every part that is not built yet, the
+layout of every cell but the charge mirror among them, stands in
+`signoff/pending`.
 
 ## 1. Set-up
 
