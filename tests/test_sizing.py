@@ -299,3 +299,34 @@ def test_bank_target_takes_the_tighter(row, share, expected):
     case = replace(design(), bank=replace(design().bank, sigma_row=row),
                    shares=dict(design().shares, charge_mirror=share))
     assert sizing.bank_target(case, 0.9) == pytest.approx(expected, rel=1e-9)
+
+
+# ------------------------------------------------------------------
+# Ratio error and headroom picks
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors, worst", [([0.5, -0.8], -0.8), ([-0.8, 0.5], -0.8), ([0.9, -0.2], 0.9)])
+def test_worst_error_keeps_its_sign(errors, worst):
+    assert sizing.worst_error(errors) == worst
+
+
+UNITS = [sizing.Unit(PMOS, 2.0, 19.0, 3), sizing.Unit(PMOS, 2.1, 20.0, 3)]
+
+
+@pytest.mark.parametrize("worst, picked", [([1.001, 0.999], 1), ([0.999, 1.001], 0), ([-1.001, -0.5], 1)])
+def test_first_unit_inside_the_row(worst, picked):
+    unit, error = sizing.first_within(UNITS, worst, 1.0)
+    assert unit == UNITS[picked] and error == worst[picked]
+
+
+def test_no_unit_inside_the_row():
+    with pytest.raises(SizeError, match="ratio error past 1 %"):
+        sizing.first_within(UNITS, [1.001, -1.2], 1.0)
+
+
+@pytest.mark.parametrize("source_gate, gate_source, pair, tail", [
+    (1.051, 0.949, 0.552, 0.799), (1.651, 0.949, 1.152, 0.199), (1.051, 1.302, 0.199, 0.799)])
+def test_margins_at_the_lowest_supply(source_gate, gate_source, pair, tail):
+    # inputs 0.45 to 0.85 V at 2.7 V: pair V_SD = 0.45 + V_SG - V_GS, tail V_SD = 2.7 - 0.85 - V_SG
+    pair_margin, tail_margin = sizing.margins(design(), source_gate, gate_source)
+    assert pair_margin == pytest.approx(pair) and tail_margin == pytest.approx(tail)

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
@@ -210,7 +210,6 @@ def bank_check(design, fit, factor, folder):
     bank = design.bank
     target, ladder = bank_ladder(design, fit, factor)
     nets = list(bank.outputs)
-    ideal = bank.outputs[nets[1]] / bank.outputs[nets[0]]
     conditions = bank_conditions(design)
     jobs = []
     for number, condition in enumerate(conditions):
@@ -227,12 +226,23 @@ def bank_check(design, fit, factor, folder):
                 raise SizeError(f"charge_mirror: candidate {index} carries no current on {nets[0]}")
             # per-unit ratio against the unit-count ratio
             errors.append((second / first - 1.0) * 100.0)
-        worst.append(max(errors, key=abs))
+        worst.append(worst_error(errors))
+    unit, error = first_within(ladder, worst, bank.ratio_row)
+    return target, unit, error, ladder, worst
+
+
+def worst_error(errors):
+    """The error furthest from zero, with its sign."""
+    return max(errors, key=abs)
+
+
+def first_within(ladder, worst, row):
+    """The first unit of the ladder whose worst ratio error lies inside the row."""
     for unit, error in zip(ladder, worst):
-        if abs(error) <= bank.ratio_row:
-            return target, unit, error, ladder, worst
+        if abs(error) <= row:
+            return unit, error
     raise SizeError(f"charge_mirror: every unit up to {ladder[-1].area:.4g} um2 has a ratio error past "
-                    f"{bank.ratio_row:g} % (least {min(worst, key=abs):+.3g} %)")
+                    f"{row:g} % (least {min(worst, key=abs):+.3g} %)")
 
 
 # ------------------------------------------------------------------
@@ -327,6 +337,12 @@ def headroom_deck(design, candidates):
     return "\n".join(lines), names
 
 
+def margins(design, source_gate, gate_source):
+    """V_SD of the pair at the lowest input and of the tail at the highest, at the lowest supply."""
+    low, high = design.input_range
+    return low + source_gate - gate_source, design.supply_min - high - source_gate
+
+
 def comparator_target(design, factor):
     """The tighter of the offset share of f and the cell's own offset row with two standard errors to spare."""
     share = design.shares["comparator"] / 100.0 / factor * design.threshold * 1e3
@@ -350,8 +366,7 @@ def comparator_check(design, pair_fit, load_fit, factor, folder):
         for index, entry in enumerate(batch):
             source_gate = design.supply_min - values[f"v(p{index})"]
             gate_source = values[f"v(n{index})"]
-            pair_margin = low + source_gate - gate_source
-            tail_margin = design.supply_min - high - source_gate
+            pair_margin, tail_margin = margins(design, source_gate, gate_source)
             if min(pair_margin, tail_margin) >= design.saturation:
                 chosen = (entry, source_gate, gate_source, pair_margin, tail_margin)
                 break
