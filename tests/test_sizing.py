@@ -330,3 +330,10 @@ def test_margins_at_the_lowest_supply(source_gate, gate_source, pair, tail):
     # inputs 0.45 to 0.85 V at 2.7 V: pair V_SD = 0.45 + V_SG - V_GS, tail V_SD = 2.7 - 0.85 - V_SG
     pair_margin, tail_margin = sizing.margins(design(), source_gate, gate_source)
     assert pair_margin == pytest.approx(pair) and tail_margin == pytest.approx(tail)
+
+
+def test_deck_with_an_include_is_never_reused(tmp_path):
+    from thimo import simulate
+
+    with pytest.raises(simulate.SimulationError, match="cannot be reused"):
+        simulate.run(tmp_path, "* deck\n.include cells.spice\n.end\n", ["x"])

@@ -27,8 +27,28 @@ def workers():
 # One deck
 # ------------------------------------------------------------------
 
-def run(folder, deck, names, stem="run"):
+# Printed values of every deck already run in this process, by deck text.
+# An operating point gives the same figures each time, so a pass that
+# repeats a deck reuses them. A deck that includes a netlist by path must
+# not be reused, because the file behind the path can change.
+_DONE = {}
+
+
+def run(folder, deck, names, stem="run", reuse=True):
     """Run a deck in batch mode and read the printed value of each name, all of which must be there."""
+    key = (deck, tuple(names))
+    if not reuse:
+        return _run(folder, deck, names, stem)
+    if ".include" in deck:
+        raise SimulationError("a deck that includes a file cannot be reused")
+    if key in _DONE:
+        return dict(_DONE[key])
+    values = _run(folder, deck, names, stem)
+    _DONE[key] = dict(values)
+    return values
+
+
+def _run(folder, deck, names, stem):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on the PATH")
     folder = Path(folder)

@@ -583,7 +583,7 @@ def ramp_run(design, root, files, folder):
             (copy / path.name).write_text(text)
     netlist = simulate.netlist(copy, "osc", folder / "netlist")
     deck = simulate.ramp_deck(netlist, SUPPLY, LOAD, RAMP_STOP, RAMP_STEP, RAMP_SKIP)
-    values = simulate.run(folder / "ramp", deck, simulate.RAMP_NAMES, stem="ramp")
+    values = simulate.run(folder / "ramp", deck, simulate.RAMP_NAMES, stem="ramp", reuse=False)
     if values["edges"] < 2 * RAMP_SKIP + 2:
         raise SizeError(f"the oscillator gave {values['edges']:g} pulses in the ramp run, too few to measure")
     if abs(values["early"] / values["period"] - 1.0) > 0.005:
