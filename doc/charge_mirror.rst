@@ -63,7 +63,7 @@ would put the middle columns farther than that from the ring.
 
 The layout is drawn by ``thimo layout`` from ``layout/placement.yaml``. It
 measures 3,026 um² (``charge_mirror.area_um2`` of ``signoff run
-signoff/osc.toml --only drc,lvs,pex,rebuilt`` on commit 46416b0), against
+signoff/osc.toml`` as CI runs it on a clean clone of commit 81cf35b), against
 3,104 um² for the earlier hand-sized unit of 2.2 x 20 um.
 
 3. Sizing
@@ -129,13 +129,14 @@ at 2.7 V, ss, -40 C with ``ich`` at 0.85 V, gave a worst ratio error of
 4. Results after extraction
 ===========================
 
-The figures below were printed by ``signoff sim signoff/osc.toml mirror``
-on the netlist extracted from the layout of commit 46416b0 by Magic, with the
+The figures below were printed by ``signoff run signoff/osc.toml`` as CI
+runs it on a clean clone of commit 81cf35b, on the netlist extracted from
+the layout by Magic, with the
 ``mirror`` bench (``benches/mirror.spice``): a diode of three 2.2 x 20 um
 devices at 10 nA sets ``bp``, ``ith`` is held at 0.6 V and ``ich`` at 0.3 V.
 The diode keeps the earlier unit, whose W/L is 0.4 % below that of the
-sized unit, so ``bp`` sits within a fraction of a millivolt of where a sized
-diode would put it.
+sized unit, so by hand ``bp`` sits about n U_T ln(1.004) = 0.2 mV from where
+a sized diode would put it (weak-inversion estimate, not simulated).
 
 The ratio error against 1/4 is given in the table below, in percent.
 
