@@ -140,6 +140,10 @@ def test_pelgrom_line_by_hand():
     (["--device", "pfet_g5v0d10v5", "--grid", str(CASES / "l_below_limit.yaml")], "0.49"),
     (["--device", "pfet_g5v0d10v5", "--grid", str(CASES / "l_past_limit.yaml")], "20.01"),
     (["--device", "pfet_g5v0d10v5", "--grid", str(CASES / "none.yaml")], "not found"),
+    (["--device", "pfet_g5v0d10v5", "--grid", str(CASES / "binary.yaml")],
+     f"grid file {CASES / 'binary.yaml'} is not UTF-8 text (byte 0x89 at offset 0)"),
+    (["--device", "pfet_g5v0d10v5", "--grid", str(CASES / "w_exponent_past_limit.yaml")],
+     "grid W 1e+300 um is outside 0.42 to 100.0 um"),
 ])
 def test_bad_input_refused(arguments, named, tmp_path, capsys):
     out = tmp_path / "fit"
@@ -182,6 +186,11 @@ def test_runs_limit_in_help(capsys):
 def test_grid_at_limits_accepted():
     sizes = fit.grid_sizes("pfet_g5v0d10v5", fit.load_grid(CASES / "at_limits.yaml"))
     assert len(sizes) == 4
+
+
+def test_grid_in_exponent_forms_accepted():
+    sizes = fit.grid_sizes("pfet_g5v0d10v5", fit.load_grid(CASES / "exponent_forms.yaml"))
+    assert sizes == fit.grid_sizes("pfet_g5v0d10v5", fit.load_grid(CASES / "at_limits.yaml"))
 
 
 def test_ngspice_failure_refused(tmp_path, monkeypatch):

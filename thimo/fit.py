@@ -10,10 +10,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-import yaml
 from scipy.optimize import least_squares, nnls
 
-from . import kit
+from . import kit, yamlfile
 from .mismatch import thermal_voltage
 from .placement import DEVICES
 
@@ -93,12 +92,7 @@ def grid_sizes(device, grid):
 
 def load_grid(path):
     path = Path(path)
-    if not path.is_file():
-        raise FitError(f"grid file {path} not found")
-    try:
-        grid = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise FitError(f"grid file {path} is not YAML: {str(error).splitlines()[0]}") from None
+    grid = yamlfile.read(path, "grid file", FitError)
     if grid is None:
         raise FitError(f"grid file {path} is empty")
     return grid

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
+from . import yamlfile
 
 
 class PlacementError(ValueError):
@@ -139,13 +139,10 @@ def parse_mirror(name, entry):
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise PlacementError(f"placement file {path} not found")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        first = str(error).splitlines()[0]
-        raise PlacementError(f"placement file {path} is not YAML: {first}") from None
+    data = yamlfile.read(path, "placement file", PlacementError)
     if not isinstance(data, dict) or not data:
         raise PlacementError(f"placement file {path} holds no cells")
-    return [parse_mirror(name, entry) for name, entry in data.items()]
+    try:
+        return [parse_mirror(name, entry) for name, entry in data.items()]
+    except PlacementError as error:
+        raise PlacementError(f"placement file {path}: {error}") from None

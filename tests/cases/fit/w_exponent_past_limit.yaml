@@ -1,0 +1,2 @@
+w: [1e300]
+l: [2]
