@@ -84,7 +84,8 @@ def test_third_device_off_centre_is_named():
 
 
 def test_side_by_side_pair_fails():
-    mirror = replace(committed_mirror(), outputs={"ith": 1, "ich": 1}, rows=(("ith", "ich"),))
+    # two rows, since a single row is refused before drawing
+    mirror = replace(committed_mirror(), outputs={"ith": 2, "ich": 2}, rows=(("ith", "ich"), ("ith", "ich")))
     _, units = draw(mirror, new_layout())
     with pytest.raises(CentroidError, match="ith"):
         check_centroids(units)

@@ -7,7 +7,7 @@ import math
 import sys
 
 from . import area, fit, mismatch, prediction
-from .layout.build import build
+from .layout.build import WriteError, build
 
 
 class Parser(argparse.ArgumentParser):
@@ -96,7 +96,11 @@ def _area(arguments):
 
 
 def _layout(arguments):
-    for path in build(arguments.placement, arguments.out):
+    try:
+        written = build(arguments.placement, arguments.out)
+    except WriteError as error:
+        raise ValueError(f"{error} (--out {arguments.out})") from None
+    for path in written:
         print(f"wrote {path}")
 
 

@@ -2,6 +2,7 @@
 # mirror.py  common-centroid mirror array with dummies and ring
 # ------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -24,6 +25,16 @@ RING_CLEARANCE = 1.00    # content to the inner edge of the ring
 RING_WIDTH = 0.45
 WELL_MARGIN = 0.40       # ring to the n-well and hvi edge
 
+# ------------------------------------------------------------------
+# Size limits
+# ------------------------------------------------------------------
+
+# The whole oscillator must fit in 40,000 um^2, so no mirror array may draw
+# more than that, and no unit stack may be taller than 200 um, the side of
+# that area taken as a square (9 units at the kit's longest L of 20 um).
+STACK_LIMIT = 200.0      # um, drawn height of one unit stack
+AREA_LIMIT = 40000.0     # um^2, drawn array to the well edge
+
 
 @dataclass(frozen=True)
 class PlacedUnit:
@@ -43,10 +54,44 @@ def unit_height(mirror):
     return 2 * SOURCE_DRAIN + mirror.series * mirror.length + (mirror.series - 1) * GATE_GAP
 
 
+def outline(mirror):
+    """Width and height (um) of the drawn two-row array, well edge to well edge."""
+    columns = max(len(row) for row in unit_columns(mirror))
+    span = (columns - 1) * (mirror.width + COLUMN_SPACE) + mirror.width
+    margin = RING_CLEARANCE + RING_WIDTH + WELL_MARGIN
+    channel = (len(mirror.outputs) + 2) * TRACK_PITCH
+    width = span + 0.60 + 1.30 + 2 * margin
+    height = 2 * unit_height(mirror) + channel + 2 * (STRAP - 0.32 + margin)
+    return width, height
+
+
+def check_size(mirror):
+    """Refuses a mirror whose rows, stack or array lie outside what is drawn."""
+    given = len(mirror.rows)
+    if given != 2:
+        raise ValueError(f"{mirror.name}: {given} row{'' if given == 1 else 's'} given, but the array is drawn "
+                         f"in two rows about one drain channel")
+
+    stack = unit_height(mirror)
+    if stack > STACK_LIMIT + 1e-6:
+        most = math.floor((STACK_LIMIT - 2 * SOURCE_DRAIN + GATE_GAP) / (mirror.length + GATE_GAP) + 1e-9)
+        raise ValueError(f"{mirror.name}: series {mirror.series} of l {mirror.length:g} um draws a stack "
+                         f"{stack:.2f} um tall, more than {STACK_LIMIT:g} um (at most {most} at this l)")
+
+    width, height = outline(mirror)
+    if width * height > AREA_LIMIT + 1e-6:
+        units = " and ".join(f"{count} {net}" for net, count in mirror.outputs.items())
+        columns = max(len(row) for row in unit_columns(mirror))
+        raise ValueError(f"{mirror.name}: {units} units in rows of up to {columns} columns draw a "
+                         f"{width:.2f} x {height:.2f} um array ({width * height:.0f} um^2), "
+                         f"more than {AREA_LIMIT:g} um^2")
+
+
 def draw(mirror, layout):
     """Draws the mirror as a new top cell and returns it with its placed units."""
     if mirror.polarity != "p":
         raise ValueError(f"{mirror.name}: only the pMOS mirror array is drawn so far")
+    check_size(mirror)
     cell = layout.create_cell(mirror.name)
     canvas = Canvas(layout, cell)
 
@@ -54,8 +99,6 @@ def draw(mirror, layout):
     pitch = width + COLUMN_SPACE
     height = unit_height(mirror)
     rows = unit_columns(mirror)
-    if len(rows) > 2:
-        raise ValueError(f"{mirror.name}: at most two rows share one drain channel")
     columns = max(len(row) for row in rows)
     span = (columns - 1) * pitch + width
 

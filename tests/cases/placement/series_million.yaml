@@ -1,0 +1,17 @@
+# ------------------------------------------------------------------
+# series_million.yaml  a million units in series
+# ------------------------------------------------------------------
+
+charge_mirror:
+  device: pfet_g5v0d10v5
+  gate:   bp
+  source: vdd
+  well:   vdd
+  unit:
+    w:      2.2
+    l:      20
+    series: 1000000
+  outputs: {ith: 8, ich: 2}
+  rows:
+    - [ith, ith, ich, ith, ith]
+    - [ith, ith, ich, ith, ith]

@@ -71,8 +71,12 @@ stands in `signoff/pending`, and it is what CI accepts while rows are pending.
 
 `thimo layout` refuses a placement with a missing or unknown key, a size
 outside the kit's limits (W 0.42 to 100 um, L 0.5 to 20 um), a unit count
-below 1, or devices that do not share one centroid within 0.01 um. It then
-prints one line and writes nothing.
+below 1, or devices that do not share one centroid within 0.01 um. Every
+array must be drawn in two rows, with a unit stack no taller than 200 um and
+no more than 40,000 um² to the well edge, the area limit of the whole
+oscillator. A refused placement gives one line naming the file and nothing is
+written. The GDS is written without timestamps, so a rebuild is identical
+byte for byte.
 
 `thimo size` reads A_VT, A_beta, n and I_SQ from the committed fits. For the
 charge mirror it holds the inversion level of the design file, because the
