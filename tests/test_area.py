@@ -141,9 +141,49 @@ def test_bad_input_refused_in_one_line(arguments, named, capsys, tmp_path):
     assert not plot.exists()
 
 
-def test_smallest_inversion_accepted(capsys):
-    assert main(["area", *HANDOUT, "--if", "1e-9"]) == 0
-    assert "1e-09" in capsys.readouterr().out
+# ------------------------------------------------------------------
+# Ranges of --if and --temp
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments", [
+    ["--if", "1e-4"],
+    ["--if", "1e4"],
+    ["--if", "0.000101"],
+    ["--if", "9999"],
+    ["--if", "1", "--temp", "200"],
+    ["--if", "1", "--temp", "450"],
+    ["--if", "1", "--temp", "200.1"],
+    ["--if", "1", "--temp", "449.9"],
+])
+def test_range_ends_accepted(arguments, capsys):
+    assert main(["area", *HANDOUT, *arguments, "--format", "csv"]) == 0
+    assert len(capsys.readouterr().out.splitlines()) == 2
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--if", "9.9e-5"], "argument --if: 9.9e-5 is outside 0.0001 to 10000"),
+    (["--if", "10001"], "argument --if: 10001 is outside 0.0001 to 10000"),
+    (["--if", "1e300"], "argument --if: 1e300 is outside 0.0001 to 10000"),
+    (["--if", "1e-9"], "argument --if: 1e-9 is outside 0.0001 to 10000"),
+    (["--if", "1", "--temp", "199.9"], "argument --temp: 199.9 is outside 200 to 450 K"),
+    (["--if", "1", "--temp", "450.1"], "argument --temp: 450.1 is outside 200 to 450 K"),
+    (["--if", "1", "--temp", "1e300"], "argument --temp: 1e300 is outside 200 to 450 K"),
+    (["--if", "1", "--temp", "1e-300"], "argument --temp: 1e-300 is outside 200 to 450 K"),
+])
+def test_range_ends_refused(arguments, message, capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["area", *HANDOUT, *arguments])
+    assert stop.value.code == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == [f"thimo area: {message}"]
+
+
+def test_ranges_in_help(capsys):
+    with pytest.raises(SystemExit):
+        main(["area", "--help"])
+    out = capsys.readouterr().out
+    assert "0.0001 to 10000" in out and "200 to 450 K" in out
 
 
 @pytest.mark.parametrize("option", ["--avt", "--abeta", "--n", "--sigma", "--if", "--temp"])
@@ -206,7 +246,6 @@ def test_probe_refused_without_traceback(arguments, named, tmp_path):
     (["--avt", "1.1e154", *PROBE, "--sigma", "2", "--if", "1"], "--avt 1.1e+154"),
     (["--avt", "12", *PROBE, "--sigma", "1e-153", "--if", "1"], "--sigma 1e-153"),
     (["--avt", "1e-200", "--abeta", "0", "--n", "1.2", "--sigma", "5", "--if", "1"], "--avt 1e-200"),
-    (["--avt", "12", *PROBE, "--sigma", "2", "--if", "1", "--temp", "1e-300"], "--temp 1e-300"),
 ])
 def test_area_out_of_range_refused(arguments, named, tmp_path, capsys):
     plot = tmp_path / "never.png"

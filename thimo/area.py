@@ -11,6 +11,14 @@ from . import mismatch
 # The forms count as agreeing while their areas differ by at most this much.
 AGREEMENT = 0.01
 
+# The kit's models are characterised from -40 to 125 C (233 to 398 K), so
+# temperatures are taken from 200 to 450 K, a margin past either end.
+TEMPERATURES = (200.0, 450.0)
+
+# From deep weak inversion, where ln(1+i_f)/i_f has settled to 1, to strong
+# inversion two decades past the handout's top level of 100.
+INVERSIONS = (1e-4, 1e4)
+
 
 @dataclass(frozen=True)
 class AreaRow:

@@ -32,6 +32,15 @@ def _not_negative(text):
     return value
 
 
+def _within(low, high, unit=""):
+    def convert(text):
+        value = _number(text)
+        if not low <= value <= high:
+            raise argparse.ArgumentTypeError(f"{text} is outside {low:g} to {high:g}{unit}")
+        return value
+    return convert
+
+
 def _number(text):
     try:
         value = float(text)
@@ -166,8 +175,12 @@ def command_parser():
     least.add_argument("--abeta", type=_not_negative, required=True, help="A_beta, %% um")
     least.add_argument("--n", type=_positive, required=True, help="slope factor")
     least.add_argument("--sigma", type=_positive, required=True, help="pair sigma(dI/I), %%")
-    least.add_argument("--if", dest="inversion", type=_positive, nargs="+", required=True, help="inversion levels")
-    least.add_argument("--temp", type=_positive, default=300.0, help="temperature, K")
+    lowest, highest = area.INVERSIONS
+    least.add_argument("--if", dest="inversion", type=_within(lowest, highest), nargs="+", required=True,
+                       help=f"inversion levels, {lowest:g} to {highest:g}")
+    coldest, hottest = area.TEMPERATURES
+    least.add_argument("--temp", type=_within(coldest, hottest, " K"), default=300.0,
+                       help=f"temperature, {coldest:g} to {hottest:g} K (default 300)")
     least.add_argument("--format", choices=("table", "csv"), default="table")
     least.add_argument("--plot", metavar="FILE.png")
     least.set_defaults(run=_area)
