@@ -289,6 +289,9 @@ def test_unknown_device(tmp_path):
     (["--device", "pfet_g5v0d10v5", "--copies", "0"], "0"),
     (["--device", "pfet_g5v0d10v5", "--copies", "-5"], "-5"),
     (["--device", "pfet_g5v0d10v5", "--copies", "1"], "1"),
+    (["--device", "pfet_g5v0d10v5", "--copies", "100001"], "--copies: copies must be a whole number from 2 to 100000, "
+                                                          "not 100001"),
+    (["--device", "pfet_g5v0d10v5", "--copies", "100000000"], "not 100000000"),
     (["--device", "pfet_g5v0d10v5", "--seed", "11.5"], "11.5"),
     (["--device", "pfet_g5v0d10v5", "--workers", "0"], "0"),
 ])
@@ -310,6 +313,26 @@ def test_command_defaults_and_least_copies():
     given = command_parser().parse_args(["predict", "--device", "pfet_g5v0d10v5"])
     assert (given.copies, given.seed, given.out, given.workers) == (200, 11, "build/prediction", None)
     assert command_parser().parse_args(["predict", "--device", "pfet_g5v0d10v5", "--copies", "2"]).copies == 2
+
+
+def test_most_copies_accepted():
+    given = command_parser().parse_args(["predict", "--device", "pfet_g5v0d10v5", "--copies", "100000"])
+    assert given.copies == prediction.check_copies(100000) == prediction.MOST_COPIES
+
+
+@pytest.mark.parametrize("copies", [1, 100001, 100000000, 2.0, True])
+def test_copies_refused_before_the_split(copies):
+    # the split would hold every copy in memory, so it checks the count first
+    message = f"copies must be a whole number from 2 to 100000, not {copies}"
+    with pytest.raises(prediction.PredictionError, match=message):
+        prediction.split([None], copies, prediction.SEED)
+
+
+def test_copies_limit_in_help(capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["predict", "--help"])
+    assert stop.value.code == 0
+    assert "2 to 100000" in capsys.readouterr().out
 
 
 def test_command_prints_the_table(monkeypatch, capsys):

@@ -138,6 +138,13 @@ def _whole_from(lowest):
     return convert
 
 
+def _copies(text):
+    try:
+        return prediction.check_copies(_whole(text))
+    except prediction.PredictionError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
 def _runs(text):
     try:
         return fit.check_runs(_whole(text))
@@ -202,8 +209,9 @@ def command_parser():
 
     predicting = commands.add_parser("predict", help="predicted against Monte Carlo sigma of 2 %% mirrors")
     predicting.add_argument("--device", required=True)
-    predicting.add_argument("--copies", type=_whole_from(2), default=prediction.COPIES,
-                            help=f"Monte Carlo copies of each mirror, 2 or more (default {prediction.COPIES})")
+    predicting.add_argument("--copies", type=_copies, default=prediction.COPIES,
+                            help=f"Monte Carlo copies of each mirror, {prediction.FEWEST_COPIES} to "
+                                 f"{prediction.MOST_COPIES} (default {prediction.COPIES})")
     predicting.add_argument("--seed", type=_whole, default=prediction.SEED)
     predicting.add_argument("--out", default="build/prediction")
     predicting.add_argument("--workers", type=_whole_from(1), help="decks run side by side (default one a CPU)")

@@ -24,6 +24,14 @@ SEED = 11
 BOUND = 0.30
 SUPPLY = 3.3
 LIMIT = 1000
+FEWEST_COPIES = 2
+
+# Peaks read with getrusage on a pfet run with one worker: Python held 142 MiB
+# at 20 copies and 145 MiB at 200 (about 15 KiB a copy), ngspice 184 MiB on a
+# deck of 200 kit devices and 556 MiB on one of 668 (about 0.8 MiB a device).
+# A deck holds fewer than LIMIT devices, so eight workers need about 6.5 GiB of
+# ngspice at any count, and 100,000 copies add about 1.5 GiB of Python.
+MOST_COPIES = 100_000
 
 
 class PredictionError(ValueError):
@@ -78,14 +86,19 @@ def kit_devices(pair):
     return 2 * pair.side.series * pair.side.parallel
 
 
+def check_copies(copies):
+    if isinstance(copies, bool) or not isinstance(copies, int) or not FEWEST_COPIES <= copies <= MOST_COPIES:
+        raise PredictionError(f"copies must be a whole number from {FEWEST_COPIES} to {MOST_COPIES}, not {copies}")
+    return copies
+
+
 def split(pairs, copies, seed, limit=LIMIT):
     """Every copy of every pair once, in decks of fewer than limit kit devices.
 
     The cut depends on the unit counts alone, never on the machine, so every
     copy keeps its deck and its seed wherever the test runs.
     """
-    if copies < 2:
-        raise PredictionError(f"copies must be at least 2, not {copies}")
+    check_copies(copies)
     if not pairs:
         raise PredictionError("no mirror to simulate")
     mirrors = [(pair, copy) for copy in range(copies) for pair in pairs]

@@ -67,7 +67,7 @@ stands in `signoff/pending`, and it is what CI accepts while rows are pending.
 | `thimo area --avt A --abeta B --n N --sigma S --if I...` | least gate area of a 1:1 pair at each inversion level from 1e-4 to 1e4, in the EKV and the simpler form (`--temp` 200 to 450 K, `--format csv`, `--plot FILE.png`), refusing a value that is not finite or that gives an area outside the float range |
 | `thimo fit --device D [--runs 40] [--seed 7] [--corner tt ...] [--grid FILE]` | fixed-seed pair Monte Carlo over a W and L grid in one deck a corner, fitting A_VT, A_beta, n and I_SQ into `build/fit/DEVICE_CORNER.toml` with a Pelgrom plot, at 2 to 200 runs (about 5 GB of ngspice memory at 200 runs of the default grid) |
 | `thimo size [designs/osc.yaml] [--root DIR] [--ramp FILE]` | sizes the oscillator from its design file to a fixed point of ramp runs at TT and writes the sizes into the drawn schematics by instance name, `layout/placement.yaml` and, through its generator, `xschem/charge_mirror.sch` (`make size`); `--ramp` takes recorded ramp figures in place of the runs |
-| `thimo predict --device D [--copies 200] [--seed 11]` | sizes a 1:1 mirror for a 2 % pair sigma at i_f 0.05, 1, 3, 10 and 100 from the committed fit, runs the copies of each (at least 2) in fixed-seed Monte Carlo decks of fewer than 1000 kit devices, and prints predicted against simulated sigma in both forms (`--out`, `--workers`) |
+| `thimo predict --device D [--copies 200] [--seed 11]` | sizes a 1:1 mirror for a 2 % pair sigma at i_f 0.05, 1, 3, 10 and 100 from the committed fit, runs the copies of each (2 to 100,000, which holds the memory of eight workers near 8 GiB) in fixed-seed Monte Carlo decks of fewer than 1000 kit devices, and prints predicted against simulated sigma in both forms (`--out`, `--workers`) |
 
 `thimo layout` refuses a placement with a missing or unknown key, a size
 outside the kit's limits (W 0.42 to 100 um, L 0.5 to 20 um), a unit count
