@@ -26,14 +26,15 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
-def whole(text):
+def runs(text):
     try:
         value = int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text} must be 1 or more")
-    return value
+    try:
+        return fit.check_runs(value)
+    except fit.FitError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 # ------------------------------------------------------------------
@@ -86,14 +87,19 @@ def machine():
 # Main
 # ------------------------------------------------------------------
 
-def main(argv=None):
+def command_parser():
     parser = Parser(prog="fit_reload", description="one Monte Carlo deck a corner against a kit reload a run")
     parser.add_argument("--device", default="pfet_g5v0d10v5")
-    parser.add_argument("--runs", type=whole, default=10)
+    parser.add_argument("--runs", type=runs, default=10,
+                        help=f"Monte Carlo runs, {fit.FEWEST_RUNS} to {fit.MOST_RUNS} (default 10)")
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--grid", metavar="FILE", help="YAML with lists w and l in um")
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = command_parser().parse_args(argv)
 
     try:
         kit.check_device(arguments.device)
