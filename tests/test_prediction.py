@@ -14,7 +14,7 @@ import pytest
 
 from thimo import prediction
 from thimo.cli import command_parser, main
-from thimo.size import Pair, Side, read_fit, size_pair
+from thimo.pair import Pair, Side, read_fit, size_pair
 
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases" / "prediction"

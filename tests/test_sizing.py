@@ -12,7 +12,7 @@ import yaml
 
 from thimo import design as design_file
 from thimo import kit, schematic, sizing
-from thimo.size import SizeError, read_fit
+from thimo.pair import SizeError, read_fit
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).resolve().parent / "cases" / "size"

@@ -15,7 +15,7 @@ import numpy as np
 
 from . import kit, mismatch
 from .placement import DEVICES
-from .size import TEMPERATURE, SizeError, read_fit, size_pair
+from .pair import TEMPERATURE, SizeError, read_fit, size_pair
 
 POINTS = (0.05, 1.0, 3.0, 10.0, 100.0)
 SIGMA = 2.0

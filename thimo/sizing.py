@@ -15,7 +15,7 @@ import yaml
 from . import design as design_file
 from . import kit, mismatch, schematic, simulate
 from .placement import DEVICES
-from .size import TEMPERATURE, SizeError, read_fit
+from .pair import TEMPERATURE, SizeError, read_fit
 
 GRID = 0.01
 PASSES = 6

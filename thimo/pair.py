@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# size.py  mirror sizing from the committed fit
+# pair.py  1:1 mirror pair sizing from the committed fit
 # ------------------------------------------------------------------
 
 import math
