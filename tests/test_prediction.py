@@ -331,3 +331,94 @@ def test_module_entry_runs_the_command(tmp_path, capsys):
     assert prediction.main(["--device", "nokit", "--out", str(tmp_path)]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith("thimo predict: ") and "nokit" in error
+
+
+# ------------------------------------------------------------------
+# Module entry against thimo predict
+# ------------------------------------------------------------------
+
+PROBES = ["2", "1", "0", "-5", "200", "two", "11.5", ""]
+
+
+def options(parser):
+    """Each option with its destination, default, requirement and what its type makes of a few texts."""
+    found = {}
+    for action in parser._actions:
+        if action.dest == "help":
+            continue
+        outcomes = []
+        for text in PROBES:
+            if action.type is None:
+                outcomes.append(text)
+                continue
+            try:
+                outcomes.append(action.type(text))
+            except Exception as error:
+                outcomes.append(f"{type(error).__name__}: {error}")
+        found[tuple(action.option_strings)] = (action.dest, action.default, action.required, action.nargs,
+                                               action.choices, outcomes)
+    return found
+
+
+def test_module_entry_has_the_options_of_the_command():
+    command = command_parser()._subparsers._group_actions[0].choices["predict"]
+    assert options(prediction.command_parser()) == options(command)
+    assert options(command)[("--copies",)][5][:4] == [2, "ArgumentTypeError: 1 must be 2 or more",
+                                                      "ArgumentTypeError: 0 must be 2 or more",
+                                                      "ArgumentTypeError: -5 must be 2 or more"]
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--device", "nokit"],
+    [],
+    ["--device", "pfet_g5v0d10v5", "--copies", "1"],
+    ["--device", "pfet_g5v0d10v5", "--copies", "two"],
+    ["--device", "pfet_g5v0d10v5", "--seed", "11.5"],
+    ["--device", "pfet_g5v0d10v5", "--workers", "0"],
+    ["--device", "pfet_g5v0d10v5", "--colour", "red"],
+])
+def test_module_entry_refuses_as_the_command(arguments, tmp_path, capsys):
+    def outcome(entry):
+        try:
+            code = entry([*arguments, "--out", str(tmp_path / "prediction")])
+        except SystemExit as stop:
+            code = stop.code
+        captured = capsys.readouterr()
+        prefix, _, message = captured.err.partition(": ")
+        return code, captured.out, prefix, message
+
+    code, out, prefix, message = outcome(prediction.main)
+    assert code != 0 and out == "" and prefix == "thimo predict" and message.count("\n") == 1
+
+    # thimo reports an unknown option from its top parser, so only the prefix may differ
+    command_code, _, _, command_message = outcome(lambda given: main(["predict", *given]))
+    assert (command_code, command_message) == (code, message)
+    assert not (tmp_path / "prediction").exists()
+
+
+def test_module_entry_prints_the_table(monkeypatch, capsys):
+    calls = []
+
+    def predict(*arguments, **options):
+        calls.append((arguments, options))
+        return "fit", ["point"]
+
+    monkeypatch.setattr(prediction, "predict", predict)
+    monkeypatch.setattr(prediction, "table", lambda fit, results: f"table of {fit} and {results}")
+    assert prediction.main(["--device", "nfet_g5v0d10v5", "--copies", "2", "--seed", "5", "--out", "elsewhere",
+                            "--workers", "3"]) == 0
+    assert calls == [(("nfet_g5v0d10v5", prediction.POINTS, 2, 5, "elsewhere"), {"workers": 3})]
+    assert capsys.readouterr().out == "table of fit and ['point']\n"
+
+
+def test_module_runs_without_the_command_line(tmp_path):
+    import subprocess
+    import sys
+
+    done = subprocess.run([sys.executable, "-m", "thimo.prediction", "--device", "nokit", "--out",
+                           str(tmp_path / "prediction")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.startswith("thimo predict: ") and "nokit" in done.stderr
+    done = subprocess.run([sys.executable, "-c", "import sys, thimo.prediction; print(sorted(sys.modules))"],
+                          cwd=ROOT, capture_output=True, text=True, check=True)
+    assert "thimo.prediction" in done.stdout and "thimo.cli" not in done.stdout

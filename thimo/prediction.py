@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, mismatch
+from .arguments import Parser, predict_options
 from .placement import DEVICES
 from .pair import TEMPERATURE, SizeError, read_fit, size_pair
 
@@ -343,10 +344,25 @@ def table(fit, results):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    from .cli import main as command
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
 
-    return command(["predict", *(sys.argv[1:] if argv is None else argv)])
+def command_parser():
+    parser = Parser(prog="thimo predict", description="predicted against Monte Carlo sigma of 2 % mirrors")
+    return predict_options(parser, COPIES, SEED)
+
+
+def main(argv=None):
+    arguments = command_parser().parse_args(argv)
+    try:
+        fitted, results = predict(arguments.device, POINTS, arguments.copies, arguments.seed, arguments.out,
+                                  workers=arguments.workers)
+    except (ValueError, OSError) as error:
+        print(f"thimo predict: {error}", file=sys.stderr)
+        return 1
+    print(table(fitted, results))
+    return 0
 
 
 if __name__ == "__main__":
