@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
+import re
 import shutil
 from dataclasses import replace
 from pathlib import Path
@@ -11,7 +12,7 @@ import pytest
 import yaml
 
 from thimo import design as design_file
-from thimo import kit, schematic, sizing
+from thimo import kit, schematic, simulate, sizing
 from thimo.pair import SizeError, read_fit
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -256,7 +257,7 @@ def test_bad_design_writes_nothing(tmp_path, capsys, old, new, message):
     error = capsys.readouterr().err
     assert len(error.strip().splitlines()) == 1
     assert error.startswith("thimo size: ")
-    assert __import__("re").search(message, error)
+    assert re.search(message, error)
     assert snapshot(root) == before
 
 
@@ -337,3 +338,183 @@ def test_deck_with_an_include_is_never_reused(tmp_path):
 
     with pytest.raises(simulate.SimulationError, match="cannot be reused"):
         simulate.run(tmp_path, "* deck\n.include cells.spice\n.end\n", ["x"])
+
+
+# ------------------------------------------------------------------
+# Refusals before any run
+# ------------------------------------------------------------------
+
+REFUSALS = yaml.safe_load((CASES / "refusals.yaml").read_text())
+
+
+class Simulated(Exception):
+    """Raised by every simulation entry point while a test forbids them."""
+
+
+@pytest.fixture
+def no_simulation(monkeypatch):
+    def refuse(*arguments, **options):
+        raise Simulated("a simulation was started")
+
+    for name in ("run", "run_all", "_run", "netlist"):
+        monkeypatch.setattr(simulate, name, refuse)
+    monkeypatch.setattr(sizing, "ramp_run", refuse)
+    monkeypatch.setattr(sizing, "typed_mirror", refuse)
+
+
+def edited(tmp_path, edits):
+    root = tree(tmp_path)
+    for name, old, new in edits:
+        path = root / name
+        text = path.read_text()
+        assert text.count(old) == 1, f"{name} holds {old!r} {text.count(old)} times"
+        path.write_text(text.replace(old, new))
+    return root
+
+
+def size_command(root, capsys):
+    """thimo size without recorded ramp figures, so that its first step after the checks is a ramp run."""
+    from thimo.cli import main
+
+    before = snapshot(root)
+    code = main(["size", str(root / "designs" / "osc.yaml"), "--root", str(root)])
+    captured = capsys.readouterr()
+    assert code == 1 and captured.out == ""
+    assert len(captured.err.splitlines()) == 1 and captured.err.startswith("thimo size: ")
+    assert snapshot(root) == before and not (root / "build").exists()
+    return captured.err.strip()
+
+
+def frequency_edit(value):
+    return [("designs/osc.yaml", "frequency_khz:     30.5", f"frequency_khz:     {value!r}")]
+
+
+@pytest.mark.parametrize("case", REFUSALS, ids=[case["case"] for case in REFUSALS])
+def test_refused_before_any_run(case, tmp_path, capsys, no_simulation):
+    line = size_command(edited(tmp_path, case["edits"]), capsys)
+    assert re.search(case["message"], line), line
+
+
+def test_committed_design_reaches_the_first_run(tmp_path, no_simulation):
+    from thimo.cli import main
+
+    root = tree(tmp_path)
+    with pytest.raises(Simulated):
+        main(["size", str(root / "designs" / "osc.yaml"), "--root", str(root)])
+
+
+def test_frequency_range_against_the_hand_calculation():
+    # T_ramp = 2 fF/um2 x (side + 0.15 um)^2 x 0.6 V / 20 nA + t_dead, at sides 30 and 2 um
+    low = 1 / (2 * (2e-15 * 30.15 ** 2 * 0.6 / 20e-9 + 2.0e-6))
+    high = 1 / (2 * (2e-15 * 2.15 ** 2 * 0.6 / 20e-9 + 1.1e-6))
+    found = sizing.frequency_range(design(), kit.mim_terms())
+    assert found == pytest.approx((low, high, 9.245e-15, 1.818045e-12), rel=1e-9)
+    assert (low, high) == pytest.approx((8843.1, 363016), rel=1e-4)
+
+
+@pytest.mark.parametrize("edge, margin, inside", [
+    (0, 0.999, False), (0, 1.001, True), (1, 1.001, False), (1, 0.999, True)])
+def test_frequency_at_its_limits(edge, margin, inside, tmp_path, capsys, no_simulation):
+    limit = sizing.frequency_range(design(), kit.mim_terms())[edge]
+    root = edited(tmp_path, frequency_edit(round(limit * margin / 1e3, 6)))
+    if inside:
+        with pytest.raises(Simulated):
+            size_command(root, capsys)
+    else:
+        assert "targets.frequency_khz" in size_command(root, capsys)
+
+
+@pytest.mark.parametrize("value, message", [
+    (0.1619, "supply_current_ua 0.1619 is not above the 0.162 uA"), (0.1621, None)])
+def test_supply_against_the_branches(value, message, tmp_path):
+    # 10 nA x (8 + 2) units of the charge mirror and 2 x 31 nA of the comparator tail
+    assert design_file.least_supply_current(design()) == pytest.approx(162e-9)
+    path = edited(tmp_path, [("designs/osc.yaml", "supply_current_ua: 1.0", f"supply_current_ua: {value}")])
+    if message:
+        with pytest.raises(design_file.DesignError, match=message):
+            design_file.load(path / "designs" / "osc.yaml")
+    else:
+        assert design_file.load(path / "designs" / "osc.yaml").supply_current == pytest.approx(value * 1e-6)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("threshold_v:      0.6", "threshold_v:      0.4499", "threshold_v 0.4499 lies outside"),
+    ("threshold_v:      0.6", "threshold_v:      0.45", None),
+    ("threshold_v:      0.6", "threshold_v:      0.85", None),
+    ("threshold_v:      0.6", "threshold_v:      0.8501", "threshold_v 0.8501 lies outside"),
+    ("[0.45, 0.85]", "[0.45, 2.5001]", "input_range_v high 2.5001 V leaves the comparator tail"),
+    ("[0.45, 0.85]", "[0.45, 2.4999]", None),
+    ("[0.45, 0.85]", "[0.45]", "input_range_v must give the lowest and highest input in V"),
+])
+def test_inputs_at_their_limits(old, new, message, tmp_path):
+    path = edited(tmp_path, [("designs/osc.yaml", old, new)]) / "designs" / "osc.yaml"
+    if message:
+        with pytest.raises(design_file.DesignError, match=message):
+            design_file.load(path)
+    else:
+        design_file.load(path)
+
+
+@pytest.mark.parametrize("segments, fits", [(7745, True), (7746, False)])
+def test_resistor_segments_at_the_limit(segments, fits):
+    # 7.5 Mohm over segments of 0.01 um at least: 717.56 ohm of head and
+    # 325 x 0.998458 / 0.326152 = 994.94 ohm/um over 0.247 + 0.005 um
+    least = 717.5636 + 994.94 * 0.252
+    assert 7745 <= 7.5e6 / least < 7746
+    case = replace(design(), resistor=dict(design().resistor, segments=segments))
+    if fits:
+        assert sizing.resistor_length(case, kit.resistor_terms())[1] == pytest.approx(0.01)
+    else:
+        with pytest.raises(SizeError, match="segments 7746 is too many"):
+            sizing.resistor_length(case, kit.resistor_terms())
+
+
+@pytest.mark.parametrize("margin, inside", [(0.98, False), (1.02, True)])
+def test_ratio_row_at_the_limit_before_any_run(margin, inside, tmp_path, capsys, no_simulation):
+    row = largest_bank(read_fit(PMOS)) * HEADROOM * margin
+    root = edited(tmp_path, [("designs/osc.yaml", "sigma_row_pct: 1.26", f"sigma_row_pct: {row:.6f}")])
+    if inside:
+        with pytest.raises(Simulated):
+            size_command(root, capsys)
+    else:
+        assert "charge_mirror.sigma_row_pct" in size_command(root, capsys)
+
+
+def least_offset(pair_fit, load_fit):
+    """The least offset target that some pair and load reach, by bisection."""
+    low, high = 0.01, 10.0
+    for _ in range(30):
+        middle = math.sqrt(low * high)
+        if sizing.comparator_candidates(design(), pair_fit, load_fit, middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+@pytest.mark.parametrize("margin, inside", [(0.99, False), (1.01, True)])
+def test_offset_row_at_the_limit_before_any_run(margin, inside, tmp_path, capsys, no_simulation):
+    row = least_offset(read_fit(PMOS), read_fit(NMOS)) * HEADROOM * margin
+    root = edited(tmp_path, [("designs/osc.yaml", "offset_row_mv:   6", f"offset_row_mv:   {row:.6f}")])
+    if inside:
+        with pytest.raises(Simulated):
+            size_command(root, capsys)
+    else:
+        assert "comparator.offset_row_mv" in size_command(root, capsys)
+
+
+def test_least_factor_from_the_dead_time():
+    # 1 - 2 x 30.5 kHz x 2.0 us
+    assert sizing.least_factor(design()) == pytest.approx(0.878)
+
+
+@pytest.mark.parametrize("factor", [0.0, -0.2])
+def test_dead_time_may_fill_the_ramp(factor):
+    assert sizing.bank_target(design(), factor) == pytest.approx(1.26 / HEADROOM)
+    assert sizing.comparator_target(design(), factor) == pytest.approx(6 / HEADROOM)
+
+
+def test_symbol_of_an_instance():
+    assert schematic.symbol(SHEET, "M10") == "pfet_g5v0d10v5"
+    with pytest.raises(schematic.SchematicError, match="no instance M2"):
+        schematic.symbol(SHEET, "M2")

@@ -53,6 +53,7 @@ class Design:
     supply_min: float
     saturation: float
     input_range: tuple
+    dead_time: tuple
     samples: int
     shares: dict
     bank: Bank
@@ -93,6 +94,16 @@ def _count(value, where, low=1):
     if value < low:
         raise DesignError(f"{where} must be at least {low}, not {value}")
     return value
+
+
+def _span(value, where, what, high, above=True):
+    if not isinstance(value, list) or len(value) != 2:
+        raise DesignError(f"{where} must give the lowest and highest {what}")
+    low = _number(value[0], f"{where} low", above=above, high=high)
+    top = _number(value[1], f"{where} high", high=high)
+    if not low < top:
+        raise DesignError(f"{where} {low:g} to {top:g} is empty")
+    return low, top
 
 
 def _name(value, where):
@@ -209,17 +220,12 @@ def load(path):
                                  "timing_cap"])
     targets = _table(data["targets"], "targets", ["frequency_khz", "supply_current_ua", "sigma_f_pct"])
     choices = _table(data["choices"], "choices", ["unit_current_na", "threshold_v", "supply_min_v",
-                                                  "saturation_v", "input_range_v", "estimate_samples",
-                                                  "shares_pct"])
+                                                  "saturation_v", "input_range_v", "dead_time_us",
+                                                  "estimate_samples", "shares_pct"])
     shares = _table(choices["shares_pct"], "choices.shares_pct", ["charge_mirror", "comparator", "passives"])
     shares = {key: _number(value, f"choices.shares_pct.{key}", high=100) for key, value in shares.items()}
-    span = choices["input_range_v"]
-    if not isinstance(span, list) or len(span) != 2:
-        raise DesignError("choices.input_range_v must give the lowest and highest input in V")
-    low = _number(span[0], "choices.input_range_v low", above=False, high=3.6)
-    high = _number(span[1], "choices.input_range_v high", high=3.6)
-    if not low < high:
-        raise DesignError(f"choices.input_range_v {low:g} to {high:g} V is empty")
+    low, high = _span(choices["input_range_v"], "choices.input_range_v", "input in V", 3.6, above=False)
+    dead_time = _span(choices["dead_time_us"], "choices.dead_time_us", "dead time in us", 100.0)
 
     design = Design(
         path=path,
@@ -231,6 +237,7 @@ def load(path):
         supply_min=_number(choices["supply_min_v"], "choices.supply_min_v", high=5.5),
         saturation=_number(choices["saturation_v"], "choices.saturation_v", high=3.6),
         input_range=(low, high),
+        dead_time=(dead_time[0] * 1e-6, dead_time[1] * 1e-6),
         samples=_count(choices["estimate_samples"], "choices.estimate_samples", low=3),
         shares=shares,
         bank=_bank(data["charge_mirror"]),
@@ -242,4 +249,36 @@ def load(path):
     if budget > design.sigma_f:
         raise DesignError(f"choices.shares_pct add up to {budget:.3g} %, over the sigma_f_pct target "
                           f"{design.sigma_f:g} %")
+    _check_currents(design)
+    _check_inputs(design)
     return design
+
+
+# ------------------------------------------------------------------
+# Checks across sections
+# ------------------------------------------------------------------
+
+def least_supply_current(design):
+    """Current of the mirror outputs and the comparator tail, which flow at every instant."""
+    return design.unit_current * sum(design.bank.outputs.values()) + 2.0 * design.comparator.current
+
+
+def _check_currents(design):
+    least = least_supply_current(design)
+    if design.supply_current <= least:
+        raise DesignError(f"targets.supply_current_ua {design.supply_current * 1e6:g} is not above the "
+                          f"{least * 1e6:.4g} uA that the charge mirror outputs and the comparator tail "
+                          f"draw alone")
+
+
+def _check_inputs(design):
+    low, high = design.input_range
+    if not low <= design.threshold <= high:
+        raise DesignError(f"choices.threshold_v {design.threshold:g} lies outside choices.input_range_v "
+                          f"{low:g} to {high:g} V, over which the comparator is sized")
+
+    # The tail also drops V_SG of the pair, so equality already fails.
+    if design.supply_min - high <= design.saturation:
+        raise DesignError(f"choices.input_range_v high {high:g} V leaves the comparator tail at most "
+                          f"{design.supply_min - high:.4g} V below choices.supply_min_v {design.supply_min:g} V, "
+                          f"not more than choices.saturation_v {design.saturation:g} V")

@@ -3,21 +3,26 @@
 # ------------------------------------------------------------------
 
 import re
+from pathlib import PurePosixPath
 
 
 class SchematicError(ValueError):
     pass
 
 
-def _block(text, name, path):
-    """Span of the attribute block of one instance, from after its name to its closing brace."""
-    matches = [match for match in re.finditer(r"^C \{[^}]*\} [-0-9.e ]+\{name=" + re.escape(name) + r"(?=[\s}])",
+def _instance(text, name, path):
+    matches = [match for match in re.finditer(r"^C \{([^}]*)\} [-0-9.e ]+\{name=" + re.escape(name) + r"(?=[\s}])",
                                               text, re.MULTILINE)]
     if not matches:
         raise SchematicError(f"{path}: no instance {name}")
     if len(matches) > 1:
         raise SchematicError(f"{path}: instance {name} is drawn {len(matches)} times")
-    start = matches[0].end()
+    return matches[0]
+
+
+def _block(text, name, path):
+    """Span of the attribute block of one instance, from after its name to its closing brace."""
+    start = _instance(text, name, path).end()
     end = text.find("}", start)
     if end < 0:
         raise SchematicError(f"{path}: the attributes of {name} are not closed")
@@ -28,6 +33,11 @@ def value(number):
     """A size as xschem and the netlists print it: up to two decimals, no trailing zeros."""
     text = f"{number:.2f}".rstrip("0").rstrip(".")
     return text
+
+
+def symbol(text, name, path="schematic"):
+    """Name of the symbol that an instance is drawn with, for example pfet_g5v0d10v5."""
+    return PurePosixPath(_instance(text, name, path).group(1)).stem
 
 
 def read(text, name, keys, path="schematic"):

@@ -120,10 +120,21 @@ def bank_sigma(fit, unit, current, counts):
 
 
 def bank_target(design, factor):
-    bank = design.bank
-    share = design.shares["charge_mirror"] / factor
-    row = bank.sigma_row / _estimate_headroom(design.samples)
-    return min(share, row)
+    return min(_bank_limits(design, factor))
+
+
+def _bank_limits(design, factor):
+    # A factor of 0 or less comes from the dead-time bound before any run,
+    # where the dead time may fill the ramp period and the share sets no limit.
+    share = design.shares["charge_mirror"] / factor if factor > 0 else math.inf
+    return share, design.bank.sigma_row / _estimate_headroom(design.samples)
+
+
+def _bank_key(design, factor):
+    share, row = _bank_limits(design, factor)
+    if row <= share:
+        return f"charge_mirror.sigma_row_pct {design.bank.sigma_row:g}"
+    return f"choices.shares_pct.charge_mirror {design.shares['charge_mirror']:g}"
 
 
 def bank_unit(design, fit, area):
@@ -156,8 +167,9 @@ def bank_ladder(design, fit, factor):
             break
     if not ladder:
         largest = limits_note(design, fit)
-        raise SizeError(f"charge_mirror: the ratio target {target:.3g} % needs {area:.4g} um2 a unit, which no "
-                        f"unit of {bank.series} series devices within the kit's limits reaches ({largest})")
+        raise SizeError(f"{_bank_key(design, factor)} sets a ratio target of {target:.3g} %, which needs "
+                        f"{area:.4g} um2 a unit, and no unit of {bank.series} series devices within the kit's "
+                        f"limits reaches it ({largest})")
     return target, ladder
 
 
@@ -345,18 +357,31 @@ def margins(design, source_gate, gate_source):
 
 def comparator_target(design, factor):
     """The tighter of the offset share of f and the cell's own offset row with two standard errors to spare."""
-    share = design.shares["comparator"] / 100.0 / factor * design.threshold * 1e3
-    row = design.comparator.offset_row / _estimate_headroom(design.samples)
-    return min(share, row)
+    return min(_comparator_limits(design, factor))
+
+
+def _comparator_limits(design, factor):
+    # a factor of 0 or less sets no share limit, as for the charge mirror
+    share = design.shares["comparator"] / 100.0 / factor * design.threshold * 1e3 if factor > 0 else math.inf
+    return share, design.comparator.offset_row / _estimate_headroom(design.samples)
+
+
+def comparator_reach(design, pair_fit, load_fit, factor):
+    """Offset target and its candidates, refused when no pair and load reach it."""
+    target = comparator_target(design, factor)
+    candidates = comparator_candidates(design, pair_fit, load_fit, target)
+    if not candidates:
+        share, row = _comparator_limits(design, factor)
+        key = (f"comparator.offset_row_mv {design.comparator.offset_row:g}" if row <= share else
+               f"choices.shares_pct.comparator {design.shares['comparator']:g}")
+        raise SizeError(f"{key} sets an offset target of {target:.3g} mV, which no pair and load within the "
+                        f"fitted grid and the kit's limits reach")
+    return target, candidates
 
 
 def comparator_check(design, pair_fit, load_fit, factor, folder):
     """Least-area pair and load that keep the pair and tail in saturation over the input range."""
-    target = comparator_target(design, factor)
-    candidates = comparator_candidates(design, pair_fit, load_fit, target)
-    if not candidates:
-        raise SizeError(f"comparator: no pair and load within the fitted grid and the kit's limits reach an "
-                        f"offset of {target:.3g} mV")
+    target, candidates = comparator_reach(design, pair_fit, load_fit, factor)
     low, high = design.input_range
     chosen = None
     for start in range(0, len(candidates), 40):
@@ -393,18 +418,28 @@ def effective_width(terms):
     return RESISTOR_WIDTH + terms["dw"] - terms["narrow"] * max(terms["knee"] - RESISTOR_WIDTH, 0.0)
 
 
+def threshold_current(design):
+    return design.unit_current * list(design.bank.outputs.values())[0]
+
+
+def charge_current(design):
+    return design.unit_current * list(design.bank.outputs.values())[1]
+
+
 def resistor_length(design, terms, temperature=27.0):
     """Segment length for R_t = V_th / I_t over the drawn segment count."""
-    current = design.unit_current * list(design.bank.outputs.values())[0]
+    current = threshold_current(design)
     total = design.threshold / current
     segments = design.resistor["segments"]
     width = effective_width(terms)
     head = terms["head"] / (width + terms["head_dw"])
     per_length = terms["rsh"] * (1.0 + terms["tc1"] * (temperature - terms["tnom"])) / width
-    length = (total / segments - head) / per_length - terms["dl"]
+    length = _nearest((total / segments - head) / per_length - terms["dl"])
     if not length > 0:
-        raise SizeError(f"threshold_resistor: R_t {total / 1e6:.4g} Mohm is below {segments} heads")
-    return total, _nearest(length)
+        least = head + per_length * terms["dl"]
+        raise SizeError(f"threshold_resistor.segments {segments} is too many for R_t of {total / 1e3:.4g} kohm, "
+                        f"since a segment of no drawn length already gives {least / 1e3:.4g} kohm")
+    return total, length
 
 
 def mim_capacitance(terms, side):
@@ -450,11 +485,13 @@ def common_centroid_rows(counts, rows=2):
     halves = {}
     for net, count in counts.items():
         if count % rows:
-            raise SizeError(f"charge_mirror: {count} units of {net} cannot be split over {rows} rows")
+            raise SizeError(f"charge_mirror.outputs.{net} {count} cannot be split over {rows} rows")
         halves[net] = count // rows
     odd = [net for net, count in halves.items() if count % 2]
     if len(odd) > 1:
-        raise SizeError(f"charge_mirror: counts {counts} allow no common centroid in a row")
+        listed = ", ".join(f"{net}: {count}" for net, count in counts.items())
+        raise SizeError(f"charge_mirror.outputs {{{listed}}} allow no common centroid in a row, because more than "
+                        f"one output has an odd count a row")
     ordered = sorted(halves, key=lambda net: -halves[net])
     left = []
     for net in ordered:
@@ -516,21 +553,6 @@ def _mark(text, relative):
     if note in text:
         return text
     return text.rstrip("\n") + f"\nT {{{note}}} -440 -760 0 0 0.3 0.3 {{}}\n"
-
-
-def check_drawn(design, folder):
-    """Every drawn stack has exactly the series count of the design, so no unit goes unwritten."""
-    bank = design.bank
-    path = Path(folder) / f"{bank.reference_schematic}.sch"
-    text = path.read_text()
-    for stack in bank.stacks:
-        for level in range(1, bank.series + 1):
-            schematic.read(text, f"{stack}_{level}", ["W", "L"], path)
-        try:
-            schematic.read(text, f"{stack}_{bank.series + 1}", ["W"], path)
-        except schematic.SchematicError:
-            continue
-        raise SizeError(f"{path}: stack {stack} has more than the {bank.series} series units of the design")
 
 
 def render(design, sizes, root, relative):
@@ -625,6 +647,123 @@ def read_ramp(path):
 
 
 # ------------------------------------------------------------------
+# Checks before any run
+# ------------------------------------------------------------------
+
+def frequency_range(design, terms):
+    """Lowest and highest f_clk that the ramp can reach, with the least and greatest MIM capacitance."""
+    # f = 1 / (2 T_ramp) with T_ramp = C V_th / I_c + t_dead, C from the MIM at its
+    # least and greatest side and t_dead over the design's range. The ramp node
+    # (a few fF) is left out, and the longest dead time covers it.
+    least, most = (mim_capacitance(terms, side) for side in MIM_SIDE)
+    current = charge_current(design)
+    shortest = least * design.threshold / current + design.dead_time[0]
+    longest = most * design.threshold / current + design.dead_time[1]
+    return 1.0 / (2.0 * longest), 1.0 / (2.0 * shortest), least, most
+
+
+def check_frequency(design, terms):
+    low, high, least, most = frequency_range(design, terms)
+    if not low <= design.frequency <= high:
+        dead = design.dead_time
+        raise SizeError(f"targets.frequency_khz {design.frequency / 1e3:g} is out of reach: a MIM of "
+                        f"{least * 1e15:.4g} fF to {most * 1e12:.4g} pF (sides {MIM_SIDE[0]:g} to {MIM_SIDE[1]:g} um), "
+                        f"V_th {design.threshold:g} V, I_c {charge_current(design) * 1e9:.4g} nA and t_dead "
+                        f"{dead[0] * 1e6:g} to {dead[1] * 1e6:g} us give {low / 1e3:.4g} to {high / 1e3:.4g} kHz")
+
+
+def least_factor(design):
+    """T_charge/T_ramp at the longest dead time, where the shares of f allow the most."""
+    return 1.0 - 2.0 * design.frequency * design.dead_time[1]
+
+
+def _owners(design):
+    """The design file's key behind each instance that size writes, and the key of its device."""
+    owners = {}
+    bank = design.bank
+    for stack in bank.stacks:
+        for level in range(1, bank.series + 1):
+            owners[f"{stack}_{level}"] = (f"charge_mirror.reference.stacks {stack} of charge_mirror.series "
+                                          f"{bank.series}", f"charge_mirror.device {bank.device}")
+    pairs = design.comparator
+    for role, device, sides in (("pair", pairs.pair_device, pairs.pair_sides),
+                                ("load", pairs.load_device, pairs.load_sides)):
+        for name in sum(sides, ()):
+            owners[name] = (f"comparator.{role}.sides {name}", f"comparator.{role}.device {device}")
+    resistor = design.resistor
+    for index in range(1, resistor["segments"] + 1):
+        owners[f"{resistor['prefix']}{index}"] = (f"threshold_resistor.segments {resistor['segments']}",
+                                                  f"threshold_resistor.device {resistor['device']}")
+    capacitor = design.capacitor
+    owners[capacitor["instance"]] = (f"timing_cap.instance {capacitor['instance']}",
+                                     f"timing_cap.device {capacitor['device']}")
+    return owners
+
+
+def check_schematics(design, root):
+    """Every instance that size writes is drawn once, as the device of the design file, with the sizes it writes."""
+    root = Path(root)
+    bank, pairs = design.bank, design.comparator
+    cells = {bank.reference_schematic: "charge_mirror.reference.schematic", pairs.schematic: "comparator.schematic",
+             design.resistor["schematic"]: "threshold_resistor.schematic",
+             design.capacitor["schematic"]: "timing_cap.schematic"}
+    owners = _owners(design)
+    unit = Unit(bank.device, 1.0, 1.0, bank.series)
+    texts = {}
+    drawn_sizes = {}
+    for cell, instances in schematic_sizes(design, Sizes(unit, unit, unit, 1.0, 1.0)).items():
+        path = root / "xschem" / f"{cell}.sch"
+        shown = path.relative_to(root).as_posix()
+        if not path.is_file():
+            raise SizeError(f"{cells[cell]} {cell}: {shown} not found")
+        texts[cell] = text = path.read_text()
+        for name, attributes in instances.items():
+            key, device = owners[name]
+            try:
+                drawn = schematic.symbol(text, name, shown)
+                schematic.write(text, {name: attributes}, shown)
+                drawn_sizes[name] = schematic.read(text, name, list(attributes), shown)
+            except schematic.SchematicError as error:
+                raise SizeError(f"{key}: {error}") from None
+            if drawn != device.split()[-1]:
+                raise SizeError(f"{device}: {name} in {shown} is drawn as {drawn}")
+
+    # The first ramp run simulates the schematics as they stand and takes
+    # one segment length for R_t, so unequal segments would spoil its figures.
+    resistor = design.resistor
+    lengths = sorted({drawn_sizes[f"{resistor['prefix']}{index}"]["L"]
+                      for index in range(1, resistor["segments"] + 1)})
+    if len(lengths) > 1:
+        listed = ", ".join(f"{length:g}" for length in lengths)
+        raise SizeError(f"threshold_resistor.segments {resistor['segments']}: the segments in "
+                        f"xschem/{resistor['schematic']}.sch differ in length ({listed} um)")
+
+    # one unit more than the design names would be drawn and never sized
+    extras = [(bank.reference_schematic, f"{stack}_{bank.series + 1}", f"charge_mirror.series {bank.series}")
+              for stack in bank.stacks]
+    extras.append((resistor["schematic"], f"{resistor['prefix']}{resistor['segments'] + 1}",
+                   f"threshold_resistor.segments {resistor['segments']}"))
+    for cell, name, key in extras:
+        try:
+            schematic.symbol(texts[cell], name)
+        except schematic.SchematicError:
+            continue
+        raise SizeError(f"{key}: xschem/{cell}.sch also draws {name}, which size would leave unsized")
+
+
+def check_before_runs(design, fits, terms, root):
+    """Refuse before any simulation what the design file, the kit, the schematics and the fits rule out."""
+    common_centroid_rows(design.bank.outputs)
+    resistor_length(design, terms["resistor"])
+    check_frequency(design, terms["cap"])
+    check_schematics(design, root)
+
+    factor = least_factor(design)
+    bank_ladder(design, fits[design.bank.device], factor)
+    comparator_reach(design, fits[design.comparator.pair_device], fits[design.comparator.load_device], factor)
+
+
+# ------------------------------------------------------------------
 # Whole flow
 # ------------------------------------------------------------------
 
@@ -705,17 +844,18 @@ def size(design_path, root=".", ramp_file=None, work=None, echo=print):
         relative = design.path.resolve().relative_to(root).as_posix()
     except ValueError:
         relative = design.path.name
+    fits = {device: read_fit(device, "tt", root / "fits")
+            for device in {design.bank.device, design.comparator.pair_device, design.comparator.load_device}}
+    terms = {"resistor": kit.resistor_terms(), "cap": kit.mim_terms()}
+    check_before_runs(design, fits, terms, root)
+
     work = Path(work) if work else root / "build" / "size"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    fits = {device: read_fit(device, "tt", root / "fits")
-            for device in {design.bank.device, design.comparator.pair_device, design.comparator.load_device}}
     for fit in fits.values():
         echo(f"fit {fit.device}: A_VT {fit.avt:g} mV um, A_beta {fit.abeta:g} % um, n {fit.n:g}, "
              f"I_SQ {fit.i_sq * 1e9:g} nA, W {fit.widths[0]:g} to {fit.widths[1]:g} um ({fit.path.name})")
-    terms = {"resistor": kit.resistor_terms(), "cap": kit.mim_terms()}
-    check_drawn(design, root / "xschem")
 
     if ramp_file:
         ramp = read_ramp(ramp_file)
