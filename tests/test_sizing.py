@@ -154,6 +154,17 @@ def test_cap_side_limit(margin, fits):
             sizing.cap_side(case, kit.mim_terms(), ramp, 1.0, 1.0)
 
 
+@pytest.mark.parametrize("margin, message", [(0.999, "ramp node alone"), (1.001, "timing_cap side of 0.37 um, outside")])
+def test_ramp_node_limit(margin, message):
+    # a ramp run of no MIM puts all of I_c / slope = 488.2 fF on the node, which the period just covers
+    ramp = replace(sizing.read_ramp(RAMP), mim=0.0)
+    period = ramp.dead_time + ramp.node_capacitance * ramp.vth / ramp.charge_current
+    assert ramp.node_capacitance == pytest.approx(20e-9 / 0.04097e6)
+    case = replace(design(), frequency=1 / (2 * period * margin))
+    with pytest.raises(SizeError, match=f"targets.frequency_khz .* {message}"):
+        sizing.cap_side(case, kit.mim_terms(), ramp, 1.0, 1.0)
+
+
 # ------------------------------------------------------------------
 # Counts and rows
 # ------------------------------------------------------------------
@@ -518,3 +529,23 @@ def test_symbol_of_an_instance():
     assert schematic.symbol(SHEET, "M10") == "pfet_g5v0d10v5"
     with pytest.raises(schematic.SchematicError, match="no instance M2"):
         schematic.symbol(SHEET, "M2")
+
+
+@pytest.mark.xfail(strict=True, raises=Simulated,
+                   reason="listed miss: the frequency range takes the dead time from the design file and leaves "
+                          "out the ramp node, so a target between that range and the reach of the recorded ramp "
+                          "is refused only by cap_side after the operating-point runs")
+@pytest.mark.parametrize("frequency_khz", [8.85, 300.0])
+def test_target_beyond_the_recorded_ramp_refused_before_any_run(frequency_khz, tmp_path, capsys, no_simulation):
+    from thimo.cli import main
+
+    # the recorded ramp reaches 8.859 kHz at a 30 um side and at most 1 / (2 x 1.698 us) = 294 kHz
+    ramp = sizing.read_ramp(RAMP)
+    longest = ramp.dead_time + (2e-15 * 30.15 ** 2 + ramp.node_capacitance) * ramp.vth / ramp.charge_current
+    assert not 1 / (2 * longest) <= frequency_khz * 1e3 <= 1 / (2 * ramp.dead_time)
+    low, high, _, _ = sizing.frequency_range(design(), kit.mim_terms())
+    assert low <= frequency_khz * 1e3 <= high
+
+    root = edited(tmp_path, frequency_edit(frequency_khz))
+    assert main(["size", str(root / "designs" / "osc.yaml"), "--root", str(root), "--ramp", str(RAMP)]) == 1
+    assert "targets.frequency_khz" in capsys.readouterr().err

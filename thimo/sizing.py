@@ -454,13 +454,14 @@ def cap_side(design, terms, ramp, resistance_then, resistance_now):
                         f"{period * 1e6:.3g} us, within the dead time of {ramp.dead_time * 1e6:.3g} us")
     ramp_capacitance = (period - ramp.dead_time) * ramp.charge_current / ramp.vth * resistance_then / resistance_now
     mim = ramp_capacitance - ramp.node_capacitance
+    target = f"targets.frequency_khz {design.frequency / 1e3:g}"
     if not mim > 0:
-        raise SizeError(f"timing_cap: the ramp node alone holds {ramp.node_capacitance * 1e15:.4g} fF, more than "
-                        f"the {ramp_capacitance * 1e15:.4g} fF that the target needs")
+        raise SizeError(f"{target} needs a ramp capacitance of {ramp_capacitance * 1e15:.4g} fF, less than the "
+                        f"{ramp.node_capacitance * 1e15:.4g} fF that the ramp node alone holds")
     side = _nearest(math.sqrt(mim / terms["area"]) - terms["dw"])
     if not MIM_SIDE[0] <= side <= MIM_SIDE[1]:
-        raise SizeError(f"timing_cap: a side of {side:g} um is outside {MIM_SIDE[0]:g} to {MIM_SIDE[1]:g} um "
-                        f"for {mim * 1e15:.4g} fF")
+        raise SizeError(f"{target} needs a timing_cap side of {side:g} um, outside {MIM_SIDE[0]:g} to "
+                        f"{MIM_SIDE[1]:g} um, for {mim * 1e15:.4g} fF")
     return side, ramp_capacitance, mim
 
 

@@ -96,14 +96,17 @@ is checked before any simulation, and a refusal names the design file's key
 and its value. The frequency target must lie within the range that the ramp
 can reach, with f = 1/(2 T_ramp), T_ramp = C V_th/I_c + t_dead, a MIM
 capacitor of 2 to 30 um a side and the dead time of `choices.dead_time_us`
-(8.843 to 363 kHz for `designs/osc.yaml`). Every instance that the design
-file names must be drawn exactly once in its schematic, as the named device
-and with a number for each size that `size` writes, and no stack unit or R_t
-segment may be drawn beyond the design's count. The supply target must exceed
-the current of the mirror outputs and the comparator tail, V_th must lie
-within the comparator's input range, and that range must leave the tail more
-than the saturation voltage at the lowest supply. The unit counts must allow
-a common centroid, and the ratio and offset targets must be reachable within
+(8.843 to 363 kHz for `designs/osc.yaml`). The range leaves out the ramp
+node and takes the dead time from the design file, so a target near either
+end can pass it and still be refused by the MIM side check after the runs (a
+listed miss in the size tests). Every instance that the design file names
+must be drawn exactly once in its schematic, as the named device and with a
+number for each size that `size` writes, and no stack unit or R_t segment
+may be drawn beyond the design's count. The supply target must exceed the
+current of the mirror outputs and the comparator tail, V_th must lie within
+the comparator's input range, and that range must leave the tail more than
+the saturation voltage at the lowest supply. The unit counts must allow a
+common centroid, and the ratio and offset targets must be reachable within
 the fits at the longest dead time.
 
 ## 4. Repository
