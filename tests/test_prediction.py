@@ -386,9 +386,8 @@ def options(parser):
 def test_module_entry_has_the_options_of_the_command():
     command = command_parser()._subparsers._group_actions[0].choices["predict"]
     assert options(prediction.command_parser()) == options(command)
-    assert options(command)[("--copies",)][5][:4] == [2, "ArgumentTypeError: 1 must be 2 or more",
-                                                      "ArgumentTypeError: 0 must be 2 or more",
-                                                      "ArgumentTypeError: -5 must be 2 or more"]
+    refused = "ArgumentTypeError: copies must be a whole number from 2 to 100000, not"
+    assert options(command)[("--copies",)][5][:4] == [2, f"{refused} 1", f"{refused} 0", f"{refused} -5"]
 
 
 @pytest.mark.parametrize("arguments", [

@@ -34,12 +34,23 @@ def whole_from(lowest):
 # Predict options
 # ------------------------------------------------------------------
 
-# The defaults are passed in because this module must not import
-# prediction.py, which imports this module for its own command line.
-def predict_options(parser, copies, seed):
+def checked(check):
+    """A whole number passed through check, whose ValueError becomes a one-line refusal."""
+    def convert(text):
+        try:
+            return check(whole(text))
+        except ValueError as error:
+            raise argparse.ArgumentTypeError(str(error)) from None
+    return convert
+
+
+# The defaults and the copy check are passed in because this module must
+# not import prediction.py, which imports this module for its own command
+# line.
+def predict_options(parser, copies, seed, check_copies, fewest, most):
     parser.add_argument("--device", required=True)
-    parser.add_argument("--copies", type=whole_from(2), default=copies,
-                        help=f"Monte Carlo copies of each mirror, 2 or more (default {copies})")
+    parser.add_argument("--copies", type=checked(check_copies), default=copies,
+                        help=f"Monte Carlo copies of each mirror, {fewest} to {most} (default {copies})")
     parser.add_argument("--seed", type=whole, default=seed)
     parser.add_argument("--out", default="build/prediction")
     parser.add_argument("--workers", type=whole_from(1), help="decks run side by side (default one a CPU)")

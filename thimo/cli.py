@@ -7,15 +7,8 @@ import math
 import sys
 
 from . import area, fit, mismatch, prediction
+from .arguments import Parser, checked, predict_options, whole
 from .layout.build import WriteError, build
-
-
-class Parser(argparse.ArgumentParser):
-    """Reports a bad argument in one line, without the usage text."""
-
-    def error(self, message):
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(2)
 
 
 def _positive(text):
@@ -122,36 +115,6 @@ def _size(arguments):
         raise ValueError(str(error)) from None
 
 
-def _whole(text):
-    try:
-        return int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-
-
-def _whole_from(lowest):
-    def convert(text):
-        value = _whole(text)
-        if value < lowest:
-            raise argparse.ArgumentTypeError(f"{text} must be {lowest} or more")
-        return value
-    return convert
-
-
-def _copies(text):
-    try:
-        return prediction.check_copies(_whole(text))
-    except prediction.PredictionError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
-
-
-def _runs(text):
-    try:
-        return fit.check_runs(_whole(text))
-    except fit.FitError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
-
-
 def _fit(arguments):
     grid = fit.load_grid(arguments.grid) if arguments.grid else fit.DEFAULT_GRID
     results, written = fit.fit(arguments.device, arguments.runs, arguments.seed, arguments.corner, grid,
@@ -199,22 +162,17 @@ def command_parser():
 
     fitting = commands.add_parser("fit", help="fit A_VT, A_beta, n and I_SQ from a pair Monte Carlo")
     fitting.add_argument("--device", required=True)
-    fitting.add_argument("--runs", type=_runs, default=40,
+    fitting.add_argument("--runs", type=checked(fit.check_runs), default=40,
                          help=f"Monte Carlo runs, {fit.FEWEST_RUNS} to {fit.MOST_RUNS} (default 40)")
-    fitting.add_argument("--seed", type=_whole, default=7)
+    fitting.add_argument("--seed", type=whole, default=7)
     fitting.add_argument("--corner", nargs="+", default=["tt"])
     fitting.add_argument("--grid", metavar="FILE", help="YAML with lists w and l in um")
     fitting.add_argument("--out", default="build/fit")
     fitting.set_defaults(run=_fit)
 
     predicting = commands.add_parser("predict", help="predicted against Monte Carlo sigma of 2 %% mirrors")
-    predicting.add_argument("--device", required=True)
-    predicting.add_argument("--copies", type=_copies, default=prediction.COPIES,
-                            help=f"Monte Carlo copies of each mirror, {prediction.FEWEST_COPIES} to "
-                                 f"{prediction.MOST_COPIES} (default {prediction.COPIES})")
-    predicting.add_argument("--seed", type=_whole, default=prediction.SEED)
-    predicting.add_argument("--out", default="build/prediction")
-    predicting.add_argument("--workers", type=_whole_from(1), help="decks run side by side (default one a CPU)")
+    predict_options(predicting, prediction.COPIES, prediction.SEED, prediction.check_copies,
+                    prediction.FEWEST_COPIES, prediction.MOST_COPIES)
     predicting.set_defaults(run=_predict)
 
     sizing = commands.add_parser("size", help="size the oscillator and write its schematics and placement")

@@ -363,7 +363,7 @@ def table(fit, results):
 
 def command_parser():
     parser = Parser(prog="thimo predict", description="predicted against Monte Carlo sigma of 2 % mirrors")
-    return predict_options(parser, COPIES, SEED)
+    return predict_options(parser, COPIES, SEED, check_copies, FEWEST_COPIES, MOST_COPIES)
 
 
 def main(argv=None):
