@@ -147,3 +147,43 @@ def test_drawn_netlist(tmp_path, cell):
     assert devices
     stray = [line for line in devices if "sky130_fd_pr__" not in line and line.split()[-1] not in OWN]
     assert not stray, stray
+
+
+# ------------------------------------------------------------------
+# Netlist runs open no port
+# ------------------------------------------------------------------
+
+# The kit's xschemrc asks for a bespice listener on a fixed TCP port,
+# which parallel netlist runs then share. Every bind of a netlist run is
+# read with strace.
+def inet_binds(tmp_path, rcfile):
+    if shutil.which("strace") is None:
+        pytest.fail("strace is not on PATH")
+
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(home))
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    trace = tmp_path / "trace.txt"
+
+    subprocess.run(
+        ["strace", "-f", "-e", "trace=bind", "-o", str(trace),
+         "xschem", "--rcfile", str(rcfile), "--tcl", "set undo_type memory",
+         "-n", "-s", "-q", "-x", "-o", str(tmp_path), "-N", "comparator.spice", "xschem/comparator.sch"],
+        cwd=ROOT, env=environment, check=True, timeout=120,
+        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+    )
+    assert (tmp_path / "comparator.spice").is_file()
+    return [line for line in trace.read_text().splitlines() if "bind(" in line and "AF_INET" in line]
+
+
+def test_netlist_run_opens_no_port(tmp_path):
+    assert inet_binds(tmp_path, ROOT / "xschem" / "xschemrc") == []
+
+
+# the same trace finds the listener when the project's rc is left out
+def test_kit_rc_alone_opens_a_port(tmp_path):
+    rc = tmp_path / "kitrc"
+    rc.write_text("set ::env(PDK) sky130A\nsource $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc\n"
+                  f"append XSCHEM_LIBRARY_PATH :{ROOT / 'xschem'}\nset top_is_subckt 1\n")
+    assert inet_binds(tmp_path, rc)

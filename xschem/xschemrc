@@ -8,6 +8,11 @@
 set ::env(PDK) sky130A
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 
+# The kit rc sets a bespice port, on which every netlist run would open a
+# TCP listener, and parallel runs would ask for the same port. Netlisting
+# needs no waveform viewer, so the port is cleared.
+set bespice_listen_port {}
+
 # Project cells
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
 

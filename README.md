@@ -37,14 +37,20 @@ is the command that CI calls.
 | main job on the committed design | `python3 -m pip install -e . && make signoff` |
 | tests | `python3 -m pip install -e . && make test` |
 
-`.ci/run` installs the Debian and PyPI packages that the build uses and then
-runs `make test`, with an empty HOME as well.
+`make test` builds every netlist and layout from source, rebuilds both
+mismatch fits into `build/fit/` (`make fit`, which the tests compare with the
+committed ones in `fits/`), runs pytest and then `signoff run
+signoff/osc.toml`. `.ci/run` installs make, patch, git and strace from
+Debian's packages where they are missing, installs the package with
+`python3 -m pip install -e .` (which brings its PyPI packages), and then runs
+`make test`, also with an empty HOME. It installs none of the tools of
+section 2, which must already be on the machine.
 
 ## 2. Tools
 
-The tools below must be on the machine. Every Python package named by the
-project (numpy, scipy, spicelib, klayout, pytest, pyyaml, matplotlib) is
-served by PyPI, so none was replaced.
+The tools below are the machine's and must be on it before set-up. Every
+Python package named by the project (numpy, scipy, spicelib, klayout, pytest,
+pyyaml, matplotlib) is served by PyPI, so none was replaced.
 
 | Tool | Use |
 |---|---|
@@ -65,7 +71,7 @@ stands in `signoff/pending`, and it is what CI accepts while rows are pending.
 |---|---|
 | `thimo layout [PLACEMENT] [--out FOLDER]` | draws every cell of the placement file into GDS (default `layout/placement.yaml` into `build/gds/`) |
 | `thimo area --avt A --abeta B --n N --sigma S --if I...` | least gate area of a 1:1 pair at each inversion level from 1e-4 to 1e4, in the EKV and the simpler form (`--temp` 200 to 450 K, `--format csv`, `--plot FILE.png`), refusing a value that is not finite or that gives an area outside the float range |
-| `thimo fit --device D [--runs 40] [--seed 7] [--corner tt ...] [--grid FILE]` | fixed-seed pair Monte Carlo over a W and L grid in one deck a corner, fitting A_VT, A_beta, n and I_SQ into `build/fit/DEVICE_CORNER.toml` with a Pelgrom plot, at 2 to 200 runs (about 5 GB of ngspice memory at 200 runs of the default grid) |
+| `thimo fit --device D [--runs 40] [--seed 7] [--corner tt ...] [--grid FILE] [--out FOLDER]` | fixed-seed pair Monte Carlo over a W and L grid in one deck a corner, fitting A_VT, A_beta, n and I_SQ into `FOLDER/DEVICE_CORNER.toml` (default `build/fit/`) with a Pelgrom plot, at 2 to 200 runs (about 5 GB of ngspice memory at 200 runs of the default grid) |
 | `thimo size [designs/osc.yaml] [--root DIR] [--ramp FILE]` | sizes the oscillator from its design file to a fixed point of ramp runs at TT and writes the sizes into the drawn schematics by instance name, `layout/placement.yaml` and, through its generator, `xschem/charge_mirror.sch` (`make size`); `--ramp` takes recorded ramp figures in place of the runs |
 | `thimo predict --device D [--copies 200] [--seed 11]` | sizes a 1:1 mirror for a 2 % pair sigma at i_f 0.05, 1, 3, 10 and 100 from the committed fit, runs the copies of each (2 to 100,000, which holds the memory of eight workers near 8 GiB) in fixed-seed Monte Carlo decks of fewer than 1000 kit devices, and prints predicted against simulated sigma in both forms (`--out`, `--workers`) |
 
