@@ -20,7 +20,8 @@ Vsb   sb 0 0.082
 Xn0   vdd bn 0  0 sky130_fd_pr__nfet_g5v0d10v5 L=8 W=16 nf=1 mult=1 m=1
 Xn82  vdd bn sb 0 sky130_fd_pr__nfet_g5v0d10v5 L=8 W=16 nf=1 mult=1 m=1
 
-* starving devices of the comparator alone, drains at 1.65 V
+* starving devices of the comparator and the starved logic alone, drains
+* at 1.65 V
 Vmid  mid 0 {vdd/2}
 Xp1   mid bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20  W=6.6  nf=1 mult=1 m=1
 Xp2   mid bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2   W=0.42 nf=1 mult=1 m=1
@@ -31,6 +32,7 @@ Xn1   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1   W=9  nf=1 mult=1 m=1
 Xn2   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5  nf=1 mult=1 m=1
 Xn3   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1   W=2  nf=1 mult=1 m=1
 Xn4   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=25 nf=1 mult=1 m=1
+Xn5   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=1 mult=1 m=1
 
 * operating point of the reference, away from its zero-current state
 .nodeset v(bp)=2.2 v(bn)=0.68
@@ -77,7 +79,8 @@ let n_9_1_na = @m.xn1.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
 let n_5_05_na = @m.xn2.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
 let n_2_1_na = @m.xn3.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
 let n_25_05_na = @m.xn4.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
-print tail_na p_042_2_na p_042_05_na p_042_8_na p_1_05_na n_9_1_na n_5_05_na n_2_1_na n_25_05_na
+let n_20_05_na = @m.xn5.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
+print tail_na p_042_2_na p_042_05_na p_042_8_na p_1_05_na n_9_1_na n_5_05_na n_2_1_na n_25_05_na n_20_05_na
 .endc
 
 .end

@@ -3,14 +3,27 @@
 * tran.spice  start-up, frequency, duty cycle and supply current
 * ------------------------------------------------------------------
 
-* supply ramps and run lengths after each ramp
+* Supply ramps and run lengths after each ramp. Each run length holds six
+* rising clk edges of a design at 20.8 kHz, the lower limit of the corner
+* row, that starts as late as the slowest start of the sign-off run
+* scaled to that frequency (119 us at 29.85 kHz, so 171 us after the
+* 10 us ramp, and 26 us at 30.94 kHz, so 39 us after the 1 ms ramp),
+* with a few microseconds to spare. The maximum step is step.
 .param ramp=10u
 .param fast=10u slow=1m
-.param after_fast=280u after_slow=215u
+.param after_fast=420u after_slow=290u
+.param step=50n
 .csparam cs_fast={fast}
 .csparam cs_slow={slow}
 .csparam cs_after_fast={after_fast}
 .csparam cs_after_slow={after_slow}
+.csparam cs_step={step}
+
+* A Monte Carlo sample (MC_MM_SWITCH = 1) starts from the 10 us ramp
+* only, and every figure of a sample comes from that start. A corner run
+* starts from both ramps. Setting starts=2 runs both in a sample too.
+.param starts={MC_MM_SWITCH > 0.5 ? 1 : 2}
+.csparam cs_starts={starts}
 
 Vdd   vdd 0 PWL(0 0 {ramp} {vdd})
 Xdut  vdd 0 clk osc
@@ -37,7 +50,7 @@ set num_threads=1
 * of sight.
 set start = 0
 set steady_all = 1
-repeat 2
+repeat $&cs_starts
   let next = $start + 1
   set start = "$&next"
   if $start = 2
@@ -47,7 +60,7 @@ repeat 2
   else
     let stop_time = cs_fast + cs_after_fast
   end
-  tran 50n $&stop_time 0 50n
+  tran $&cs_step $&stop_time 0 $&cs_step
   let steady_tol = 0.01
   let settle_tol = 0.002
   let ramp_end = cs_fast
@@ -119,7 +132,7 @@ repeat 2
 end
 
 * ------------------------------------------------------------------
-* Figures of the second start
+* Figures of the last start
 * ------------------------------------------------------------------
 
 if $steady_all = 1
@@ -178,12 +191,15 @@ if $steady_all = 1
   let dead_us = (period/2 - vth_level/(slope_mv_per_us*1e3))*1e6
 
   let startup_fast = $startup_1
-  let startup_slow = $startup_2
   let startup_us = startup_fast
-  if startup_slow gt startup_us
-    let startup_us = startup_slow
+  if $start = 2
+    let startup_slow = $startup_2
+    if startup_slow gt startup_us
+      let startup_us = startup_slow
+    end
+    print startup_slow
   end
-  print freq_khz idd_ua duty_pct startup_us startup_fast startup_slow ramp_low_mv pulse_us
+  print freq_khz idd_ua duty_pct startup_us startup_fast ramp_low_mv pulse_us
   print vth_mv slope_mv_per_us dead_us
 end
 .endc

@@ -39,7 +39,12 @@ EDGE   = 2 * CHARGE / PERIOD * 1e9
 # the number of rising edges after each ramp
 CLOCK  = 20e-6
 DELAY  = {"fast": 25e-6, "slow": 20e-6}
-EDGES  = {"fast": 13, "slow": 10}
+EDGES  = {"fast": 20, "slow": 14}
+
+# lower limit of the corner row, and the slowest starts of the sign-off
+# run scaled to it (119 us at 29.85 kHz, 26 us at 30.94 kHz)
+LOWEST = 20.8e3
+LATEST = {"fast": 119e-6 * 29.85 / 20.8, "slow": 26e-6 * 30.94 / 20.8}
 
 # figures of the oscillator benches
 TRAN   = ("freq_khz", "idd_ua", "duty_pct", "startup_us", "startup_fast", "startup_slow", "ramp_low_mv",
@@ -68,12 +73,14 @@ def cell(name, **values):
 
 # Stand-ins without kit devices may leave out the model library, which
 # takes about 3.5 s of every run to load.
-def deck(bench, cells, tail="", models=True):
+# signoff sets MC_MM_SWITCH to 1 in a Monte Carlo sample and to 0 in a
+# corner run
+def deck(bench, cells, tail="", models=True, sample=False):
     title, body = (BENCHES / bench).read_text().split("\n", 1)
     body, count = re.subn(r"(?m)^\.end\s*\Z", f"{tail}\n.end\n", body)
     assert count == 1, f"{bench} does not end in .end"
     library = [f".lib {model_library()} tt"] if models else []
-    header = [title] + library + [".temp 27", ".param vdd=3.3"]
+    header = [title] + library + [".temp 27", ".param vdd=3.3", f".param MC_MM_SWITCH={int(sample)}"]
     return "\n".join(header + cells + [body])
 
 
@@ -247,8 +254,10 @@ def finished(run, analyses):
     return run.figures
 
 
-def tran(folder, models=False, **values):
-    return finished(simulate(folder, deck("tran.spice", [cell("osc", **values)], models=models)), 2)
+def tran(folder, models=False, sample=False, tail="", **values):
+    text = deck("tran.spice", [cell("osc", **values)], tail, models=models, sample=sample)
+    starts = 1 if sample and "starts=2" not in tail else 2
+    return finished(simulate(folder, text), starts)
 
 
 def printed(found, names):
@@ -263,22 +272,28 @@ def step(deviation):
 SLOWER = {"period": 25e-6, "duty": 0.3, "idd": 3.5e-6, "vth": 0.7, "slope": 60e3, "width": 0.6e-6}
 
 
+LOWEST_DESIGN = {"period": 1 / LOWEST, "delay_fast": LATEST["fast"], "delay_slow": LATEST["slow"]}
+
+
 # V_th of 0.3 V is that of the halved charge mirror; its ramp tops out at
 # 0.34 V, below the 0.4 V where the slope was read before
-@pytest.mark.parametrize("models, values", [(True, {}), (False, SLOWER), (False, {"vth": 0.3, "slope": 35e3})],
-                         ids=["default", "slower", "low_threshold"])
+@pytest.mark.parametrize("models, values", [(True, {}), (False, SLOWER), (False, {"vth": 0.3, "slope": 35e3}),
+                                            (False, LOWEST_DESIGN)],
+                         ids=["default", "slower", "low_threshold", "lowest_frequency"])
 def test_tran_figures(tmp_path, models, values):
     found = tran(tmp_path, models, **values)
     period = values.get("period", CLOCK)
     vth = values.get("vth", 0.6)
     slope = values.get("slope", 75e3)
+    fast = values.get("delay_fast", DELAY["fast"])
+    slow = values.get("delay_slow", DELAY["slow"])
 
     assert found["freq_khz"] == pytest.approx(1e-3 / period, rel=1e-3)
     assert found["idd_ua"] == pytest.approx(values.get("idd", 2e-6) * 1e6, rel=1e-3)
     assert found["duty_pct"] == pytest.approx(values.get("duty", 0.45) * 100, rel=1e-3)
-    assert found["startup_fast"] == pytest.approx(DELAY["fast"] * 1e6, abs=0.01)
-    assert found["startup_slow"] == pytest.approx(DELAY["slow"] * 1e6, abs=0.01)
-    assert found["startup_us"] == pytest.approx(max(DELAY.values()) * 1e6, abs=0.01)
+    assert found["startup_fast"] == pytest.approx(fast * 1e6, abs=0.01)
+    assert found["startup_slow"] == pytest.approx(slow * 1e6, abs=0.01)
+    assert found["startup_us"] == pytest.approx(max(fast, slow) * 1e6, abs=0.01)
     assert found["ramp_low_mv"] == pytest.approx(-50.0, abs=0.05)
 
     # pulse edges of 50 ns cross half the supply half-way
@@ -319,14 +334,61 @@ def test_clk_stops_after_slow_ramp(tmp_path):
     assert printed(found, TRAN) == []
 
 
-@pytest.mark.parametrize("start, delay, edges", [("fast", 185e-6, 5), ("fast", 165e-6, 6),
-                                                 ("slow", 125e-6, 5), ("slow", 105e-6, 6)])
+@pytest.mark.parametrize("start, delay, edges", [("fast", 325e-6, 5), ("fast", 305e-6, 6),
+                                                 ("slow", 195e-6, 5), ("slow", 175e-6, 6)])
 def test_edge_limit(tmp_path, start, delay, edges):
     found = tran(tmp_path, **{f"delay_{start}": delay})
     assert printed(found, TRAN) == (list(TRAN) if edges >= 6 else [])
     if edges >= 6:
         assert found[f"startup_{start}"] == pytest.approx(delay * 1e6, abs=0.01)
         assert found["freq_khz"] == pytest.approx(1e-3 / CLOCK, rel=1e-3)
+
+
+# A design at the corner row's lower limit prints its figures with 8.8 us
+# (fast) and 10.9 us (slow) of its sixth edge to spare, so a start 10 us
+# later than the scaled slowest start loses them on the 10 us ramp.
+@pytest.mark.parametrize("start, later, shown", [("fast", 8e-6, True), ("fast", 10e-6, False),
+                                                 ("slow", 10e-6, True), ("slow", 12e-6, False)])
+def test_lowest_frequency_start_limit(tmp_path, start, later, shown):
+    values = {**LOWEST_DESIGN, f"delay_{start}": LATEST[start] + later}
+    found = tran(tmp_path, **values)
+    assert printed(found, TRAN) == (list(TRAN) if shown else [])
+
+
+# ------------------------------------------------------------------
+# Tran bench in a Monte Carlo sample
+# ------------------------------------------------------------------
+
+SAMPLE = [name for name in TRAN if name != "startup_slow"]
+
+
+def test_sample_starts_once(tmp_path):
+    found = tran(tmp_path, sample=True)
+    assert printed(found, TRAN) == SAMPLE
+    assert found["startup_us"] == pytest.approx(DELAY["fast"] * 1e6, abs=0.01)
+    assert found["startup_fast"] == pytest.approx(DELAY["fast"] * 1e6, abs=0.01)
+    assert found["freq_khz"] == pytest.approx(1e-3 / CLOCK, rel=1e-3)
+
+
+# a period stretched in the fast start moves the sample's frequency
+def test_sample_figures_from_fast_start(tmp_path):
+    late = EDGES["fast"] - 1
+    found = tran(tmp_path, sample=True, late_fast=late, shift_fast=step(0.009))
+    assert found["freq_khz"] == pytest.approx(1e-3 / (CLOCK + step(0.009) / 4), rel=1e-3)
+
+
+def test_sample_both_starts_on_request(tmp_path):
+    found = tran(tmp_path, sample=True, tail=".param starts=2")
+    assert printed(found, TRAN) == list(TRAN)
+    assert found["startup_slow"] == pytest.approx(DELAY["slow"] * 1e6, abs=0.01)
+
+
+# The gap of the short form: a clk that stops after the 1 ms ramp voids a
+# corner run, but a sample never sees it.
+@pytest.mark.parametrize("sample, shown", [(False, []), (True, SAMPLE)], ids=["corner", "sample"])
+def test_slow_ramp_stop_seen_by_corner_only(tmp_path, sample, shown):
+    found = tran(tmp_path, sample=sample, delay_slow=-200e-6, late_slow=11, shift_slow=1)
+    assert printed(found, TRAN) == shown
 
 
 # One of the last four periods is stretched until it lies just inside or
@@ -403,6 +465,20 @@ def test_line_figures(tmp_path, models, frequencies, currents):
         assert found[name] == pytest.approx(khz, rel=1e-3)
     assert found["sensitivity_pct_per_v"] == pytest.approx(sensitivity, rel=1e-3)
     assert found["idd_max_ua"] == pytest.approx(max(currents), rel=1e-3)
+
+
+# The first level's window ends 260 us into the run and must hold three
+# falling edges of pulse, the first 1.9 us after the stand-in's phase
+# starts, so a design at 20.8 kHz prints up to a start at 210 us.
+@pytest.mark.parametrize("hold, shown", [(10e-6 + LATEST["fast"], True), (205e-6, True), (215e-6, False)],
+                         ids=["slowest_start", "start_205", "start_215"])
+def test_line_lowest_frequency(tmp_path, hold, shown):
+    found = line(tmp_path, hold=hold, **levels([LOWEST / 1e3] * 4, (2.0, 2.2, 2.4, 2.6)))
+    assert printed(found, LINE) == (list(LINE) if shown else [])
+    if shown:
+        for name in LINE[2:]:
+            assert found[name] == pytest.approx(LOWEST / 1e3, rel=1e-3)
+        assert found["idd_max_ua"] == pytest.approx(2.6, rel=1e-3)
 
 
 @pytest.mark.parametrize("level", [1, 2, 3, 4])

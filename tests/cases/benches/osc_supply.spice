@@ -4,8 +4,9 @@
 * ------------------------------------------------------------------
 
 * f1 to f4 are the clk frequencies and i1 to i4 the supply currents at
-* the four supply levels of the line bench, interpolated in between.
-.subckt osc vdd vss clk f1=40k f2=45k f3=50k f4=55k i1=2u i2=2.2u i3=2.4u i4=2.6u
+* the four supply levels of the line bench, interpolated in between. The
+* phase stands still until hold, the stand-in's start-up.
+.subckt osc vdd vss clk f1=40k f2=45k f3=50k f4=55k i1=2u i2=2.2u i3=2.4u i4=2.6u hold=0
 
 * Phase in ramp cycles, two to a clk period. The integrator is held at
 * zero below 1 V, because the operating point has no supply to run on,
@@ -18,6 +19,7 @@ Cphase phase vss 1
 Rphase phase vss 1T
 Bphase vss   phase I = pwl(v(vdd, vss), 0, {2*f1}, {vdd - 0.6}, {2*f1}, {vdd - 0.3}, {2*f2},
 + {vdd}, {2*f3}, {vdd + 0.3}, {2*f4}, 10, {2*f4})*min(max(10*(v(vdd, vss) - 1), 0), 1)
++ *min(max((time - hold)/1u, 0), 1)
 
 * pulse and clk as piecewise-linear functions of the phase
 Bpulse pulse vss V = v(vdd, vss)*pwl(v(phase) - floor(v(phase)), 0, 0, 0.02, 1, 0.06, 1, 0.08, 0, 1, 0)
