@@ -13,11 +13,14 @@
 .param fast=10u slow=1m
 .param after_fast=420u after_slow=290u
 .param step=50n
+.param check_from=100u check_every=20u
 .csparam cs_fast={fast}
 .csparam cs_slow={slow}
 .csparam cs_after_fast={after_fast}
 .csparam cs_after_slow={after_slow}
 .csparam cs_step={step}
+.csparam cs_check_from={check_from}
+.csparam cs_check_every={check_every}
 
 * A Monte Carlo sample (MC_MM_SWITCH = 1) starts from the 10 us ramp
 * only, and every figure of a sample comes from that start. A corner run
@@ -45,6 +48,11 @@ set num_threads=1
 * start-up time runs from the end of the ramp to the first period from
 * which every later one lies within 0.2 % of the mean of the last four.
 
+* Each start is paused every check_every from check_from after its ramp,
+* and it ends at the first pause that finds six rising clk edges whose
+* last four periods lie within 0.2 % of their mean, since every figure is
+* then settled. Otherwise it runs to its full length.
+
 * State that must outlive a plot is kept in shell variables, because
 * every tran opens a new plot and the vectors of the last one drop out
 * of sight.
@@ -53,51 +61,71 @@ set steady_all = 1
 repeat $&cs_starts
   let next = $start + 1
   set start = "$&next"
+  let ramp_end = cs_fast
+  let stop_time = cs_fast + cs_after_fast
   if $start = 2
     alterparam ramp = $&cs_slow
     reset
+    let ramp_end = cs_slow
     let stop_time = cs_slow + cs_after_slow
-  else
-    let stop_time = cs_fast + cs_after_fast
   end
-  tran $&cs_step $&stop_time 0 $&cs_step
   let steady_tol = 0.01
   let settle_tol = 0.002
-  let ramp_end = cs_fast
-  if $start = 2
-    let ramp_end = cs_slow
+
+  let check = ramp_end + cs_check_from
+  if check lt stop_time
+    stop when time > $&check
   end
+  tran $&cs_step $&stop_time 0 $&cs_step
 
   * ------------------------------------------------------------------
-  * Rising clk edges after the ramp
+  * Rising clk edges after the ramp, at each pause
   * ------------------------------------------------------------------
 
-  let half = v(vdd)[length(v(vdd)) - 1]/2
-  let points = length(time)
-  let high = v(clk) gt half
-  let rising = (high[1, points - 1] gt high[0, points - 2]) * (time[1, points - 1] gt ramp_end)
-  * the count is rounded, because mean times length can land just under it
-  let edges = floor(mean(rising)*length(rising) + 0.5)
+  let running = 1
+  while running
+    let points = length(time)
+    let half = v(vdd)[points - 1]/2
+    let high = v(clk) gt half
+    let rising = (high[1, points - 1] gt high[0, points - 2]) * (time[1, points - 1] gt ramp_end)
+    * the count is rounded, because mean times length can land just under it
+    let edges = floor(mean(rising)*length(rising) + 0.5)
 
-  let ok = edges ge 6
-  if ok
-    meas tran last when v(clk)=$&half rise=$&edges from=$&ramp_end
-    let first_of_four = edges - 4
-    meas tran fourth when v(clk)=$&half rise=$&first_of_four from=$&ramp_end
-    let period = (last - fourth)/4
-
-    * last four periods, each within steady_tol of their mean
-    let k = first_of_four
-    let previous = fourth
-    while k < edges
-      let k = k + 1
-      meas tran edge when v(clk)=$&half rise=$&k from=$&ramp_end
-      if abs((edge - previous)/period - 1) gt steady_tol
-        let ok = 0
+    * largest deviation of the last four periods from their mean
+    let spread = 1
+    if edges ge 6
+      meas tran last when v(clk)=$&half rise=$&edges from=$&ramp_end
+      let first_of_four = edges - 4
+      meas tran fourth when v(clk)=$&half rise=$&first_of_four from=$&ramp_end
+      let period = (last - fourth)/4
+      let spread = 0
+      let k = first_of_four
+      let previous = fourth
+      while k < edges
+        let k = k + 1
+        meas tran edge when v(clk)=$&half rise=$&k from=$&ramp_end
+        if abs((edge - previous)/period - 1) gt spread
+          let spread = abs((edge - previous)/period - 1)
+        end
+        let previous = edge
       end
-      let previous = edge
+    end
+
+    let running = 0
+    if spread gt settle_tol
+      if time[points - 1] lt stop_time - cs_step
+        delete all
+        let check = check + cs_check_every
+        if check lt stop_time
+          stop when time > $&check
+        end
+        resume
+        let running = 1
+      end
     end
   end
+  delete all
+  let ok = spread le steady_tol
 
   * ------------------------------------------------------------------
   * Start-up time

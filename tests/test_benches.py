@@ -245,17 +245,23 @@ def test_late_trip(tmp_path, trip, measured):
 # Oscillator tran bench
 # ------------------------------------------------------------------
 
-# Every transient must run to its end, because a case that expects no
-# figures would otherwise pass on a broken run.
+# Every deck must run its control script to the end, with the expected
+# number of transients started, because a case that expects no figures
+# would otherwise pass on a broken run. A start that tran.spice ends at a
+# pause prints no row count, so the starts are counted.
+DONE = '.control\necho "deck done"\n.endc'
+
+
 def finished(run, analyses):
     assert run.returncode == 0, run.log[-2000:]
-    assert run.log.count("No. of Data Rows") == analyses, run.log[-2000:]
+    assert run.log.count("Initial Transient Solution") == analyses, run.log[-2000:]
+    assert re.search(r"(?m)^deck done$", run.log), run.log[-2000:]
     assert "aborted" not in run.log, run.log[-2000:]
     return run.figures
 
 
 def tran(folder, models=False, sample=False, tail="", **values):
-    text = deck("tran.spice", [cell("osc", **values)], tail, models=models, sample=sample)
+    text = deck("tran.spice", [cell("osc", **values)], f"{tail}\n{DONE}", models=models, sample=sample)
     starts = 1 if sample and "starts=2" not in tail else 2
     return finished(simulate(folder, text), starts)
 
@@ -268,6 +274,10 @@ def step(deviation):
     """Extra length of one period that puts it deviation above the mean of four."""
     return CLOCK * 4 * deviation / (3 - deviation)
 
+
+# Pauses put beyond the run make every start run its full length, so the
+# steady and settle checks see the end of each window.
+WHOLE = ".param check_from=1"
 
 SLOWER = {"period": 25e-6, "duty": 0.3, "idd": 3.5e-6, "vth": 0.7, "slope": 60e3, "width": 0.6e-6}
 
@@ -323,7 +333,7 @@ def test_ramp_low_furthest_from_zero(tmp_path, one, two, low):
 
 @pytest.mark.parametrize("start", ["fast", "slow"])
 def test_missed_toggle(tmp_path, start):
-    found = tran(tmp_path, **{f"late_{start}": EDGES[start] - 1, f"shift_{start}": CLOCK / 2})
+    found = tran(tmp_path, tail=WHOLE, **{f"late_{start}": EDGES[start] - 1, f"shift_{start}": CLOCK / 2})
     assert printed(found, TRAN) == []
 
 
@@ -356,6 +366,52 @@ def test_lowest_frequency_start_limit(tmp_path, start, later, shown):
 
 
 # ------------------------------------------------------------------
+# Pauses of the tran bench
+# ------------------------------------------------------------------
+
+# last time point of each start, printed as figures
+ENDS = (".control\nlet fast_end_us = tran1.time[length(tran1.time) - 1]*1e6\n"
+        "let slow_end_us = tran2.time[length(tran2.time) - 1]*1e6\nprint fast_end_us slow_end_us\n.endc")
+FULL = {"fast": (10 + 420), "slow": (1000 + 290)}
+
+
+# The stand-in's sixth edge comes 125 us (fast) and 115 us (slow) after
+# the ramp, so the starts end at their pauses 140 and 120 us after the
+# ramp, with the figures of a whole run.
+def test_pause_ends_a_settled_start(tmp_path):
+    (tmp_path / "paused").mkdir()
+    (tmp_path / "whole").mkdir()
+    paused = tran(tmp_path / "paused", tail=ENDS, delay_slow=15e-6)
+    whole = tran(tmp_path / "whole", tail=f"{WHOLE}\n{ENDS}", delay_slow=15e-6)
+
+    assert 150 < paused["fast_end_us"] < 150.2
+    assert 1120 < paused["slow_end_us"] < 1120.2
+    assert whole["fast_end_us"] == pytest.approx(FULL["fast"], abs=1e-6)
+    assert whole["slow_end_us"] == pytest.approx(FULL["slow"], abs=1e-6)
+    for name in TRAN:
+        assert paused[name] == pytest.approx(whole[name], rel=1e-4, abs=1e-3), name
+
+
+# A sixth edge late by a quarter of a clk period (0.25 % of the mean of
+# the last four) keeps the fast start running until that period has left
+# the last four, at the pause 220 us after the ramp; 0.15 % lets it end
+# at the first pause with six edges.
+@pytest.mark.parametrize("deviation, end", [(0.0015, 150), (0.0025, 230)])
+def test_pause_waits_for_settled_periods(tmp_path, deviation, end):
+    found = tran(tmp_path, tail=ENDS, late_fast=6, shift_fast=step(deviation))
+    assert end < found["fast_end_us"] < end + 0.2
+    settled = DELAY["fast"] + (0 if deviation < 0.002 else 5 * CLOCK + step(deviation))
+    assert found["startup_fast"] == pytest.approx(settled * 1e6, abs=0.01)
+
+
+# a start with only five edges never settles, so it runs its full length
+def test_unsettled_start_runs_whole(tmp_path):
+    found = tran(tmp_path, tail=ENDS, delay_fast=325e-6)
+    assert found["fast_end_us"] == pytest.approx(FULL["fast"], abs=1e-6)
+    assert printed(found, TRAN) == []
+
+
+# ------------------------------------------------------------------
 # Tran bench in a Monte Carlo sample
 # ------------------------------------------------------------------
 
@@ -373,7 +429,7 @@ def test_sample_starts_once(tmp_path):
 # a period stretched in the fast start moves the sample's frequency
 def test_sample_figures_from_fast_start(tmp_path):
     late = EDGES["fast"] - 1
-    found = tran(tmp_path, sample=True, late_fast=late, shift_fast=step(0.009))
+    found = tran(tmp_path, sample=True, tail=WHOLE, late_fast=late, shift_fast=step(0.009))
     assert found["freq_khz"] == pytest.approx(1e-3 / (CLOCK + step(0.009) / 4), rel=1e-3)
 
 
@@ -397,7 +453,7 @@ def test_slow_ramp_stop_seen_by_corner_only(tmp_path, sample, shown):
 @pytest.mark.parametrize("deviation, steady", [(0.009, True), (0.011, False)])
 def test_steady_limit(tmp_path, start, deviation, steady):
     late = EDGES[start] - 1
-    found = tran(tmp_path, **{f"late_{start}": late, f"shift_{start}": step(deviation)})
+    found = tran(tmp_path, tail=WHOLE, **{f"late_{start}": late, f"shift_{start}": step(deviation)})
     if not steady:
         assert printed(found, TRAN) == []
         return
@@ -414,7 +470,7 @@ def test_steady_limit(tmp_path, start, deviation, steady):
                           "last four, so a step inside them moves start-up to the last period")
 def test_settle_after_late_step(tmp_path):
     late = EDGES["slow"] - 2
-    found = tran(tmp_path, late_slow=late, shift_slow=step(0.009))
+    found = tran(tmp_path, tail=WHOLE, late_slow=late, shift_slow=step(0.009))
     settled = DELAY["slow"] + (late - 1) * CLOCK + step(0.009)
     assert found["startup_slow"] == pytest.approx(settled * 1e6, abs=0.01)
 
@@ -431,7 +487,8 @@ SAMPLES = '.control\nlet samples = length(tran1.time)\necho "samples $&samples"\
                                        "so these cases no longer show the rounding")
 @pytest.mark.parametrize("delay, edges", [(169e-6, 6), (55e-6, 12)])
 def test_edge_count_rounding(tmp_path, delay, edges):
-    run = simulate(tmp_path, deck("tran.spice", [cell("osc", delay_fast=delay)], SAMPLES, models=False))
+    run = simulate(tmp_path, deck("tran.spice", [cell("osc", delay_fast=delay)], f"{WHOLE}\n{SAMPLES}\n{DONE}",
+                                  models=False))
     found = finished(run, 2)
     rising = int(re.search(r"(?m)^samples (\d+)", run.log).group(1)) - 1
     if edges / rising * rising >= edges:
@@ -444,7 +501,7 @@ def test_edge_count_rounding(tmp_path, delay, edges):
 # ------------------------------------------------------------------
 
 def line(folder, models=False, **values):
-    return finished(simulate(folder, deck("line.spice", [cell("osc_supply", **values)], models=models)), 1)
+    return finished(simulate(folder, deck("line.spice", [cell("osc_supply", **values)], DONE, models=models)), 1)
 
 
 def levels(frequencies, currents):
