@@ -3,14 +3,30 @@
 * tran.spice  start-up, frequency, duty cycle and supply current
 * ------------------------------------------------------------------
 
-* supply ramps and run lengths after each ramp
+* Supply ramps and run lengths after each ramp. Each run length holds six
+* rising clk edges of a design at 20.8 kHz, the lower limit of the corner
+* row, that starts as late as the slowest start of the sign-off run
+* scaled to that frequency (119 us at 29.85 kHz, so 171 us after the
+* 10 us ramp, and 26 us at 30.94 kHz, so 39 us after the 1 ms ramp),
+* with a few microseconds to spare. The maximum step is step.
 .param ramp=10u
 .param fast=10u slow=1m
-.param after_fast=280u after_slow=215u
+.param after_fast=420u after_slow=290u
+.param step=50n
+.param check_from=100u check_every=20u
 .csparam cs_fast={fast}
 .csparam cs_slow={slow}
 .csparam cs_after_fast={after_fast}
 .csparam cs_after_slow={after_slow}
+.csparam cs_step={step}
+.csparam cs_check_from={check_from}
+.csparam cs_check_every={check_every}
+
+* A Monte Carlo sample (MC_MM_SWITCH = 1) starts from the 10 us ramp
+* only, and every figure of a sample comes from that start. A corner run
+* starts from both ramps. Setting starts=2 runs both in a sample too.
+.param starts={MC_MM_SWITCH > 0.5 ? 1 : 2}
+.csparam cs_starts={starts}
 
 Vdd   vdd 0 PWL(0 0 {ramp} {vdd})
 Xdut  vdd 0 clk osc
@@ -32,59 +48,84 @@ set num_threads=1
 * start-up time runs from the end of the ramp to the first period from
 * which every later one lies within 0.2 % of the mean of the last four.
 
+* Each start is paused every check_every from check_from after its ramp,
+* and it ends at the first pause that finds six rising clk edges whose
+* last four periods lie within 0.2 % of their mean, since every figure is
+* then settled. Otherwise it runs to its full length.
+
 * State that must outlive a plot is kept in shell variables, because
 * every tran opens a new plot and the vectors of the last one drop out
 * of sight.
 set start = 0
 set steady_all = 1
-repeat 2
+repeat $&cs_starts
   let next = $start + 1
   set start = "$&next"
+  let ramp_end = cs_fast
+  let stop_time = cs_fast + cs_after_fast
   if $start = 2
     alterparam ramp = $&cs_slow
     reset
+    let ramp_end = cs_slow
     let stop_time = cs_slow + cs_after_slow
-  else
-    let stop_time = cs_fast + cs_after_fast
   end
-  tran 50n $&stop_time 0 50n
   let steady_tol = 0.01
   let settle_tol = 0.002
-  let ramp_end = cs_fast
-  if $start = 2
-    let ramp_end = cs_slow
+
+  let check = ramp_end + cs_check_from
+  if check lt stop_time
+    stop when time > $&check
   end
+  tran $&cs_step $&stop_time 0 $&cs_step
 
   * ------------------------------------------------------------------
-  * Rising clk edges after the ramp
+  * Rising clk edges after the ramp, at each pause
   * ------------------------------------------------------------------
 
-  let half = v(vdd)[length(v(vdd)) - 1]/2
-  let points = length(time)
-  let high = v(clk) gt half
-  let rising = (high[1, points - 1] gt high[0, points - 2]) * (time[1, points - 1] gt ramp_end)
-  * the count is rounded, because mean times length can land just under it
-  let edges = floor(mean(rising)*length(rising) + 0.5)
+  let running = 1
+  while running
+    let points = length(time)
+    let half = v(vdd)[points - 1]/2
+    let high = v(clk) gt half
+    let rising = (high[1, points - 1] gt high[0, points - 2]) * (time[1, points - 1] gt ramp_end)
+    * the count is rounded, because mean times length can land just under it
+    let edges = floor(mean(rising)*length(rising) + 0.5)
 
-  let ok = edges ge 6
-  if ok
-    meas tran last when v(clk)=$&half rise=$&edges from=$&ramp_end
-    let first_of_four = edges - 4
-    meas tran fourth when v(clk)=$&half rise=$&first_of_four from=$&ramp_end
-    let period = (last - fourth)/4
-
-    * last four periods, each within steady_tol of their mean
-    let k = first_of_four
-    let previous = fourth
-    while k < edges
-      let k = k + 1
-      meas tran edge when v(clk)=$&half rise=$&k from=$&ramp_end
-      if abs((edge - previous)/period - 1) gt steady_tol
-        let ok = 0
+    * largest deviation of the last four periods from their mean
+    let spread = 1
+    if edges ge 6
+      meas tran last when v(clk)=$&half rise=$&edges from=$&ramp_end
+      let first_of_four = edges - 4
+      meas tran fourth when v(clk)=$&half rise=$&first_of_four from=$&ramp_end
+      let period = (last - fourth)/4
+      let spread = 0
+      let k = first_of_four
+      let previous = fourth
+      while k < edges
+        let k = k + 1
+        meas tran edge when v(clk)=$&half rise=$&k from=$&ramp_end
+        if abs((edge - previous)/period - 1) gt spread
+          let spread = abs((edge - previous)/period - 1)
+        end
+        let previous = edge
       end
-      let previous = edge
+    end
+
+    let running = 0
+    if spread gt settle_tol
+      if time[points - 1] lt stop_time - cs_step
+        delete all
+        let check = check + cs_check_every
+        if check lt stop_time
+          stop when time > $&check
+        end
+        resume
+        let running = 1
+      end
     end
   end
+  delete all
+  let ok = spread le steady_tol
 
   * ------------------------------------------------------------------
   * Start-up time
@@ -119,7 +160,7 @@ repeat 2
 end
 
 * ------------------------------------------------------------------
-* Figures of the second start
+* Figures of the last start
 * ------------------------------------------------------------------
 
 if $steady_all = 1
@@ -178,12 +219,15 @@ if $steady_all = 1
   let dead_us = (period/2 - vth_level/(slope_mv_per_us*1e3))*1e6
 
   let startup_fast = $startup_1
-  let startup_slow = $startup_2
   let startup_us = startup_fast
-  if startup_slow gt startup_us
-    let startup_us = startup_slow
+  if $start = 2
+    let startup_slow = $startup_2
+    if startup_slow gt startup_us
+      let startup_us = startup_slow
+    end
+    print startup_slow
   end
-  print freq_khz idd_ua duty_pct startup_us startup_fast startup_slow ramp_low_mv pulse_us
+  print freq_khz idd_ua duty_pct startup_us startup_fast ramp_low_mv pulse_us
   print vth_mv slope_mv_per_us dead_us
 end
 .endc
