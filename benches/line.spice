@@ -14,6 +14,7 @@
 * of 300 us.
 .param first={vdd - 0.6} second={vdd - 0.3} third={vdd} fourth={vdd + 0.3}
 .param start=260u dwell=100u step=5u window=75u
+.param max_step=30n
 .param t1={start}
 .param t2={t1 + step + dwell}
 .param t3={t2 + step + dwell}
@@ -22,18 +23,22 @@
 .csparam cs_level1={first} cs_level2={second} cs_level3={third} cs_level4={fourth}
 .csparam cs_window={window}
 .csparam cs_stop={t4}
+.csparam cs_max_step={max_step}
 
 Vdd   vdd 0 PWL(0 0 10u {first} {t1} {first} {t1 + step} {second} {t2} {second}
 + {t2 + step} {third} {t3} {third} {t3 + step} {fourth} {t4} {fourth})
 Xdut  vdd 0 clk osc
 Cload clk 0 100f
 
-* same integration settings as the tran bench
+* Same integration settings as the tran bench, but for a maximum step of
+* 30 ns. At 50 ns both latches of the toggle settled in their other state
+* within one step at fs, 27 C, 3.6 V, which doubled a toggle of clk inside
+* a measured period and raised its current by 4 %.
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-tran 50n $&cs_stop 0 50n
+tran $&cs_max_step $&cs_stop 0 $&cs_max_step
 
 * ------------------------------------------------------------------
 * Frequency and current at each level
@@ -41,6 +46,7 @@ tran 50n $&cs_stop 0 50n
 
 * The last two ramp cycles (one clk period) that end inside the window
 * at the end of each level are measured, between falling edges of pulse.
+* clk must rise and fall exactly once in that period.
 let ends = vector(4)
 let ends[0] = cs_end1
 let ends[1] = cs_end2
@@ -77,6 +83,17 @@ while level < 4
     let span = cycle_last - cycle_first
     let frequency[level] = 1/span*1e-3
     let current[level] = -charge/span*1e6
+
+    let clk_high = v(clk) gt half
+    let measured = (time[1, points - 1] gt cycle_first) * (time[1, points - 1] lt cycle_last)
+    let clk_rises = floor(mean((clk_high[1, points - 1] gt clk_high[0, points - 2]) * measured)*(points - 1) + 0.5)
+    let clk_falls = floor(mean((clk_high[1, points - 1] lt clk_high[0, points - 2]) * measured)*(points - 1) + 0.5)
+    if clk_rises ne 1
+      let valid = 0
+    end
+    if clk_falls ne 1
+      let valid = 0
+    end
   end
   let level = level + 1
 end

@@ -8,17 +8,17 @@
 * row, that starts as late as the slowest start of the sign-off run
 * scaled to that frequency (119 us at 29.85 kHz, so 171 us after the
 * 10 us ramp, and 26 us at 30.94 kHz, so 39 us after the 1 ms ramp),
-* with a few microseconds to spare. The maximum step is step.
+* with a few microseconds to spare. The maximum step is max_step.
 .param ramp=10u
 .param fast=10u slow=1m
 .param after_fast=420u after_slow=290u
-.param step=50n
+.param max_step=50n
 .param check_from=100u check_every=20u
 .csparam cs_fast={fast}
 .csparam cs_slow={slow}
 .csparam cs_after_fast={after_fast}
 .csparam cs_after_slow={after_slow}
-.csparam cs_step={step}
+.csparam cs_max_step={max_step}
 .csparam cs_check_from={check_from}
 .csparam cs_check_every={check_every}
 
@@ -37,7 +37,9 @@ Cload clk 0 100f
 * because at the default ngspice at times accepted a step in which both
 * latches of the toggle had settled in their other state as pd fell, a
 * state that no device can drive there, which shows as a missed or
-* doubled toggle at fs and in some Monte Carlo samples.
+* doubled toggle at fs and in some Monte Carlo samples. A maximum step of
+* 100 ns brought it back in the 1 ms start at tt, 27 C, and 200 ns at tt
+* and fs, so the step stays at 50 ns.
 .option method=gear reltol=1e-4
 
 .control
@@ -50,8 +52,10 @@ set num_threads=1
 
 * Each start is paused every check_every from check_from after its ramp,
 * and it ends at the first pause that finds six rising clk edges whose
-* last four periods lie within 0.2 % of their mean, since every figure is
-* then settled. Otherwise it runs to its full length.
+* last four periods lie within 0.05 % of their mean. Otherwise it runs to
+* its full length. The pause tolerance is a quarter of the settle one,
+* because the start-up drifts by about 0.2 % over its last periods, and a
+* mean of four periods that still drift would shorten the start-up time.
 
 * State that must outlive a plot is kept in shell variables, because
 * every tran opens a new plot and the vectors of the last one drop out
@@ -71,12 +75,13 @@ repeat $&cs_starts
   end
   let steady_tol = 0.01
   let settle_tol = 0.002
+  let pause_tol = 0.0005
 
   let check = ramp_end + cs_check_from
   if check lt stop_time
     stop when time > $&check
   end
-  tran $&cs_step $&stop_time 0 $&cs_step
+  tran $&cs_max_step $&stop_time 0 $&cs_max_step
 
   * ------------------------------------------------------------------
   * Rising clk edges after the ramp, at each pause
@@ -112,8 +117,8 @@ repeat $&cs_starts
     end
 
     let running = 0
-    if spread gt settle_tol
-      if time[points - 1] lt stop_time - cs_step
+    if spread gt pause_tol
+      if time[points - 1] lt stop_time - cs_max_step
         delete all
         let check = check + cs_check_every
         if check lt stop_time

@@ -392,16 +392,15 @@ def test_pause_ends_a_settled_start(tmp_path):
         assert paused[name] == pytest.approx(whole[name], rel=1e-4, abs=1e-3), name
 
 
-# A sixth edge late by a quarter of a clk period (0.25 % of the mean of
-# the last four) keeps the fast start running until that period has left
-# the last four, at the pause 220 us after the ramp; 0.15 % lets it end
-# at the first pause with six edges.
-@pytest.mark.parametrize("deviation, end", [(0.0015, 150), (0.0025, 230)])
+# A sixth edge late by 0.06 % of the mean of the last four periods keeps
+# the fast start running until that period has left the last four, at the
+# pause 220 us after the ramp, and 0.04 % lets it end at the first pause
+# with six edges. Both lie within the settle tolerance of 0.2 %.
+@pytest.mark.parametrize("deviation, end", [(0.0004, 150), (0.0006, 230)])
 def test_pause_waits_for_settled_periods(tmp_path, deviation, end):
     found = tran(tmp_path, tail=ENDS, late_fast=6, shift_fast=step(deviation))
     assert end < found["fast_end_us"] < end + 0.2
-    settled = DELAY["fast"] + (0 if deviation < 0.002 else 5 * CLOCK + step(deviation))
-    assert found["startup_fast"] == pytest.approx(settled * 1e6, abs=0.01)
+    assert found["startup_fast"] == pytest.approx(DELAY["fast"] * 1e6, abs=0.01)
 
 
 # a start with only five edges never settles, so it runs its full length
@@ -482,9 +481,10 @@ def test_settle_after_late_step(tmp_path):
 SAMPLES = '.control\nlet samples = length(tran1.time)\necho "samples $&samples"\n.endc'
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the 50 ns step the stand-in runs hold 6,200 to 6,900 "
-                                       "samples, where mean times length does not land under a whole number, "
-                                       "so these cases no longer show the rounding")
+@pytest.mark.xfail(strict=True, reason="listed miss: at the 50 ns step and the run lengths of 420 and 290 us "
+                                       "the stand-in runs hold 9,800 to 10,400 samples, where mean times length "
+                                       "does not land under a whole number, so these cases no longer show the "
+                                       "rounding")
 @pytest.mark.parametrize("delay, edges", [(169e-6, 6), (55e-6, 12)])
 def test_edge_count_rounding(tmp_path, delay, edges):
     run = simulate(tmp_path, deck("tran.spice", [cell("osc", delay_fast=delay)], f"{WHOLE}\n{SAMPLES}\n{DONE}",
@@ -536,6 +536,15 @@ def test_line_lowest_frequency(tmp_path, hold, shown):
         for name in LINE[2:]:
             assert found[name] == pytest.approx(LOWEST / 1e3, rel=1e-3)
         assert found["idd_max_ua"] == pytest.approx(2.6, rel=1e-3)
+
+
+# The measured clk period of the last level (55 kHz) lies within 9.1 and
+# 27.3 us of the run's end at 575 us, so a doubled toggle at 560 us falls
+# inside it and one at 100 us, before the first window, does not.
+@pytest.mark.parametrize("glitch, shown", [(560e-6, False), (100e-6, True)], ids=["measured", "before"])
+def test_line_doubled_toggle(tmp_path, glitch, shown):
+    found = line(tmp_path, glitch=glitch)
+    assert printed(found, LINE) == (list(LINE) if shown else [])
 
 
 @pytest.mark.parametrize("level", [1, 2, 3, 4])
