@@ -104,14 +104,107 @@ Every gate of the reset latch and the toggle is current-starved: its
 pull-up is in series with a pMOS on ``bp`` and its pull-down with an nMOS
 on ``bn``. No gate draws static current, and a gate whose input is slow
 draws at most its starve current while the input passes through the middle.
-The pull-down starve (W/L = 20/0.5 um, several hundred nanoamperes) is made
-a few times stronger than the pull-up starve (0.42/0.5 um, about 230 nA),
-because a gate with equal starve currents has almost no gain while both of
-its switches conduct. A latch of such gates then rests with both outputs
-near mid-supply, which an early version of the reset latch did from
-power-up in a scratch simulation.
-With the unequal starves each gate switches where its nMOS switch turns on,
-about 0.9 V, with full gain.
+
+The usual starves are a 0.42/0.5 um pMOS and a 20/0.5 um nMOS. At TT they
+carry about the same current, 1.84 uA and 1.78 uA with the drain at 1.65 V,
+and their ratio moves over the corners as the table below gives (``hand``
+bench, ``signoff sim signoff/osc.toml hand --schematic --corner
+tt,ss,ff,sf,fs --at temp=-40,27,85``). An earlier version of this section
+gave about 230 nA for the pMOS starve and held the nMOS starve a few times
+stronger, so that each gate would switch where its nMOS switch turns on.
+The run shows that this does not hold. The pMOS starve is the stronger one
+at fs, by four to seven times, and the nMOS starve at sf, by four to eight
+times. An early
+version of the reset latch rested with both outputs near mid-supply from
+power-up in a scratch simulation, and which change of that version ended it
+is not established by a run. That the latches start is held by the ``tran``
+bench, which starts the oscillator from both supply ramps at every corner
+and temperature.
+
+.. list-table:: Starve currents with the drain at 1.65 V (nA)
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Corner
+     - Temperature (C)
+     - pMOS 0.42/0.5 um on ``bp``
+     - nMOS 20/0.5 um on ``bn``
+     - Ratio, pMOS to nMOS
+   * - tt
+     - -40
+     - 1776
+     - 1854
+     - 0.96
+   * - tt
+     - 27
+     - 1843
+     - 1779
+     - 1.04
+   * - tt
+     - 85
+     - 1873
+     - 1717
+     - 1.09
+   * - ss
+     - -40
+     - 1212
+     - 879
+     - 1.38
+   * - ss
+     - 27
+     - 1308
+     - 1000
+     - 1.31
+   * - ss
+     - 85
+     - 1360
+     - 1062
+     - 1.28
+   * - ff
+     - -40
+     - 2518
+     - 3928
+     - 0.64
+   * - ff
+     - 27
+     - 2533
+     - 3179
+     - 0.80
+   * - ff
+     - 85
+     - 2526
+     - 2776
+     - 0.91
+   * - sf
+     - -40
+     - 1026
+     - 8335
+     - 0.12
+   * - sf
+     - 27
+     - 1153
+     - 5825
+     - 0.20
+   * - sf
+     - 85
+     - 1227
+     - 4682
+     - 0.26
+   * - fs
+     - -40
+     - 2735
+     - 395
+     - 6.92
+   * - fs
+     - 27
+     - 2700
+     - 532
+     - 5.07
+   * - fs
+     - 85
+     - 2667
+     - 619
+     - 4.31
 
 The gates and their starve devices are listed in the table below.
 

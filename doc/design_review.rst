@@ -499,11 +499,17 @@ oscillator, and n1 to n7 are findings of this part.
        minimum pulse and the comparator's release, and the lowest ramp
        voltage stays within 3.9 mV of 0 V.
    * - n1
-     - A starved gate whose pull-up and pull-down currents are about equal
-       has almost no gain while both switches conduct, and a NOR latch of
-       such gates rested with both outputs near 2.2 V from power-up (scratch
-       runs of an earlier version, not kept). The nMOS starves are now
-       several times stronger than the pMOS ones.
+     - A NOR latch of starved gates rested with both outputs near 2.2 V from
+       power-up (scratch runs of an earlier version, not kept), which was
+       put down to pull-up and pull-down starves of about equal current.
+       The nMOS starves were then said to be several times stronger than
+       the pMOS ones, from a pMOS starve current of about 230 nA. The
+       ``hand`` bench gives 1.84 uA for the 0.42/0.5 um pMOS starve and
+       1.78 uA for the 20/0.5 um nMOS starve at TT, and a ratio of 0.12 to
+       6.9 over the corners (oscillator datasheet, section 2), so the
+       explanation does not hold and the change that ended the mid-supply
+       state is not established. The starts from both ramps at every
+       corner and temperature in ``tran`` hold that the latches start.
    * - n2
      - The slow delay node of the reset latch sat at the threshold of the
        next gate, and the coupling from ``q`` closed a five-stage ring that
