@@ -81,7 +81,7 @@ signoff: netlists schematics layout
 	signoff run signoff/osc.toml
 
 test: netlists schematics layout fit
-	$(PYTHON) -m pytest -q -rxX tests
+	$(PYTHON) -m pytest -q -rxX --durations=15 tests
 	signoff run signoff/osc.toml
 
 clean:
