@@ -16,7 +16,7 @@ SOURCES   = $(wildcard thimo/*.py thimo/layout/*.py)
 DEVICES   = pfet_g5v0d10v5 nfet_g5v0d10v5
 FITS      = $(DEVICES:%=build/fit/%_tt.toml)
 
-.PHONY: all netlists schematics layout fit size signoff test clean
+.PHONY: all netlists schematics layout fit size signoff pytest test clean
 
 all: netlists layout
 
@@ -80,9 +80,12 @@ size:
 signoff: netlists schematics layout
 	signoff run signoff/osc.toml
 
-test: netlists schematics layout fit
+pytest: netlists schematics layout fit
 	$(PYTHON) -m pytest -q -rxX --durations=15 tests
-	signoff run signoff/osc.toml
+
+# With -j2 pytest runs beside the sign-off, because it keeps one core busy
+# for most of its run and CI has two.
+test: pytest signoff
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ Cload clk 0 100f
 * 30 ns. At 50 ns both latches of the toggle settled in their other state
 * within one step at fs, 27 C, 3.6 V, which doubled a toggle of clk inside
 * a measured period and raised its current by 4 %.
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

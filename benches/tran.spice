@@ -27,6 +27,7 @@
 * starts from both ramps. Setting starts=2 runs both in a sample too.
 .param starts={MC_MM_SWITCH > 0.5 ? 1 : 2}
 .csparam cs_starts={starts}
+.csparam cs_sample={MC_MM_SWITCH}
 
 Vdd   vdd 0 PWL(0 0 {ramp} {vdd})
 Xdut  vdd 0 clk osc
@@ -39,8 +40,9 @@ Cload clk 0 100f
 * state that no device can drive there, which shows as a missed or
 * doubled toggle at fs and in some Monte Carlo samples. A maximum step of
 * 100 ns brought it back in the 1 ms start at tt, 27 C, and 200 ns at tt
-* and fs, so the step stays at 50 ns.
-.option method=gear reltol=1e-4
+* and fs, so the step stays at 50 ns. KLU solves the matrix, which ran a
+* corner run in 17 % less time than the default solver.
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
@@ -56,6 +58,8 @@ set num_threads=1
 * its full length. The pause tolerance is a quarter of the settle one,
 * because the start-up drifts by about 0.2 % over its last periods, and a
 * mean of four periods that still drift would shorten the start-up time.
+* A sample holds no row on its start-up time, so it ends at the settle
+* tolerance itself.
 
 * State that must outlive a plot is kept in shell variables, because
 * every tran opens a new plot and the vectors of the last one drop out
@@ -76,6 +80,9 @@ repeat $&cs_starts
   let steady_tol = 0.01
   let settle_tol = 0.002
   let pause_tol = 0.0005
+  if cs_sample gt 0.5
+    let pause_tol = settle_tol
+  end
 
   let check = ramp_end + cs_check_from
   if check lt stop_time

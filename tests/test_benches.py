@@ -370,6 +370,7 @@ def test_lowest_frequency_start_limit(tmp_path, start, later, shown):
 # ------------------------------------------------------------------
 
 # last time point of each start, printed as figures
+FAST_END = ".control\nlet fast_end_us = tran1.time[length(tran1.time) - 1]*1e6\nprint fast_end_us\n.endc"
 ENDS = (".control\nlet fast_end_us = tran1.time[length(tran1.time) - 1]*1e6\n"
         "let slow_end_us = tran2.time[length(tran2.time) - 1]*1e6\nprint fast_end_us slow_end_us\n.endc")
 FULL = {"fast": (10 + 420), "slow": (1000 + 290)}
@@ -401,6 +402,16 @@ def test_pause_waits_for_settled_periods(tmp_path, deviation, end):
     found = tran(tmp_path, tail=ENDS, late_fast=6, shift_fast=step(deviation))
     assert end < found["fast_end_us"] < end + 0.2
     assert found["startup_fast"] == pytest.approx(DELAY["fast"] * 1e6, abs=0.01)
+
+
+# A sample ends at the settle tolerance of 0.2 %, so a sixth edge late by
+# 0.15 % lets it end at the first pause with six edges, which a corner run
+# does not, and 0.25 % keeps it running.
+@pytest.mark.parametrize("sample, deviation, end", [(True, 0.0015, 150), (True, 0.0025, 230), (False, 0.0015, 230)],
+                         ids=["sample_inside", "sample_past", "corner"])
+def test_sample_pause_tolerance(tmp_path, sample, deviation, end):
+    found = tran(tmp_path, sample=sample, tail=FAST_END if sample else ENDS, late_fast=6, shift_fast=step(deviation))
+    assert end < found["fast_end_us"] < end + 0.2
 
 
 # a start with only five edges never settles, so it runs its full length

@@ -39,12 +39,13 @@ is the command that CI calls.
 
 `make test` builds every netlist and layout from source, rebuilds both
 mismatch fits into `build/fit/` (`make fit`, which the tests compare with the
-committed ones in `fits/`), runs pytest and then `signoff run
-signoff/osc.toml`. `.ci/run` installs make, patch, git and strace from
-Debian's packages where they are missing, installs the package with
-`python3 -m pip install -e .` (which brings its PyPI packages), and then runs
-`make test`, also with an empty HOME. It installs none of the tools of
-section 2, which must already be on the machine.
+committed ones in `fits/`), and runs pytest and `signoff run
+signoff/osc.toml`, side by side under `make -j2`. `.ci/run` installs make,
+patch, git and strace from Debian's packages where they are missing,
+installs the package with `python3 -m pip install -e .` (which brings its
+PyPI packages), and then runs `make test`, also with an empty HOME. It
+installs none of the tools of section 2, which must already be on the
+machine. The oscillator datasheet, section 8, gives the time that CI takes.
 
 ## 2. Tools
 
