@@ -335,7 +335,11 @@ def test_copies_limit_in_help(capsys):
     assert "2 to 100000" in capsys.readouterr().out
 
 
-def test_command_prints_the_table(monkeypatch, capsys):
+ENTRIES = {"command": lambda given: main(["predict", *given]), "module": lambda given: prediction.main(given)}
+
+
+@pytest.mark.parametrize("entry", sorted(ENTRIES))
+def test_entry_prints_the_table(entry, monkeypatch, capsys):
     calls = []
 
     def predict(*arguments, **options):
@@ -344,8 +348,8 @@ def test_command_prints_the_table(monkeypatch, capsys):
 
     monkeypatch.setattr(prediction, "predict", predict)
     monkeypatch.setattr(prediction, "table", lambda fit, results: f"table of {fit} and {results}")
-    assert main(["predict", "--device", "nfet_g5v0d10v5", "--copies", "2", "--seed", "5", "--out", "elsewhere",
-                 "--workers", "3"]) == 0
+    given = ["--device", "nfet_g5v0d10v5", "--copies", "2", "--seed", "5", "--out", "elsewhere", "--workers", "3"]
+    assert ENTRIES[entry](given) == 0
     assert calls == [(("nfet_g5v0d10v5", prediction.POINTS, 2, 5, "elsewhere"), {"workers": 3})]
     assert capsys.readouterr().out == "table of fit and ['point']\n"
 
@@ -416,21 +420,6 @@ def test_module_entry_refuses_as_the_command(arguments, tmp_path, capsys):
     command_code, _, _, command_message = outcome(lambda given: main(["predict", *given]))
     assert (command_code, command_message) == (code, message)
     assert not (tmp_path / "prediction").exists()
-
-
-def test_module_entry_prints_the_table(monkeypatch, capsys):
-    calls = []
-
-    def predict(*arguments, **options):
-        calls.append((arguments, options))
-        return "fit", ["point"]
-
-    monkeypatch.setattr(prediction, "predict", predict)
-    monkeypatch.setattr(prediction, "table", lambda fit, results: f"table of {fit} and {results}")
-    assert prediction.main(["--device", "nfet_g5v0d10v5", "--copies", "2", "--seed", "5", "--out", "elsewhere",
-                            "--workers", "3"]) == 0
-    assert calls == [(("nfet_g5v0d10v5", prediction.POINTS, 2, 5, "elsewhere"), {"workers": 3})]
-    assert capsys.readouterr().out == "table of fit and ['point']\n"
 
 
 def test_module_runs_without_the_command_line(tmp_path):

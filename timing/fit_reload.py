@@ -3,7 +3,6 @@
 # fit_reload.py  one deck a corner against a reload a sample
 # ------------------------------------------------------------------
 
-import argparse
 import os
 import platform
 import shutil
@@ -15,26 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from thimo import fit, kit  # noqa: E402
+from thimo.arguments import Parser, checked  # noqa: E402
 
 OUT = ROOT / "build" / "timing" / "fit_reload"
-
-
-class Parser(argparse.ArgumentParser):
-
-    def error(self, message):
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(2)
-
-
-def runs(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    try:
-        return fit.check_runs(value)
-    except fit.FitError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 # ------------------------------------------------------------------
@@ -90,7 +72,7 @@ def machine():
 def command_parser():
     parser = Parser(prog="fit_reload", description="one Monte Carlo deck a corner against a kit reload a run")
     parser.add_argument("--device", default="pfet_g5v0d10v5")
-    parser.add_argument("--runs", type=runs, default=10,
+    parser.add_argument("--runs", type=checked(fit.check_runs), default=10,
                         help=f"Monte Carlo runs, {fit.FEWEST_RUNS} to {fit.MOST_RUNS} (default 10)")
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--corner", default="tt")
