@@ -287,8 +287,9 @@ times the area of the earlier devices.
 ============
 
 The figures below come from the sign-off run, ``signoff run
-signoff/osc.toml`` as CI runs it on a clean clone of commit 81cf35b, which
-simulates the schematic of ``osc`` for every row of the specification. The
+signoff/osc.toml`` as CI runs it on a clean clone of commit efc3abb on
+two cores (section 7.1), which simulates the schematic of ``osc`` for every
+row of the specification. The
 frequency at TT, 27 C and 3.3 V is 30.50 kHz, against the 30.5 kHz target of
 the design file, the centre that keeps the passive corners inside the corner
 row (design review DR-7).
@@ -332,16 +333,16 @@ plus the simulated pulse of 0.382 us.
      - Gap
    * - V_th = 8 I_u R_t (mV)
      - 600.3
-     - 600.3
+     - 600.5
      - +0.0 %
    * - ramp slope I_c / C_ramp (mV/us)
      - 40.75
-     - 40.42 (0.1 to 0.4 V)
-     - -0.8 %
+     - 40.46 (0.1 to 0.4 V)
+     - -0.7 %
    * - dead time (us)
      - 1.18
-     - 1.54
-     - +31 %
+     - 1.55
+     - +32 %
    * - f_clk (kHz)
      - 31.42
      - 30.50
@@ -358,21 +359,115 @@ frequency, is within 2.9 % of the hand equation.
 =================================
 
 The schematic meets every row of the specification at every corner and
-temperature, and the stretch rows for start-up and duty cycle too. The
-``tran`` and ``line`` benches run ngspice at a Newton tolerance (reltol) of
-1e-4. At the default ngspice at times accepted a step in which both latches
-of the toggle had settled in their other state as ``pd`` fell, a state that
-no device can drive there, which showed as a missed or doubled toggle at fs
-and in some Monte Carlo samples (design review n4). The bench refuses a
-start whose last four periods are not within 1 % of each other, so such a
-flip voids a run rather than moving a figure.
+temperature, and the stretch rows for start-up and duty cycle too.
+
+4.1 Benches
+-----------
+
+The ``tran`` bench starts the oscillator from a 10 us and from a 1 ms
+supply ramp in every corner run. A Monte Carlo sample (``MC_MM_SWITCH`` = 1)
+starts it from the 10 us ramp only, and every figure of a sample, the
+frequency of the ``frequency_mismatch`` row among them, comes from that
+start. No sample of the sign-off run therefore starts the reset latch and
+the toggle on the slow ramp under mismatch, which is the start that once
+showed a latch resting at mid-supply and, before the toggle's delay was
+widened, a stopped ``clk`` (design review n1 and n6). That gap stands in
+``signoff/pending`` (``thimo:mismatch:slow_ramp_start``) until the bias
+reference, the reset latch and the toggle each hold a 40-sample start on
+the 1 ms ramp in rows of their own. The bench with both starts ran over 200
+samples outside CI (section 6.3).
+
+Each start runs at most 420 us after the 10 us ramp and 290 us after the
+1 ms ramp. These lengths hold six rising edges of ``clk`` for a design at
+20.8 kHz, the lower limit of the corner row, that starts as late as the
+slowest start of the sign-off run of commit 81cf35b scaled to that
+frequency (119.0 us at 29.85 kHz becomes 171 us, and 26 us after the 1 ms
+ramp becomes 39 us). A start is paused every 20 us from 100 us after its
+ramp, and it ends at the first pause that finds six edges whose last four
+periods lie within 0.05 % of their mean, or within 0.2 % in a sample. A
+start that does not settle runs its full length. The pause tolerance of a
+corner run is a quarter of the 0.2 % that defines the start-up time,
+because the period still drifts by about that much over the last periods of
+a start. A sample holds no row on its start-up time.
+
+The ``line`` bench holds the first supply level for 260 us and each later
+one for 100 us, and measures one clk period (two ramp cycles) at the end of
+each level, in which ``clk`` must rise and fall exactly once. Its window of
+75 us holds that period at 20.8 kHz whatever its phase.
+
+Both benches run ngspice with Gear integration at a Newton tolerance
+(reltol) of 1e-4 and with the KLU matrix solver, ``tran`` at a maximum step
+of 50 ns and ``line`` at 30 ns. At the default tolerance ngspice at times
+accepted a step in which both latches of the toggle had settled in their
+other state as ``pd`` fell, a state that no device can drive there, which
+showed as a missed or doubled toggle at fs and in some Monte Carlo samples
+(design review n4). ``tran`` refuses a start whose last four periods are not
+within 1 % of each other, so such a flip voids its run rather than moving a
+figure. ``line`` measures ``pulse``, which the flip does not reach, so at 50
+ns and its new levels it printed a flip at fs, 27 C, 3.6 V only as 4 % more
+current in that level (0.314 against 0.302 uA). It now checks ``clk`` in
+each measured period, and at 30 ns the same deck toggled at every pulse.
+
+The changes were measured against the benches of commit c2cd53c before
+they were taken, on the figures of the rows at tt, 27 C, at fs, 85 C and in
+two Monte Carlo samples at TT. A change is taken only if it moves no printed
+figure by more than a tenth of that figure's margin to its row. The results
+are given in the table below (scratch runs of ``signoff sim`` on copies of
+the tree, 4 to 8 runs side by side).
+
+.. list-table:: Changes of the benches against a tenth of each margin
+   :header-rows: 1
+   :widths: 28 18 54
+
+   * - Change
+     - Taken
+     - Largest move, against a tenth of the margin
+   * - ``tran`` run lengths 420 and 290 us (from 280 and 215 us)
+     - yes
+     - start-up +0.01 us against 38.5 us, frequency 0.003 % at tt, 27 C
+   * - ``tran`` samples from the 10 us ramp only
+     - yes
+     - none in the two samples' frequencies (30.708 and 30.631 kHz),
+       against 0.56 %
+   * - ``tran`` pauses, end at 0.05 % over four periods
+     - yes
+     - start-up -32.9 us at fs, 27 C (115.8 to 82.9 us, the 83 us of the
+       sign-off run of 81cf35b) against 38.5 us, frequency 0.01 %
+   * - ``tran`` maximum step 100 ns
+     - no
+     - a doubled toggle in the 1 ms start at tt, 27 C (start-up after it
+       3.0 to 99.7 us), and the start-up at fs, 85 C moved by 101.6 us
+   * - ``tran`` maximum step 200 ns
+     - no
+     - no figures in the four runs at tt and fs, 27 and 85 C, and a doubled
+       toggle in the one read (tt, 27 C)
+   * - ``line`` one clk period after 100 us levels (from two after 150 us)
+     - yes
+     - line sensitivity -0.023 %/V against 0.285 %/V, current +0.2 nA
+   * - ``line`` maximum step 30 ns (from 50 ns)
+     - yes
+     - the flip at fs, 27 C, 3.6 V is gone, and the frequency of each
+       level moves by at most 0.01 %
+   * - KLU in place of the default matrix solver, both benches
+     - yes
+     - start-up -16.2 us at tt, 27 C (115.2 to 99.0 us) against 38.5 us,
+       frequency 0.001 %, and 17 % less run time
+   * - samples end at 0.2 % over four periods (from 0.05 %)
+     - yes
+     - sample frequency +0.02 to +0.05 % in three samples against 0.56 %
+
+A scratch study of the line bench's levels held for 300 us at tt, 27 C,
+fs, 27 C and 85 C, and ss, -40 C gave every level within 0.06 % of its
+final frequency and 0.2 % of its final current 100 us after its supply
+step.
+
+4.2 Rows
+--------
 
 The figures of every row are given in the table below, from the sign-off
 run. The corners are the five of the locked limits file at 3.3 V, with
-resistor and capacitor models typical. The ``line`` bench steps the supply
-through 2.7, 3.0, 3.3 and 3.6 V in one run and measures two clk periods at
-the end of each level. The three tables of this section are typed out
-from the run's folder by ``doc/spec_tables.py``.
+resistor and capacitor models typical. The three tables of this section
+are typed out from the run's folder by ``doc/spec_tables.py``.
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -390,8 +485,8 @@ from the run's folder by ``doc/spec_tables.py``.
      - -40
      - 30.94
      - 0.240
-     - 0.251
-     - 1.12
+     - 0.252
+     - 1.08
      - 96
      - 50.25
    * - tt
@@ -399,15 +494,15 @@ from the run's folder by ``doc/spec_tables.py``.
      - 30.50
      - 0.295
      - 0.307
-     - 1.15
-     - 115
+     - 1.13
+     - 99
      - 50.28
    * - tt
      - 85
      - 29.60
      - 0.331
      - 0.344
-     - 1.15
+     - 1.12
      - 103
      - 50.30
    * - ss
@@ -415,7 +510,7 @@ from the run's folder by ``doc/spec_tables.py``.
      - 31.77
      - 0.242
      - 0.252
-     - 1.57
+     - 1.52
      - 94
      - 50.68
    * - ss
@@ -423,39 +518,39 @@ from the run's folder by ``doc/spec_tables.py``.
      - 31.36
      - 0.299
      - 0.310
-     - 1.52
+     - 1.51
      - 113
-     - 50.61
+     - 50.60
    * - ss
      - 85
      - 30.48
      - 0.336
      - 0.348
-     - 1.47
+     - 1.45
      - 101
-     - 50.56
+     - 50.57
    * - ff
      - -40
      - 30.08
      - 0.242
      - 0.255
-     - 0.74
-     - 97
+     - 0.70
+     - 98
      - 50.07
    * - ff
      - 27
      - 29.62
-     - 0.295
+     - 0.294
      - 0.308
-     - 0.85
+     - 0.84
      - 101
-     - 50.12
+     - 50.11
    * - ff
      - 85
      - 28.70
      - 0.331
      - 0.345
-     - 0.87
+     - 0.84
      - 105
      - 50.15
    * - sf
@@ -463,7 +558,7 @@ from the run's folder by ``doc/spec_tables.py``.
      - 31.15
      - 0.236
      - 0.245
-     - 0.46
+     - 0.45
      - 111
      - 49.90
    * - sf
@@ -471,7 +566,7 @@ from the run's folder by ``doc/spec_tables.py``.
      - 30.78
      - 0.289
      - 0.300
-     - 0.58
+     - 0.56
      - 115
      - 49.97
    * - sf
@@ -479,23 +574,23 @@ from the run's folder by ``doc/spec_tables.py``.
      - 29.85
      - 0.330
      - 0.342
-     - 0.66
+     - 0.64
      - 119
      - 50.01
    * - fs
      - -40
-     - 30.92
+     - 30.93
      - 0.236
      - 0.245
-     - 1.11
-     - 112
+     - 1.09
+     - 95
      - 51.69
    * - fs
      - 27
      - 30.34
      - 0.290
      - 0.302
-     - 1.31
+     - 1.28
      - 83
      - 51.23
    * - fs
@@ -503,7 +598,7 @@ from the run's folder by ``doc/spec_tables.py``.
      - 29.45
      - 0.325
      - 0.338
-     - 1.37
+     - 1.36
      - 103
      - 51.04
 
@@ -519,9 +614,8 @@ The inner figures of the ``tran`` bench are given in the table below. The
 lowest ramp voltage is the one furthest from 0 V over the eight ramp
 cycles of the last four clk periods. Its worst is -3.95 mV (sf, -40 C),
 negative from the charge that the switch injects as it turns off, so the
-reset does not leave charge on C. The start-up takes 82.6 to
-119.0 us after the 10 us ramp and 0.1 to 25.9 us after the
-1 ms ramp.
+reset does not leave charge on C. The start-up takes 82.7 to 119.0 us after
+the 10 us ramp and 0.07 to 29.0 us after the 1 ms ramp.
 
 .. list-table:: Inner figures of the tran bench
    :header-rows: 1
@@ -548,11 +642,11 @@ reset does not leave charge on C. The start-up takes 82.6 to
    * - tt
      - 27
      - 600
-     - 40.42
-     - 1.54
-     - 0.382
+     - 40.46
+     - 1.55
+     - 0.383
      - -1.61
-     - 115
+     - 99
      - 3
    * - tt
      - 85
@@ -566,18 +660,18 @@ reset does not leave charge on C. The start-up takes 82.6 to
    * - ss
      - -40
      - 481
-     - 34.47
+     - 34.48
      - 1.78
      - 0.418
-     - -0.99
+     - -0.98
      - 94
      - 23
    * - ss
      - 27
      - 599
-     - 41.67
-     - 1.57
-     - 0.406
+     - 41.71
+     - 1.58
+     - 0.404
      - -0.90
      - 113
      - 0
@@ -593,34 +687,34 @@ reset does not leave charge on C. The start-up takes 82.6 to
    * - ff
      - -40
      - 485
-     - 32.47
-     - 1.69
+     - 32.49
+     - 1.70
      - 0.336
      - -2.77
-     - 97
+     - 98
      - 13
    * - ff
      - 27
      - 602
-     - 39.16
+     - 39.17
      - 1.51
      - 0.347
      - -2.41
      - 101
-     - 5
+     - 22
    * - ff
      - 85
      - 681
-     - 42.77
+     - 42.75
      - 1.49
      - 0.363
      - -2.14
      - 105
-     - 12
+     - 29
    * - sf
      - -40
      - 482
-     - 33.39
+     - 33.41
      - 1.63
      - 0.293
      - -3.95
@@ -629,10 +723,10 @@ reset does not leave charge on C. The start-up takes 82.6 to
    * - sf
      - 27
      - 599
-     - 40.34
-     - 1.39
-     - 0.299
-     - -3.35
+     - 40.37
+     - 1.40
+     - 0.298
+     - -3.33
      - 115
      - 3
    * - sf
@@ -647,27 +741,27 @@ reset does not leave charge on C. The start-up takes 82.6 to
    * - fs
      - -40
      - 484
-     - 33.45
+     - 33.48
      - 1.70
      - 0.257
      - -1.09
-     - 112
+     - 95
      - 8
    * - fs
      - 27
      - 602
-     - 40.09
-     - 1.47
-     - 0.254
-     - -1.09
+     - 40.11
+     - 1.48
+     - 0.253
+     - -1.08
      - 83
-     - 23
+     - 7
    * - fs
      - 85
      - 682
      - 43.63
-     - 1.36
-     - 0.261
+     - 1.35
+     - 0.262
      - -1.05
      - 103
      - 25
@@ -687,96 +781,96 @@ table below.
      - 3.6 V (kHz)
    * - tt
      - -40
-     - 31.146
-     - 31.048
-     - 30.942
-     - 30.835
+     - 31.147
+     - 31.065
+     - 30.948
+     - 30.846
    * - tt
      - 27
-     - 30.709
-     - 30.608
-     - 30.500
-     - 30.395
+     - 30.708
+     - 30.615
+     - 30.510
+     - 30.398
    * - tt
      - 85
      - 29.808
-     - 29.708
-     - 29.605
-     - 29.503
+     - 29.718
+     - 29.617
+     - 29.509
    * - ss
      - -40
-     - 32.069
-     - 31.926
-     - 31.771
-     - 31.618
+     - 32.066
+     - 31.930
+     - 31.777
+     - 31.631
    * - ss
      - 27
      - 31.643
-     - 31.506
-     - 31.359
-     - 31.214
+     - 31.509
+     - 31.365
+     - 31.219
    * - ss
      - 85
-     - 30.749
-     - 30.616
-     - 30.480
-     - 30.345
+     - 30.748
+     - 30.622
+     - 30.489
+     - 30.351
    * - ff
      - -40
-     - 30.219
-     - 30.156
-     - 30.083
-     - 30.018
+     - 30.220
+     - 30.160
+     - 30.094
+     - 30.029
    * - ff
      - 27
-     - 29.775
-     - 29.703
-     - 29.624
-     - 29.548
+     - 29.777
+     - 29.713
+     - 29.628
+     - 29.552
    * - ff
      - 85
      - 28.852
-     - 28.775
-     - 28.701
-     - 28.628
+     - 28.782
+     - 28.706
+     - 28.634
    * - sf
      - -40
-     - 31.243
-     - 31.187
-     - 31.150
+     - 31.242
+     - 31.208
+     - 31.151
      - 31.115
    * - sf
      - 27
      - 30.887
-     - 30.828
-     - 30.776
-     - 30.725
+     - 30.832
+     - 30.782
+     - 30.733
    * - sf
      - 85
-     - 29.967
-     - 29.909
-     - 29.847
-     - 29.789
+     - 29.966
+     - 29.919
+     - 29.853
+     - 29.794
    * - fs
      - -40
-     - 31.100
-     - 31.028
-     - 30.924
-     - 30.791
+     - 31.101
+     - 31.036
+     - 30.936
+     - 30.798
    * - fs
      - 27
-     - 30.564
-     - 30.473
-     - 30.346
-     - 30.206
+     - 30.562
+     - 30.481
+     - 30.356
+     - 30.212
    * - fs
      - 85
-     - 29.687
-     - 29.584
-     - 29.451
-     - 29.325
+     - 29.688
+     - 29.595
+     - 29.462
+     - 29.328
 
-The line sensitivity is at most 1.57 %/V (ss, -40 C), within the 4 %/V
+The line sensitivity is at most 1.52 %/V (ss, -40 C), within the 4 %/V
 row. It is above the 0.2 to 0.45 %/V of the feasibility study of DR-18,
 which had ideal bias currents.
 
@@ -860,15 +954,21 @@ split out.
 6. Mismatch
 ===========
 
-The sign-off run gives sigma(f)/f = 1.21 % over the 40 of its
-40 samples at TT that print a frequency (mean 30.458 kHz), against
-the 2 % row and the 1.6 % target. ``thimo size`` predicts 1.184 % from the
-fitted coefficients and the sizes it wrote, referred to frequency by the
-charge-time fraction of its last ramp run, and the cell figures of the
-table above add up to 1.28 %. The comparator's 40-sample
-offset is 15 % above the 4.84 mV that ``size`` predicts. The
-prediction leaves out the second stage and the spread of the trip delay,
-which the Monte Carlo holds.
+6.1 Frequency mismatch
+----------------------
+
+The sign-off run gives sigma(f)/f = 1.21 % over the 40 of its 40
+samples at TT that print a frequency (mean 30.473 kHz), against the 2 % row
+and the 1.6 % target. Each sample starts from the 10 us ramp only (section
+4.1). ``thimo size`` predicts 1.184 % from the fitted coefficients and the
+sizes it wrote, referred to frequency by the charge-time fraction of its
+last ramp run, and the cell figures of the table above add up to 1.28 %.
+The comparator's 40-sample offset is 15 % above the 4.84 mV that ``size``
+predicts. The prediction leaves out the second stage and the spread of the
+trip delay, which the Monte Carlo holds.
+
+6.2 Halved charge mirror
+------------------------
 
 Whether the ``frequency_mismatch`` row would catch the planted fault that
 halves the charge mirror (8 and 2 units to 4 and 1) was checked on the
@@ -912,23 +1012,243 @@ below.
 
 The probability is that of a 40-sample estimate of sigma, whose standard
 error is sigma/sqrt(78), landing above 2 % when the true value is the
-figure of the whole run. The halved design reads 2.04 %, and a 40-sample estimate puts it over 2 % with a probability of only 0.57, so the row would not catch the fault reliably. The design is not weakened to change that, and the pending row of the fault says so. The clean design passes a 40-sample estimate with a probability of 1.00.
+figure of the whole run. The halved design reads 2.04 %, so a 40-sample
+estimate puts it over 2 % with a probability of only 0.57, and the clean
+design passes with a probability of 1.00.
 
-7. Not run and open
+The fault is planted as ``halved_charge_mirror``, a patch that halves the
+units in ``layout/placement.yaml`` and types the charge mirror schematic out
+again, with ``fails = "spec:frequency_mismatch/schematic"``. At the fixed
+seeds of ``signoff`` (samples 1 to 40) the sign-off run reads 2.16 % for
+the halved design against 1.21 % for the design, so the fault is caught.
+The first group of 40 samples of the study above read 2.15 %, the same
+seeds with the bench of that time. The catch rests on those seeds, which
+were not chosen to catch it, and on a design that was not weakened, and a
+draw of other seeds would catch it with the probability of 0.57 above.
+
+
+6.3 Both starts under mismatch
+------------------------------
+
+The ``tran`` bench with both starts ran over 200 samples at TT, 27 C and 3.3
+V outside CI, with ``signoff sim signoff/osc.toml tran --schematic --samples
+200 --corner tt --at starts=2`` on a copy of the tree of commit 5dfcc4e,
+whose benches are those of this release (76 min on seven cores). Every one
+of the 200 samples started from both ramps and printed its figures, so no
+sample left the reset latch at mid-supply or stopped ``clk`` on either ramp.
+The figures are given in the table below. The frequency is that of the 1 ms
+start, and its groups of 40 samples read 1.21, 1.35, 0.91, 1.39 and 1.40 %,
+within 0.01 % of those of the study of section 6.2, which started twice from
+the 10 us ramp.
+
+.. list-table:: Tran with both starts, 200 samples at TT, 27 C, 3.3 V
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Least
+     - Greatest
+   * - start-up after the 10 us ramp (us)
+     - 79.8
+     - 101.9
+   * - start-up after the 1 ms ramp (us)
+     - 0.06
+     - 32.9
+   * - lowest ramp voltage (mV)
+     - -1.85
+     - -1.39
+   * - duty cycle (%)
+     - 50.19
+     - 50.38
+   * - supply current (uA)
+     - 0.286
+     - 0.304
+
+Over the 200 samples sigma(f)/f is 1.258 % about a mean of 30.483 kHz.
+
+7. Verification
+===============
+
+7.1 CI time
+-----------
+
+CI runs ``.ci/run``, which calls ``make test``. The time of one run on a
+clean clone of commit efc3abb with an empty HOME, pinned to two cores
+with ``taskset`` on an otherwise idle machine, is split in the table below.
+pytest and ``signoff run`` run side by side under ``make -j2``, so their
+times overlap.
+
+.. list-table:: Two-core time of .ci/run
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Step
+     - Time (min)
+   * - package install, netlists and layout (done 8 s after the start)
+     - 0.1
+   * - both fits (``make fit``), beside the sign-off
+     - 0.7
+   * - pytest (598 passed, 8 listed misses), beside the sign-off
+     - 12.5
+   * - ``signoff run`` from 50 s after the start: lock, drc, lvs, pex,
+       rebuilt
+     - 0.3
+   * - ``signoff run``: spec
+     - 38.5
+   * - ``signoff run``: faults
+     - 16.8
+   * - whole run (rc 0)
+     - 56.1
+
+The whole run took 56.1 min, against the target of 45 min and the 60 min
+that CI may take, so the target is missed by 11 min. A run of commit
+117db01 in the same way, with the benches before KLU and the sample
+tolerance and with pytest ahead of the sign-off, took 66.6 min, and a clean
+clone of commit 8b36ae6 took 52.8 min on two cores while the other six ran
+other work, before the halved charge mirror was planted. The ``halved_charge_mirror``
+fault alone takes 16.7 min, since its 40 samples run beside the
+``inverted_log_term`` fault, whose Monte Carlo decks share the two cores.
+The gap to the target stands in ``signoff/pending`` as
+``thimo:ci:two_core_time``.
+
+7.2 Simulations of the sign-off run
+-----------------------------------
+
+The simulations that ``signoff run`` makes are listed in the table below,
+from the run folders of the same run. The time of a run is that of its
+ngspice process, two of which run at once.
+
+.. list-table:: Simulations of the sign-off run of commit efc3abb
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Bench
+     - Runs
+     - Mean run (s)
+     - Sum of runs (s)
+     - Share of two cores (min)
+   * - ``tran``, corner runs with both starts
+     - 16
+     - 149.0
+     - 2384
+     - 19.9
+   * - ``tran``, Monte Carlo samples from the 10 us ramp
+     - 40
+     - 28.7
+     - 1146
+     - 9.6
+   * - ``line``
+     - 15
+     - 70.7
+     - 1061
+     - 8.8
+   * - ``mirror`` on the extracted charge mirror
+     - 55
+     - 0.3
+     - 15
+     - 0.1
+   * - ``tran`` samples of the halved charge mirror (faults)
+     - 40
+     - 49.5
+     - 1979
+     - 16.5
+
+The corner runs of ``tran`` shared the two cores with pytest for their
+first 12.5 min, which lengthens their mean. Without it, and before KLU,
+they took 122.6 s (the run of commit 117db01). The run lengths sized for
+20.8 kHz raise the longest corner run from 1505 to 1720 us of simulated
+time, but in this run no start ran its full length: the 10 us starts ended
+240 to 280 us after their ramp, the 1 ms starts 160 to 220 us after it, and
+the samples 220 to 240 us after it, so a corner run simulated about
+1470 us and a sample about 240 us, where both simulated 1505 us before.
+
+7.3 Layout phase
+----------------
+
+The cells that are still to be laid out add their own rows, and the rows
+of the specification move from the schematic of ``osc`` to its extracted
+netlist, which replaces the schematic items rather than adding to them. The
+table below estimates what each adds to the two-core time, from the run
+times above and from single runs of the cell benches at TT.
+
+.. list-table:: Estimated additions of the layout phase
+   :header-rows: 1
+   :widths: 52 26 22
+
+   * - Addition
+     - Runs
+     - Two-core time (min)
+   * - passive cells' rows on the ``passives`` bench
+     - 16 at about 3 s
+     - 0.4
+   * - comparator rows (15 conditions, 40-sample offset)
+     - 55 at about 8 s
+     - 3.7
+   * - bias reference rows (15 conditions, two 40-sample starts on the
+       1 ms ramp)
+     - 95 at about 3 s
+     - 2.4
+   * - reset latch and toggle rows (15 conditions and a 40-sample start
+       on the 1 ms ramp each)
+     - 110 at about 5 s
+     - 4.6
+   * - rows of ``osc`` on the extracted netlist, in place of the
+       schematic items
+     - as now, 0 to 20 % slower a run
+     - 0 to 7.7
+   * - ``halved_charge_mirror`` on the extracted netlist
+     - as now, 0 to 20 % slower a run
+     - 0 to 3.3
+   * - ``shrunk_timing_cap`` (``frequency_tt``, one corner run)
+     - 1 at about 150 s
+     - 1.2
+   * - DRC, LVS and extraction of seven cells and ``osc``
+     - 
+     - 1 to 3
+   * - sum
+     - 
+     - 13 to 27
+
+The cell benches' times are single runs at TT, 27 C on the schematic (3 s
+for ``bias`` and 8 s for ``comparator``, most of it the loading of the
+model library), and the latch and toggle benches are not written yet.
+With these additions CI would take 70 to 83 min on two cores, so the
+layout phase needs 10 to 23 min of savings before its rows fit under
+60 min.
+
+8. Not run and open
 ===================
 
-The items below are not run yet or stay open, and each has its row in
-``signoff/pending``.
+The items below are not run yet or stay open. Those that stand in
+``signoff/pending`` name their row.
 
 - No cell but the charge mirror is laid out, so every row on the extracted
-  netlist of ``osc`` stays pending, and the cells' own rows come with their
-  layouts.
-- The resistor and capacitor corners are not in the locked corners. The
+  netlist of ``osc`` stays pending (``osc:spec:ROW``), and the cells' own
+  rows come with their layouts (``thimo:cell:CELL``).
+- No Monte Carlo sample starts on the 1 ms ramp in CI
+  (``thimo:mismatch:slow_ramp_start``, section 4.1).
+- The resistor and capacitor corners are not in the locked corners, and the
   crossings run of the architecture, section 5.5, which holds them against
-  ss and ff, is not run.
-- The jitter bench is not written.
-- The ``halved_charge_mirror`` and ``shrunk_timing_cap`` faults come with the
-  layout.
+  ss and ff, is not run (``thimo:crossings:osc``). One crossing was run to
+  size the benches' lengths: ss, -40 C, 2.7 V with resistors and capacitors
+  high gives 25.24 kHz with the run lengths of this release, where the bench
+  of commit c2cd53c printed no figure (one run of each on a scratch copy of
+  the sign-off configuration with that corner added).
+- At fs, -40 C one of three Monte Carlo samples (seed 1) started with
+  irregular clk periods (64 and 48 us against 32 us) and settled 287 us
+  after the 10 us ramp, against 95 to 129 us for the other two samples and
+  the corner run (a scratch run of ``tran`` at tt, ss and fs with three
+  samples at each). CI runs samples at TT only, so the start under mismatch
+  at the other corners is held by no row, and a design at 20.8 kHz that
+  started as late would not fit the run length.
+- The jitter bench is not written (``thimo:stretch:period_jitter``).
+- The ``shrunk_timing_cap`` fault comes with the timing capacitor's layout
+  (``thimo:fault:shrunk_timing_cap``). The ``halved_charge_mirror`` fault
+  is planted on the schematic item of the mismatch row (section 6). Its
+  4 and 1 units share no centroid in the two rows that the layout draws,
+  and ``thimo layout`` refuses a single row, so the fault builds no
+  layout, and it must be planted again with a layout once ``osc`` is laid
+  out.
 - The line bench names its figures by the supply of the 3.3 V corners
   (``f_2v7_khz`` and so on). A corner at another supply would shift every
   level and keep the names.

@@ -462,7 +462,7 @@ table below shaped both cells.
 The whole oscillator is drawn as a schematic (the oscillator datasheet) and
 held to the specification through the ``tran`` and ``line`` benches. The
 table below gives what runs S, F and G show for the findings that name the
-oscillator, and n1 to n7 are findings of this part.
+oscillator, and n1 to n8 are findings of this part.
 
 .. list-table:: Oscillator schematic
    :header-rows: 1
@@ -498,6 +498,15 @@ oscillator, and n1 to n7 are findings of this part.
        line sensitivity is at most 1.57 %/V. The latch is reset after a
        minimum pulse and the comparator's release, and the lowest ramp
        voltage stays within 3.9 mV of 0 V.
+   * - DR-21
+     - The Monte Carlo samples of ``tran`` start from the 10 us ramp only,
+       so no sample starts the latch and the toggle on the 1 ms ramp in CI.
+       The gap stands in ``signoff/pending`` as
+       ``thimo:mismatch:slow_ramp_start`` until the bias reference, the
+       reset latch and the toggle hold such starts in rows of their own, and
+       the bench with both starts ran over 200 samples outside CI
+       (oscillator datasheet, section 6.3), where all 200 started from
+       both ramps.
    * - n1
      - A NOR latch of starved gates rested with both outputs near 2.2 V from
        power-up (scratch runs of an earlier version, not kept), which was
@@ -536,7 +545,14 @@ oscillator, and n1 to n7 are findings of this part.
        runs at the earlier tolerance within 0.03 % in frequency wherever
        both printed one. ``tran`` prints no frequency if any of the last
        four periods is 1 % off their mean, so such a flip voids a run
-       rather than moving a figure.
+       rather than moving a figure. With the shorter levels of the line
+       bench, whose figures come from ``pulse``, a flip at 50 ns showed at
+       fs, 27 C, 3.6 V only as 4 % more current in that level. ``line`` now
+       runs at 30 ns, at which the same deck toggled at every pulse, and
+       voids a measured period in which ``clk`` does not rise and fall
+       once. A maximum step of 100 ns brought a flip into the 1 ms start of
+       ``tran`` at tt, 27 C, so ``tran`` stays at 50 ns (oscillator
+       datasheet, section 4.1).
    * - n5
      - The bench tests on stand-in cells found three bench faults: an edge
        count that rounds down below a whole number, a ramp cycle window
@@ -563,3 +579,10 @@ oscillator, and n1 to n7 are findings of this part.
        through its statistic. The bench reads the slope at a sixth and two
        thirds of V_th now (0.1 and 0.4 V at 0.6 V), and a case with a
        stand-in ramp that tops out at 0.34 V is in the bench tests.
+   * - n8
+     - At fs, -40 C one of three Monte Carlo samples started with irregular
+       clk periods (64 and 48 us against 32 us) and settled 287 us after
+       the 10 us ramp, against 95 to 129 us for the others (a scratch run
+       of ``tran`` with three samples at tt, ss and fs). Samples run at TT
+       only in CI, so no row holds that start. It is listed in section 8 of
+       the oscillator datasheet.

@@ -45,7 +45,7 @@ patch, git and strace from Debian's packages where they are missing,
 installs the package with `python3 -m pip install -e .` (which brings its
 PyPI packages), and then runs `make test`, also with an empty HOME. It
 installs none of the tools of section 2, which must already be on the
-machine. The oscillator datasheet, section 8, gives the time that CI takes.
+machine. The oscillator datasheet, section 7, gives the time that CI takes.
 
 ## 2. Tools
 
