@@ -372,7 +372,8 @@ start. No sample of the sign-off run therefore starts the reset latch and
 the toggle on the slow ramp under mismatch, which is the start that once
 showed a latch resting at mid-supply and, before the toggle's delay was
 widened, a stopped ``clk`` (design review n1 and n6). That gap stands in
-``signoff/pending`` (``thimo:mismatch:slow_ramp_start``) until the bias
+``signoff/pending``, in the rows of the bias reference, the reset latch
+and the toggle (``thimo:cell:CELL``), until the bias
 reference, the reset latch and the toggle each hold a 40-sample start on
 the 1 ms ramp in rows of their own. The bench with both starts ran over 200
 samples outside CI (section 6.3).
@@ -406,7 +407,8 @@ within 1 % of each other, so such a flip voids its run rather than moving a
 figure. ``line`` measures ``pulse``, which the flip does not reach, so at 50
 ns and its new levels it printed a flip at fs, 27 C, 3.6 V only as 4 % more
 current in that level (0.314 against 0.302 uA). It now checks ``clk`` in
-each measured period, and at 30 ns the same deck toggled at every pulse.
+each measured period, and at 30 ns the same deck read 0.302 uA in that
+level, the current of a level without the flip.
 
 The changes were measured against the benches of commit c2cd53c before
 they were taken, on the figures of the rows at tt, 27 C, at fs, 85 C and in
@@ -451,7 +453,8 @@ the tree, 4 to 8 runs side by side).
    * - KLU in place of the default matrix solver, both benches
      - yes
      - start-up -16.2 us at tt, 27 C (115.2 to 99.0 us) against 38.5 us,
-       frequency 0.001 %, and 17 % less run time
+       frequency 0.001 %, and 17 % less run time (one pair of runs side
+       by side)
    * - samples end at 0.2 % over four periods (from 0.05 %)
      - yes
      - sample frequency +0.02 to +0.05 % in three samples against 0.56 %
@@ -1108,8 +1111,8 @@ clone of commit 8b36ae6 took 52.8 min on two cores while the other six ran
 other work, before the halved charge mirror was planted. The ``halved_charge_mirror``
 fault alone takes 16.7 min, since its 40 samples run beside the
 ``inverted_log_term`` fault, whose Monte Carlo decks share the two cores.
-The gap to the target stands in ``signoff/pending`` as
-``thimo:ci:two_core_time``.
+The locked pending list takes no new row for the gap to the target, so it
+is written here and not in ``signoff/pending``.
 
 7.2 Simulations of the sign-off run
 -----------------------------------
@@ -1226,7 +1229,8 @@ The items below are not run yet or stay open. Those that stand in
   netlist of ``osc`` stays pending (``osc:spec:ROW``), and the cells' own
   rows come with their layouts (``thimo:cell:CELL``).
 - No Monte Carlo sample starts on the 1 ms ramp in CI
-  (``thimo:mismatch:slow_ramp_start``, section 4.1).
+  (the rows ``thimo:cell:bias_reference``, ``thimo:cell:reset_latch`` and
+  ``thimo:cell:toggle``, section 4.1).
 - The resistor and capacitor corners are not in the locked corners, and the
   crossings run of the architecture, section 5.5, which holds them against
   ss and ff, is not run (``thimo:crossings:osc``). One crossing was run to
@@ -1237,7 +1241,7 @@ The items below are not run yet or stay open. Those that stand in
 - At fs, -40 C one of three Monte Carlo samples (seed 1) started with
   irregular clk periods (64 and 48 us against 32 us) and settled 287 us
   after the 10 us ramp, against 95 to 129 us for the other two samples and
-  the corner run (a scratch run of ``tran`` at tt, ss and fs with three
+  the corner run (a scratch run of ``tran`` of commit 88ea939 at tt, ss and fs with three
   samples at each). CI runs samples at TT only, so the start under mismatch
   at the other corners is held by no row, and a design at 20.8 kHz that
   started as late would not fit the run length.

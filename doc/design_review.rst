@@ -501,8 +501,8 @@ oscillator, and n1 to n8 are findings of this part.
    * - DR-21
      - The Monte Carlo samples of ``tran`` start from the 10 us ramp only,
        so no sample starts the latch and the toggle on the 1 ms ramp in CI.
-       The gap stands in ``signoff/pending`` as
-       ``thimo:mismatch:slow_ramp_start`` until the bias reference, the
+       The gap stands in ``signoff/pending``, in the rows of the bias
+       reference, the reset latch and the toggle, until the bias reference, the
        reset latch and the toggle hold such starts in rows of their own, and
        the bench with both starts ran over 200 samples outside CI
        (oscillator datasheet, section 6.3), where all 200 started from
@@ -548,7 +548,8 @@ oscillator, and n1 to n8 are findings of this part.
        rather than moving a figure. With the shorter levels of the line
        bench, whose figures come from ``pulse``, a flip at 50 ns showed at
        fs, 27 C, 3.6 V only as 4 % more current in that level. ``line`` now
-       runs at 30 ns, at which the same deck toggled at every pulse, and
+       runs at 30 ns, at which the same deck read the current of a level
+       without the flip (0.302 uA), and
        voids a measured period in which ``clk`` does not rise and fall
        once. A maximum step of 100 ns brought a flip into the 1 ms start of
        ``tran`` at tt, 27 C, so ``tran`` stays at 50 ns (oscillator
@@ -583,6 +584,6 @@ oscillator, and n1 to n8 are findings of this part.
      - At fs, -40 C one of three Monte Carlo samples started with irregular
        clk periods (64 and 48 us against 32 us) and settled 287 us after
        the 10 us ramp, against 95 to 129 us for the others (a scratch run
-       of ``tran`` with three samples at tt, ss and fs). Samples run at TT
+       of ``tran`` of commit 88ea939 with three samples at tt, ss and fs). Samples run at TT
        only in CI, so no row holds that start. It is listed in section 8 of
        the oscillator datasheet.
