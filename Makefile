@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 
 CELLS     = charge_mirror bias_reference threshold_resistor timing_cap comparator \
             reset_latch toggle osc
-LAID_OUT  = charge_mirror
+LAID_OUT  = charge_mirror threshold_resistor timing_cap
 NETLISTS  = $(CELLS:%=build/netlists/%.spice)
 LAYOUTS   = $(LAID_OUT:%=build/gds/%.gds)
 SOURCES   = $(wildcard thimo/*.py thimo/layout/*.py)
@@ -50,8 +50,10 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/placement.yaml $(SOURCES)
-	$(PYTHON) -m thimo.cli layout layout/placement.yaml --out build/gds
+# The passive cells take every size from their netlists.
+$(LAYOUTS) &: layout/placement.yaml $(SOURCES) build/netlists/threshold_resistor.spice \
+              build/netlists/timing_cap.spice
+	$(PYTHON) -m thimo.cli layout layout/placement.yaml --out build/gds --netlists build/netlists
 
 # ------------------------------------------------------------------
 # Mismatch fits

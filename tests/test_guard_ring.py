@@ -107,8 +107,8 @@ def test_deleted_guard_ring_patch_fails(tmp_path):
     shutil.copytree(ROOT / "layout", copy / "layout")
     patch = ROOT / "tests" / "faults" / "deleted_guard_ring.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-    subprocess.run([sys.executable, "-m", "thimo.cli", "layout", "--out", "gds"], cwd=copy, check=True,
-                   capture_output=True)
+    subprocess.run([sys.executable, "-m", "thimo.cli", "layout", "--out", "gds",
+                    "--netlists", str(ROOT / "build" / "netlists")], cwd=copy, check=True, capture_output=True)
     with pytest.raises(RingError, match="no closed tap ring"):
         check_ring_file(copy / "gds" / "charge_mirror.gds", "charge_mirror", "vdd")
 

@@ -10,7 +10,15 @@ import klayout.db as kdb
 
 from ..placement import load
 from . import mirror as mirror_array
+from . import passives
 from .centroid import CentroidError, check_centroids, check_dummies
+from .netlist import read_capacitor, read_resistor_chain
+
+# Cells drawn from their netlists alone, with the reader of their sizes
+PASSIVES = {
+    "threshold_resistor": (read_resistor_chain, passives.draw_threshold_resistor),
+    "timing_cap":         (read_capacitor, passives.draw_timing_cap),
+}
 
 
 class WriteError(ValueError):
@@ -44,7 +52,7 @@ def write_gds(layout, path):
         raise WriteError(f"GDS file {path} cannot be written: {reason}") from None
 
 
-def build(placement_path, out_folder):
+def build(placement_path, out_folder, netlist_folder="build/netlists"):
     """Draws and checks every cell first, and writes GDS only when all pass."""
     mirrors = load(placement_path)
     drawn = []
@@ -59,6 +67,11 @@ def build(placement_path, out_folder):
         except ValueError as error:
             raise ValueError(f"placement file {placement_path}: {error}") from None
         drawn.append((mirror.name, layout, cell))
+
+    for name, (read, draw) in PASSIVES.items():
+        sizes = read(Path(netlist_folder) / f"{name}.spice", name)
+        layout = mirror_array.new_layout()
+        drawn.append((name, layout, draw(sizes, layout)))
 
     out_folder = Path(out_folder)
     if out_folder.exists() and not out_folder.is_dir():
