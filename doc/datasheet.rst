@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------
-.. datasheet.rst  oscillator datasheet on the schematic
+.. datasheet.rst  oscillator datasheet, schematic and first layouts
 .. ------------------------------------------------------------------
 
 =========================================
@@ -1114,6 +1114,18 @@ fault alone takes 16.7 min, since its 40 samples run beside the
 The locked pending list takes no new row for the gap to the target, so it
 is written here and not in ``signoff/pending``.
 
+Run L, a clean clone of commit 87308e9 with the two passive cells laid out,
+their rows and the ``shrunk_timing_cap`` fault, ran in the same way and
+took 38.0 min (rc 0). pytest took 463.9 s (687 passed, 8 listed misses)
+beside the sign-off, whose drc took 144.5 s, spec 1576.5 s and faults
+667.4 s. Its runs of the unchanged benches were about a third shorter than
+in the run of efc3abb (``tran`` corner runs 101.5 against 149.0 s, samples
+19.2 against 28.7 s, ``line`` 49.1 against 70.7 s), so the host that ran
+it was faster, or the earlier run shared its two cores, and the two totals
+cannot be compared. What this part adds was timed in run L itself: 16
+``passives`` runs of 0.2 s, and one ``tran`` run of 93.9 s for the shrunk
+capacitor, which runs beside the halved mirror's samples.
+
 7.2 Simulations of the sign-off run
 -----------------------------------
 
@@ -1181,9 +1193,9 @@ times above and from single runs of the cell benches at TT.
    * - Addition
      - Runs
      - Two-core time (min)
-   * - passive cells' rows on the ``passives`` bench
-     - 16 at about 3 s
-     - 0.4
+   * - passive cells' rows on the ``passives`` bench (run L)
+     - 16 at 0.2 s
+     - below 0.1
    * - comparator rows (15 conditions, 40-sample offset)
      - 55 at about 8 s
      - 3.7
@@ -1202,32 +1214,342 @@ times above and from single runs of the cell benches at TT.
    * - ``halved_charge_mirror`` on the extracted netlist
      - as now, 0 to 20 % slower a run
      - 0 to 3.3
-   * - ``shrunk_timing_cap`` (``frequency_tt``, one corner run)
-     - 1 at about 150 s
-     - 1.2
+   * - ``shrunk_timing_cap`` (``frequency_tt``, one corner run, run L)
+     - 1 at 93.9 s
+     - 0.8
    * - DRC, LVS and extraction of seven cells and ``osc``
      - 
      - 1 to 3
    * - sum
      - 
-     - 13 to 27
+     - 12 to 26
 
 The cell benches' times are single runs at TT, 27 C on the schematic (3 s
 for ``bias`` and 8 s for ``comparator``, most of it the loading of the
 model library), and the latch and toggle benches are not written yet.
-With these additions CI would take 70 to 83 min on two cores, so the
-layout phase needs 10 to 23 min of savings before its rows fit under
-60 min.
+With these additions CI would take 70 to 83 min on two cores at the run
+times of the run of efc3abb, so the layout phase would need 10 to 23 min of
+savings before its rows fit under 60 min. Run L already holds the passive
+cells and the shrunk capacitor, and at its run times the rest adds 8 to
+17 min, for 46 to 55 min in all.
 
-8. Not run and open
+8. Layout
+=========
+
+8.1 Floorplan
+-------------
+
+The oscillator is planned as one column 157 um wide. R_t lies across the
+bottom and R_b above it, both on their sides, then the nMOS and pMOS
+arrays of the bias reference, the charge mirror, and a top row with the
+toggle, the reset latch, the timing capacitor and the comparator. The
+timing capacitor sits above the ``ich`` output of the charge mirror, so
+``ramp`` reaches the comparator and the discharge switch in the top row
+without crossing another cell. ``top``, ``bp`` and ``bn`` run in a spine
+at the right-hand side, shielded by ``vss`` tracks. The resistors end
+86 um below the logic row, with the bias arrays between them.
+
+The cell rectangles are given in the table below, with the origin at the
+lower left of the column. The three drawn cells take their drawn outlines
+(R_t and the charge mirror turned by 90 degrees), and the others the upper
+end of their area budget.
+
+.. list-table:: Floorplan of osc
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Cell
+     - x (um)
+     - y (um)
+     - Width (um)
+     - Height (um)
+     - Outline
+   * - ``threshold_resistor``
+     - 0
+     - 0
+     - 156.3
+     - 31.3
+     - drawn
+   * - R_b of ``bias_reference``
+     - 0
+     - 35.3
+     - 137.8
+     - 12.0
+     - by hand, 16 segments
+   * - nMOS array of ``bias_reference``
+     - 0
+     - 51.3
+     - 148.0
+     - 22.0
+     - budget
+   * - pMOS array and start-up of ``bias_reference``
+     - 0
+     - 77.3
+     - 148.0
+     - 25.0
+     - budget
+   * - ``charge_mirror``
+     - 0
+     - 106.3
+     - 130.5
+     - 23.2
+     - drawn
+   * - ``toggle``
+     - 0
+     - 133.5
+     - 35.0
+     - 42.0
+     - budget
+   * - ``reset_latch``
+     - 39.0
+     - 133.5
+     - 25.0
+     - 41.0
+     - budget
+   * - ``timing_cap``
+     - 68.0
+     - 133.5
+     - 20.1
+     - 18.1
+     - drawn
+   * - ``comparator``
+     - 92.0
+     - 133.5
+     - 38.0
+     - 41.0
+     - budget
+   * - spine of ``top``, ``bp`` and ``bn``
+     - 151.0
+     - 35.3
+     - 6.0
+     - 140.2
+     - by hand
+
+The column is 157 x 175.5 um (27,554 um^2). The 4 um gaps between the
+rows hold the wiring between the cells.
+
+The area of each cell is compared with its budget in the table below. The
+drawn areas are the figures ``CELL.area_um2`` of the sign-off run (run L,
+section 8.5), which measure the bounding box of the cell.
+
+.. list-table:: Area budget against 40,000 um^2
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell
+     - Budget (um^2)
+     - Drawn (um^2)
+     - Share of 40,000
+   * - ``bias_reference``
+     - 5,600 to 8,600
+     - not drawn
+     - 14 to 22 %
+   * - ``charge_mirror``
+     - 3,026
+     - 3,026.3
+     - 7.6 %
+   * - ``threshold_resistor``
+     - 4,400 to 5,000
+     - 4,886.3
+     - 12.2 %
+   * - ``timing_cap``
+     - 250 to 400
+     - 362.7
+     - 0.9 %
+   * - ``comparator``
+     - 840 to 1,550
+     - not drawn
+     - 2.1 to 3.9 %
+   * - ``reset_latch``
+     - 500 to 1,020
+     - not drawn
+     - 1.3 to 2.6 %
+   * - ``toggle``
+     - 720 to 1,470
+     - not drawn
+     - 1.8 to 3.7 %
+   * - wiring and spacing
+     - 15 to 40 % of the cells
+     - 
+     - 
+   * - ``osc``
+     - 17,600 to 29,500
+     - not drawn
+     - 44 to 74 %
+
+8.2 Threshold resistor and timing capacitor
+-------------------------------------------
+
+R_t is a serpentine of 50 ``res_high_po_0p35`` segments at a pitch of
+0.56 um (0.35 um of poly and 0.21 um of space), with a dummy segment at
+each end. Each segment has a body of L = 149.8 um under the poly resistor
+marker and a head of 2.08 um at each end with one 0.19 x 2.0 um contact,
+so that the extracted head is the 2.16 um that the kit asks for. The heads
+of neighbouring segments are joined in li1, at the top and the bottom in
+turn. Both dummies and the far end of the chain are tied in li1 to a p+
+substrate ring on ``vss``, which is also the resistors' body terminal,
+and ``top`` is brought up to met1 over the first head. The segment length
+and count are read from ``build/netlists/threshold_resistor.spice``, and
+``thimo layout`` refuses a netlist whose segments differ in length or do
+not form one chain from ``top`` to ``vss``.
+
+The timing capacitor is one ``cap_mim_m3_1`` unit of 15.52 x 15.52 um,
+also read from its netlist. The met3 bottom plate reaches 2 um past the
+capacitor on one side, where via2 and via take it down to met1 and to a
+p+ substrate ring on ``vss``. The top plate is reached through a met4 pad
+of 1 x 4 um at one edge, labelled ``ramp``. Magic counts met4 over the
+capacitor as overlap capacitance to the met3 plate, although the top plate
+screens it, and a met4 plate over the whole capacitor read 23.4 fF from
+``ramp`` to ``vss`` where the pad reads 1.09 fF (extraction of both with the
+sign-off's Magic script, outside CI).
+
+Both cells pass drc (the kit's KLayout deck and Magic's full rules), lvs
+and pex in the sign-off run. The extracted capacitance of their nodes to
+``vss`` is given in the table below.
+
+.. list-table:: Extracted wiring of the passive cells
+   :header-rows: 1
+   :widths: 24 24 52
+
+   * - Node
+     - To ``vss`` (fF)
+     - Other
+   * - ``ramp``
+     - 1.09
+     - none
+   * - ``top``
+     - 0.58
+     - 0.39 fF to the heads of the second and later segments
+   * - all nodes of R_t
+     - 13.4
+     - 28.6 fF of wiring in all, mostly between neighbouring heads
+
+The ``passives`` bench forces I_t = 80 nA into ``top`` and I_c = 20 nA into
+``ramp`` from ideal sources and prints V_th on ``top`` and the capacitance
+I_c over the ramp slope between 0.1 and 0.5 V. Its rows and figures are
+listed in the table below. The hand column uses the kit's model of a
+segment (effective width 0.35 - 0.001 - 0.0672 x 0.34 = 0.32615 um, body
+length L + 0.247 um at 325 ohm/sq with the TC from 30 C, head 345.83 ohm um
+over the effective width + 0.1558 um) and of the MIM unit (2 fF/um^2 over
+(W + 0.15 um) x (L + 0.15 um)).
+
+.. list-table:: Passive cells at TT, 27 C
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Hand
+     - Schematic
+     - Extracted (run L)
+     - Row
+   * - V_th (V)
+     - 0.60002
+     - 0.60002
+     - 0.60002
+     - 0.594 to 0.606
+   * - R_t (Mohm)
+     - 7.5003
+     - 7.5003
+     - 7.5003
+     - 
+   * - C (fF)
+     - 491.10
+     - 491.1
+     - 492.18
+     - 486.2 to 496.0
+
+The extracted capacitance is the MIM unit plus the 1.09 fF of the pad.
+Over the corners and -40, 27 and 85 C, V_th spans 0.5640 V (ss, -40 C)
+to 0.6417 V (ff, 85 C), both equal to the hand figure to the last digit.
+The TC of ``res_high_po`` moves R_t by -2.8 % at -40 C and +3.3 % at 85 C
+from 27 C, and the poly CD shift of ss and ff moves it by -3.3 % and
++3.5 %. The corner row holds V_th within 0.558 to 0.648 V, the span
+widened by the 1 % of the TT row. The process corners of the kit keep the
+MIM at its nominal area term and the MIM has no TC, so C reads 492.18 fF
+at every corner and temperature.
+
+LVS merges the 50 segments into one body of 7,490 um and compares its
+length within 1 %. A layout with one segment left out (a scratch copy of
+the layout generator, outside CI) failed lvs with 7,340.2 um against
+7,490 um and read V_th 0.588 V, so a whole segment is caught twice. A
+segment drawn up to about half its length short changes the total by less
+than 1 % and passes both lvs and the TT row (design review n10).
+
+8.3 Sensitive nodes
+-------------------
+
+The nodes below set how much wiring each may carry in the top cell. The
+sensitivities are the plan's hand estimates at TT, and only ``ramp`` and
+``top`` are extracted yet.
+
+.. list-table:: Sensitive nodes
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Node
+     - Sensitivity
+     - Wiring it can take
+     - Extracted now
+   * - ``ramp``
+     - 0.18 % of f per fF, and 6.7 mV per fF from a 3.3 V edge
+     - about 35 um of shielded wire
+     - 1.09 fF inside ``timing_cap``
+   * - ``dn`` (reset latch)
+     - 0.14 us of pulse per fF, about 0.8 % of f per fF
+     - about 1 fF
+     - not drawn
+   * - ``en`` (toggle)
+     - 70 ns per fF, and its delay must end inside the pulse
+     - 2 to 3 fF stops ``clk``
+     - not drawn
+   * - ``o1`` (comparator)
+     - 40 ns of trip delay per 4 fF, 0.24 % of f
+     - about 4 fF
+     - not drawn
+   * - ``top``, ``bp``, ``bn``
+     - DC, 1 to 7.5 Mohm, so coupling from logic is the risk
+     - any length, shielded by ``vss``
+     - 0.58 fF of ``top`` inside ``threshold_resistor``
+
+8.4 Shrunk timing capacitor
+---------------------------
+
+The ``shrunk_timing_cap`` fault shrinks the MIM unit from 15.52 to 10.97 um
+a side in the schematic, which halves its drawn area. ``thimo layout``
+draws the capacitor from the rebuilt netlist, so the shrunk cell still
+matches in LVS, and only the frequency shows the fault. The row it must
+fail is ``frequency_tt``, whose extracted item waits for the layout of
+``osc``, so the fault names the schematic item ``frequency_tt/schematic``
+and builds with ``make -B netlists layout``.
+
+In run L the fault was caught at 56.12 kHz against the 28.8 to 35.2 kHz of
+the row, where the clean tree reads 30.50 kHz. By hand the shrunk MIM unit
+is 2 fF/um^2 x (11.12 um)^2 = 247.3 fF, and with the 4.5 fF of the ramp
+node, V_th of 0.601 V, I_c of 20.03 nA and a dead time of 1.344 us (the
+``tran`` bench on the shrunk schematic at TT, a scratch run of commit
+87308e9 outside CI) the ramp period is 8.90 us, so f_clk is 56.2 kHz.
+
+8.5 Runs
+--------
+
+Run L is ``signoff run signoff/osc.toml`` as ``.ci/run`` runs it on a clean
+clone of commit 87308e9, pinned to two cores (section 7.1). The
+schematic figures come from ``signoff sim signoff/osc.toml passives
+--schematic --at temp=-40,27,85`` on commit 87308e9.
+
+
+9. Not run and open
 ===================
 
 The items below are not run yet or stay open. Those that stand in
 ``signoff/pending`` name their row.
 
-- No cell but the charge mirror is laid out, so every row on the extracted
-  netlist of ``osc`` stays pending (``osc:spec:ROW``), and the cells' own
-  rows come with their layouts (``thimo:cell:CELL``).
+- Only the charge mirror, the threshold resistor and the timing capacitor
+  are laid out, so every row on the extracted netlist of ``osc`` stays
+  pending (``osc:spec:ROW``), and the other cells' own rows come with their
+  layouts (``thimo:cell:CELL``). The 5 V nMOS unit is drawn by no cell yet.
+  It passed drc and lvs once in a scratch cell of two units in a substrate
+  ring, with a scratch sign-off configuration outside CI.
 - No Monte Carlo sample starts on the 1 ms ramp in CI
   (the rows ``thimo:cell:bias_reference``, ``thimo:cell:reset_latch`` and
   ``thimo:cell:toggle``, section 4.1).
@@ -1246,13 +1568,12 @@ The items below are not run yet or stay open. Those that stand in
   at the other corners is held by no row, and a design at 20.8 kHz that
   started as late would not fit the run length.
 - The jitter bench is not written (``thimo:stretch:period_jitter``).
-- The ``shrunk_timing_cap`` fault comes with the timing capacitor's layout
-  (``thimo:fault:shrunk_timing_cap``). The ``halved_charge_mirror`` fault
-  is planted on the schematic item of the mismatch row (section 6). Its
-  4 and 1 units share no centroid in the two rows that the layout draws,
-  and ``thimo layout`` refuses a single row, so the fault builds no
-  layout, and it must be planted again with a layout once ``osc`` is laid
-  out.
+- The ``shrunk_timing_cap`` and ``halved_charge_mirror`` faults are planted
+  on the schematic items of the TT frequency row and of the mismatch row
+  (sections 6.2 and 8.4), and both must be planted again on the extracted
+  netlist once ``osc`` is laid out. The halved mirror's 4 and 1 units
+  share no centroid in the two rows that the layout draws, and ``thimo
+  layout`` refuses a single row, so that fault builds no layout.
 - The line bench names its figures by the supply of the 3.3 V corners
   (``f_2v7_khz`` and so on). A corner at another supply would shift every
   level and keep the names.

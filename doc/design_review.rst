@@ -585,5 +585,51 @@ oscillator, and n1 to n8 are findings of this part.
        clk periods (64 and 48 us against 32 us) and settled 287 us after
        the 10 us ramp, against 95 to 129 us for the others (a scratch run
        of ``tran`` of commit 88ea939 with three samples at tt, ss and fs). Samples run at TT
-       only in CI, so no row holds that start. It is listed in section 8 of
+       only in CI, so no row holds that start. It is listed in section 9 of
        the oscillator datasheet.
+
+
+7. Findings on the threshold resistor and the timing capacitor
+==============================================================
+
+Both passive cells are laid out from their netlists and held by rows of
+their own on their extracted netlists (oscillator datasheet, section 8).
+The table below gives the findings of this part and what covers each.
+
+.. list-table:: Passive cells
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - ID
+     - Finding
+     - Covered by
+   * - n9
+     - R_t and R_b stay ``res_high_po``. ``res_xhigh_po`` would save about
+       1,100 um^2, but its TC of about -2.5e-3/K moves R_t by -14 % and
+       +14 % over temperature and takes the passive corners to 20.5 and
+       44.4 kHz, past the corner row. An R_b of another material than R_t
+       would also lose the cancellation of the sheet resistance in
+       V_th = I_t R_t, which the corner libraries hide because they move
+       both materials together.
+     - ``thimo layout`` draws only ``res_high_po_0p35`` segments and refuses
+       any other resistor in the netlist (``tests/test_passives.py``). The
+       rows ``threshold_tt`` and ``threshold_corners`` hold V_th on the
+       extracted R_t.
+   * - n10
+     - The sign-off's help for drawn layouts says that resistor bodies are
+       not compared, but a scratch layout with one segment left out still
+       failed lvs on the merged length (7,340.2 um against 7,490 um),
+       because series resistors are merged and sizes compared within 1 %.
+       The gap is therefore a change below 1 % of R_t, such as one segment
+       drawn up to about half its length short (by that 1 %, not run).
+     - ``threshold_tt`` holds V_th within 1 % on the extracted netlist,
+       which catches a missing segment (0.588 V in the same scratch run).
+       A change below 1 % of R_t passes both and stays open.
+   * - n11
+     - Magic counts met4 over a MIM capacitor as met4 to met3 overlap
+       capacitance, although the top plate screens it. A met4 plate over
+       the whole 15.52 um unit read 23.4 fF from ``ramp`` to ``vss``, 4.8 %
+       of C and about -4 % of f on the extracted oscillator.
+     - The top plate is reached through a 1 x 4 um met4 pad (1.09 fF), and
+       ``ramp_capacitance`` holds C within 1 % of 491.1 fF on the extracted
+       cell.

@@ -70,9 +70,14 @@ def test_segment_at_limit_reads(tmp_path, length):
     assert chain.length == length
 
 
+def test_segment_count_at_limit_reads(tmp_path):
+    assert read_resistor_chain(write(tmp_path, "most", resistor_netlist(200, [1.0] * 200))).count == 200
+
+
 @pytest.mark.parametrize(
     "text, message",
     [
+        (resistor_netlist(201, [1.0] * 201), "holds 201 segments, outside 1 to 200"),
         (resistor_netlist(2, [0.49, 0.49]), "XRt1 L=0.49 um is outside 0.5 to 200 um"),
         (resistor_netlist(2, [200.01, 200.01]), "XRt1 L=200.01 um is outside 0.5 to 200 um"),
         (resistor_netlist(2, ["1x5", "1x5"]), "XRt1 L=1x5 is not a number"),

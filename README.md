@@ -11,8 +11,9 @@ proof is a 32 kHz current-mode relaxation oscillator at 3.3 V, drawn in
 xschem, laid out whole from the project's own `klayout.db` primitives, and
 signed off after extraction over corners and mismatch.
 
-The charge mirror of the oscillator is built so far with its schematic,
-layout, bench and sign-off rows. The whole oscillator is drawn as a
+The charge mirror, the threshold resistor and the timing capacitor of the
+oscillator are built so far with their schematics, layouts, benches and
+sign-off rows. The whole oscillator is drawn as a
 schematic, whose mirror, comparator pair and load, R_t and C are sized by
 `thimo size designs/osc.yaml`, and `signoff run` holds that schematic to
 every row of the specification at every corner and temperature and with the
@@ -22,7 +23,8 @@ with their own benches. The datasheets are in `doc/` (`datasheet.rst` for
 the oscillator), as are the mismatch commands `area` and `fit`, and the
 prediction (`thimo predict`), which holds Thimo's predicted mirror sigma
 against a Monte Carlo of the kit. Every part that is not built yet, the
-layout of every cell but the charge mirror among them, stands in
+layout of the bias reference, the comparator, the reset latch, the toggle and
+the whole oscillator among them, stands in
 `signoff/pending`.
 
 ## 1. Set-up
@@ -70,7 +72,7 @@ stands in `signoff/pending`, and it is what CI accepts while rows are pending.
 
 | Command | Function |
 |---|---|
-| `thimo layout [PLACEMENT] [--out FOLDER]` | draws every cell of the placement file into GDS (default `layout/placement.yaml` into `build/gds/`) |
+| `thimo layout [PLACEMENT] [--out FOLDER] [--netlists FOLDER]` | draws every cell of the placement file, and the threshold resistor and timing capacitor from their netlists, into GDS (defaults `layout/placement.yaml`, `build/gds/` and `build/netlists/`) |
 | `thimo area --avt A --abeta B --n N --sigma S --if I...` | least gate area of a 1:1 pair at each inversion level from 1e-4 to 1e4, in the EKV and the simpler form (`--temp` 200 to 450 K, `--format csv`, `--plot FILE.png`), refusing a value that is not finite or that gives an area outside the float range |
 | `thimo fit --device D [--runs 40] [--seed 7] [--corner tt ...] [--grid FILE] [--out FOLDER]` | fixed-seed pair Monte Carlo over a W and L grid in one deck a corner, fitting A_VT, A_beta, n and I_SQ into `FOLDER/DEVICE_CORNER.toml` (default `build/fit/`) with a Pelgrom plot, at 2 to 200 runs (about 5 GB of ngspice memory at 200 runs of the default grid) |
 | `thimo size [designs/osc.yaml] [--root DIR] [--ramp FILE]` | sizes the oscillator from its design file to a fixed point of ramp runs at TT and writes the sizes into the drawn schematics by instance name, `layout/placement.yaml` and, through its generator, `xschem/charge_mirror.sch` (`make size`); `--ramp` takes recorded ramp figures in place of the runs |
@@ -82,8 +84,14 @@ below 1, or devices that do not share one centroid within 0.01 um. Every
 array must be drawn in two rows, with a unit stack no taller than 200 um and
 no more than 40,000 um² to the well edge, the area limit of the whole
 oscillator. A refused placement gives one line naming the file and nothing is
-written. The GDS is written without timestamps, so a rebuild is identical
-byte for byte.
+written. The threshold resistor and the timing capacitor take every size
+from the netlists that xschem writes (`make netlists`): the segment length
+and count of R_t, which must be equal `res_high_po_0p35` segments in one
+chain from `top` to `vss` (L 0.5 to 200 um, 1 to 200 segments), and the W
+and L of the one `cap_mim_m3_1` unit (2 to 30 um) with its top plate on
+`ramp`. A missing netlist, a garbled value or a size outside these limits
+gives one line and nothing is written. The GDS is written without
+timestamps, so a rebuild is identical byte for byte.
 
 `thimo size` reads A_VT, A_beta, n and I_SQ from the committed fits. For the
 charge mirror it holds the inversion level of the design file, because the
