@@ -212,3 +212,34 @@ def test_ring_with_a_gap_fails():
     canvas.cell.shapes(tap_index).insert(kept)
     with pytest.raises(RingError, match="no closed tap ring"):
         check_ring(canvas.layout, "nunit", "vss")
+
+
+# ------------------------------------------------------------------
+# pMOS unit and gate contacted at one end
+# ------------------------------------------------------------------
+
+def test_pmos_unit_takes_p_implant_and_no_hvntm():
+    canvas = new_canvas()
+    nmos.draw_mos_unit(canvas, 0.6, 0.0, 2.0, 1.0, 1, "p")
+    diff = region(canvas, "diff")
+    assert (diff.sized(125) - region(canvas, "psdm")).is_empty()
+    assert region(canvas, "nsdm").is_empty()
+    assert region(canvas, "hvntm").is_empty()
+    assert area(region(canvas, "poly") & diff) == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("tab", [1, -1])
+def test_tab_contacts_the_gate_at_one_end(tab):
+    canvas = new_canvas()
+    unit = nmos.draw_mos_unit(canvas, 0.6, 0.0, 0.5, 8.96, 1, "n", tab=tab)
+    assert area(region(canvas, "poly") & region(canvas, "diff")) == pytest.approx(0.5 * 8.96, abs=1e-6)
+    assert round(unit.gate[3] - unit.gate[1], 3) == nmos.TAB
+    middle = nmos.SOURCE_DRAIN + 8.96 / 2
+    assert (unit.gate[1] > middle) == (tab == 1)
+    assert region(canvas, "licon1").count() > 0
+
+
+def test_tab_left_out_where_the_gate_is_too_short():
+    canvas = new_canvas()
+    unit = nmos.draw_mos_unit(canvas, 0.6, 0.0, 0.5, 2 * nmos.TAB - 0.005, 1, "n", tab=1)
+    assert round(unit.gate[3] - unit.gate[1], 3) == round(2 * nmos.TAB - 0.005, 3)

@@ -187,12 +187,12 @@ def test_layout_without_netlists_writes_nothing(tmp_path, capsys):
     assert main(["layout", PLACEMENT, "--out", str(out), "--netlists", str(tmp_path / "none")]) == 1
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1
-    assert "threshold_resistor.spice is missing" in error[0]
+    assert ".spice is missing" in error[0]
     assert not out.exists() or not any(out.iterdir())
 
 
-def test_layout_writes_three_cells(tmp_path):
+def test_layout_writes_every_drawn_cell(tmp_path):
     out = tmp_path / "gds"
     assert main(["layout", PLACEMENT, "--out", str(out), "--netlists", str(BUILT)]) == 0
     assert sorted(path.name for path in out.iterdir()) == [
-        "charge_mirror.gds", "threshold_resistor.gds", "timing_cap.gds"]
+        "charge_mirror.gds", "comparator.gds", "threshold_resistor.gds", "timing_cap.gds"]

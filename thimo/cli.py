@@ -99,7 +99,7 @@ def _area(arguments):
 
 def _layout(arguments):
     try:
-        written = build(arguments.placement, arguments.out, arguments.netlists)
+        written = build(arguments.placement, arguments.out, arguments.netlists, arguments.cells)
     except WriteError as error:
         raise ValueError(f"{error} (--out {arguments.out})") from None
     for path in written:
@@ -155,10 +155,11 @@ def command_parser():
     least.add_argument("--plot", metavar="FILE.png")
     least.set_defaults(run=_area)
 
-    layout = commands.add_parser("layout", help="draw the mirror and passive cells into GDS")
+    layout = commands.add_parser("layout", help="draw the mirror, the passive cells and the row-placed cells into GDS")
     layout.add_argument("placement", nargs="?", default="layout/placement.yaml")
     layout.add_argument("--out", default="build/gds")
     layout.add_argument("--netlists", default="build/netlists", help="folder of the cells' netlists from xschem")
+    layout.add_argument("--cells", default="layout/cells.yaml", help="row placement of the cells drawn from netlists")
     layout.set_defaults(run=_layout)
 
     fitting = commands.add_parser("fit", help="fit A_VT, A_beta, n and I_SQ from a pair Monte Carlo")

@@ -11,6 +11,7 @@ import klayout.db as kdb
 from ..placement import load
 from . import mirror as mirror_array
 from . import passives
+from . import rows as row_cells
 from .centroid import CentroidError, check_centroids, check_dummies
 from .netlist import read_capacitor, read_resistor_chain
 
@@ -52,7 +53,7 @@ def write_gds(layout, path):
         raise WriteError(f"GDS file {path} cannot be written: {reason}") from None
 
 
-def build(placement_path, out_folder, netlist_folder="build/netlists"):
+def build(placement_path, out_folder, netlist_folder="build/netlists", cells_path=None):
     """Draws and checks every cell first, and writes GDS only when all pass."""
     mirrors = load(placement_path)
     drawn = []
@@ -67,6 +68,14 @@ def build(placement_path, out_folder, netlist_folder="build/netlists"):
         except ValueError as error:
             raise ValueError(f"placement file {placement_path}: {error}") from None
         drawn.append((mirror.name, layout, cell))
+
+    if cells_path is not None:
+        for plan in row_cells.load_plans(cells_path):
+            layout = mirror_array.new_layout()
+            try:
+                drawn.append((plan.name, layout, row_cells.draw(plan, netlist_folder, layout)))
+            except row_cells.PlacementError as error:
+                raise ValueError(f"placement file {cells_path}: {error}") from None
 
     for name, (read, draw) in PASSIVES.items():
         sizes = read(Path(netlist_folder) / f"{name}.spice", name)

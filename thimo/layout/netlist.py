@@ -4,6 +4,7 @@
 
 import math
 import re
+import shlex
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -94,7 +95,12 @@ def read_subcircuit(path, cell):
     ports = None
     instances = []
     for line in _lines(text):
-        words = line.split()
+        try:
+            words = shlex.split(line)
+        except ValueError:
+            raise NetlistError(f"netlist {path}: unbalanced quotes in '{line}'") from None
+        if not words:
+            continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             if len(words) >= 2 and words[1] == cell:
@@ -236,3 +242,48 @@ def read_capacitor(path, cell="timing_cap"):
     _within(path, unit, "w", width, MIM_SIDE)
     _within(path, unit, "l", length, MIM_SIDE)
     return Capacitor(cell, unit.name, unit.nodes[0], unit.nodes[1], width, length)
+
+
+# ------------------------------------------------------------------
+# MOS devices
+# ------------------------------------------------------------------
+
+MOS = {
+    "sky130_fd_pr__nfet_g5v0d10v5": "n",
+    "sky130_fd_pr__pfet_g5v0d10v5": "p",
+}
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    polarity: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+
+
+def read_mos(path, cell):
+    """Every device of the cell, which must all be 5 V MOS units of one finger."""
+    subcircuit = read_subcircuit(path, cell)
+    devices = {}
+    for instance in subcircuit.instances:
+        if instance.model not in MOS:
+            raise NetlistError(f"netlist {path}: {cell} holds {instance.name} ({instance.model}), which the row "
+                               f"placer does not draw")
+        if len(instance.nodes) != 4:
+            raise NetlistError(f"netlist {path}: {instance.name} has {len(instance.nodes)} nodes, not 4")
+        _single(path, instance)
+        if "nf" in instance.params and number(path, instance, "nf") != 1:
+            raise NetlistError(f"netlist {path}: {instance.name} has nf={instance.params['nf']}, but units "
+                               f"are drawn with one finger")
+        width = number(path, instance, "w")
+        length = number(path, instance, "l")
+        drain, gate, source, bulk = instance.nodes
+        devices[instance.name] = Mos(instance.name, MOS[instance.model], drain, gate, source, bulk, width, length)
+    if not devices:
+        raise NetlistError(f"netlist {path}: {cell} holds no MOS device")
+    return subcircuit.ports, devices

@@ -14,9 +14,9 @@ DEVICE = "nfet_g5v0d10v5"
 # Unit rules (um)
 # ------------------------------------------------------------------
 
-SOURCE_DRAIN   = 0.55     # diffusion beyond the outer gates
+SOURCE_DRAIN   = 0.29     # diffusion beyond the outer gates, licon.5a and licon.11 at 0.06
 GATE_GAP       = 0.40     # uncontacted diffusion between stacked gates
-CONTACT_ROW    = 0.12     # diffusion end to its contact row
+CONTACT_ROW    = 0.06     # diffusion end to its contact row
 POLY_HEAD      = 0.60     # poly beyond the diffusion on the contact side
 POLY_END       = 0.30     # poly.8, 0.13
 GATE_CUT_FAR   = 0.50     # gate licon column, left edge to diffusion
@@ -28,6 +28,7 @@ HVNTM_MARGIN   = 0.185    # hvntm.3
 MET1_AREA      = 0.083    # met1.6
 ROW_METAL      = 0.06     # met1 row inset from the diffusion edge
 ROW_OVERHANG   = 0.03     # met1 row beyond its mcon, m1.4
+TAB            = 0.50     # poly, li1 and met1 of a gate contacted at one end
 
 # ------------------------------------------------------------------
 # Placement rules (um)
@@ -79,15 +80,15 @@ def _on_grid(name, value):
         raise ValueError(f"{DEVICE} {name} {value:g} um is off the {GRID} um grid")
 
 
-def check_size(width, length, series):
+def check_size(width, length, series, device=DEVICE):
     """Refuses a unit outside the kit's size limits, with one line naming the value."""
-    limits = DEVICES[DEVICE]
+    limits = DEVICES[device]
     width = _number("w", width)
     length = _number("l", length)
     if not limits["w_min"] <= width <= limits["w_max"]:
-        raise ValueError(f"{DEVICE} w {width:g} um is outside {limits['w_min']:g} to {limits['w_max']:g} um")
+        raise ValueError(f"{device} w {width:g} um is outside {limits['w_min']:g} to {limits['w_max']:g} um")
     if not limits["l_min"] <= length <= limits["l_max"]:
-        raise ValueError(f"{DEVICE} l {length:g} um is outside {limits['l_min']:g} to {limits['l_max']:g} um")
+        raise ValueError(f"{device} l {length:g} um is outside {limits['l_min']:g} to {limits['l_max']:g} um")
     _on_grid("w", width)
     _on_grid("l", length)
     if isinstance(series, bool) or not isinstance(series, int):
@@ -125,7 +126,17 @@ def _rounded(box):
 
 def draw_nmos_unit(canvas, x, y, width, length, series=1):
     """Draws one unit with the lower-left corner of its diffusion at (x, y)."""
-    width, length, series = check_size(width, length, series)
+    return draw_mos_unit(canvas, x, y, width, length, series, "n")
+
+
+def draw_mos_unit(canvas, x, y, width, length, series=1, polarity="n", tab=None):
+    """One nMOS or pMOS unit; the pMOS unit needs an n-well from its group.
+
+    With tab = 1 or -1 a single gate is contacted only at its top or bottom
+    end, which keeps a long gate's contact column off the node it drives.
+    """
+    device = DEVICE if polarity == "n" else "pfet_g5v0d10v5"
+    width, length, series = check_size(width, length, series, device)
     _on_grid("x", x)
     _on_grid("y", y)
     height = unit_height(length, series)
@@ -133,11 +144,26 @@ def draw_nmos_unit(canvas, x, y, width, length, series=1):
 
     # diffusion and implants
     canvas.rect("diff", x, y, x + width, top)
-    canvas.rect("nsdm", x - NSDM_MARGIN, y - NSDM_MARGIN, x + width + NSDM_MARGIN, top + NSDM_MARGIN)
-    canvas.rect("hvntm", x - HVNTM_MARGIN, y - HVNTM_MARGIN, x + width + HVNTM_MARGIN, top + HVNTM_MARGIN)
+    implant = "nsdm" if polarity == "n" else "psdm"
+    canvas.rect(implant, x - NSDM_MARGIN, y - NSDM_MARGIN, x + width + NSDM_MARGIN, top + NSDM_MARGIN)
+    if polarity == "n":
+        canvas.rect("hvntm", x - HVNTM_MARGIN, y - HVNTM_MARGIN, x + width + HVNTM_MARGIN, top + HVNTM_MARGIN)
+
+    cut_left, cut_right = x - GATE_CUT_FAR, x - GATE_CUT_NEAR
+    if tab is not None and series == 1 and length >= 2 * TAB:
+        bottom = y + SOURCE_DRAIN
+        canvas.rect("poly", x - POLY_END, bottom, x + width + POLY_END, bottom + length)
+        low = bottom + length - TAB if tab == 1 else bottom
+        canvas.rect("poly", x - POLY_HEAD, low, x, low + TAB)
+        canvas.cuts("licon1", cut_left, low + GATE_CUT_END, cut_right, low + TAB - GATE_CUT_END, LICON, MCON_SPACE)
+        canvas.cuts("mcon", cut_left, low + GATE_CUT_END, cut_right, low + TAB - GATE_CUT_END, MCON, MCON_SPACE)
+        canvas.rect("npc", cut_left - GATE_CUT_END, low, cut_right + GATE_CUT_END, low + TAB)
+        canvas.rect("li1", cut_left, low, cut_right, low + TAB)
+        gate = (cut_left - GATE_METAL, low, cut_right + GATE_METAL, low + TAB)
+        canvas.rect("met1", *gate)
+        return _finish(canvas, x, y, width, top, gate)
 
     # stacked gates; poly licon and mcon share one array at the mcon pitch (ct.2)
-    cut_left, cut_right = x - GATE_CUT_FAR, x - GATE_CUT_NEAR
     for segment in range(series):
         bottom = y + SOURCE_DRAIN + segment * (length + GATE_GAP)
         canvas.rect("poly", x - POLY_HEAD, bottom, x + width + POLY_END, bottom + length)
@@ -152,7 +178,10 @@ def draw_nmos_unit(canvas, x, y, width, length, series=1):
     canvas.rect("li1", cut_left, gates_low, cut_right, gates_high)
     gate = (cut_left - GATE_METAL, gates_low, cut_right + GATE_METAL, gates_high)
     canvas.rect("met1", *gate)
+    return _finish(canvas, x, y, width, top, gate)
 
+
+def _finish(canvas, x, y, width, top, gate):
     # source row at the bottom, drain row at the top
     source_row = y + CONTACT_ROW
     drain_row = top - CONTACT_ROW - LICON

@@ -97,8 +97,11 @@ def via_stack(canvas, x, y):
 # Tap guard ring
 # ------------------------------------------------------------------
 
-def guard_ring(canvas, x0, y0, x1, y1, width=0.45, implant="nsdm"):
-    """Tap ring whose inner edge is the box; tap, li1 and met1, contacted all round."""
+def guard_ring(canvas, x0, y0, x1, y1, width=0.45, implant="nsdm", metal1=True):
+    """Tap ring whose inner edge is the box; tap, li1 and met1, contacted all round.
+
+    Without metal1 the ring stops at li1, so met1 wires may cross it.
+    """
     sides = [
         (x0 - width, y0 - width, x1 + width, y0),
         (x0 - width, y1, x1 + width, y1 + width),
@@ -108,7 +111,8 @@ def guard_ring(canvas, x0, y0, x1, y1, width=0.45, implant="nsdm"):
     for side in sides:
         canvas.rect("tap", *side)
         canvas.rect("li1", *side)
-        canvas.rect("met1", *side)
+        if metal1:
+            canvas.rect("met1", *side)
     canvas.rect(implant, x0 - width - 0.125, y0 - width - 0.125, x1 + width + 0.125, y0 + 0.125)
     canvas.rect(implant, x0 - width - 0.125, y1 - 0.125, x1 + width + 0.125, y1 + width + 0.125)
     canvas.rect(implant, x0 - width - 0.125, y0 - 0.125, x0 + 0.125, y1 + 0.125)
@@ -117,8 +121,10 @@ def guard_ring(canvas, x0, y0, x1, y1, width=0.45, implant="nsdm"):
     # cuts, kept clear of the corners so that the arrays never meet
     for left, bottom, right, top in sides[:2]:
         canvas.cuts("licon1", left + 0.14, bottom, right - 0.14, top, LICON, 0.33)
-        canvas.cuts("mcon", left + 0.14, bottom, right - 0.14, top, MCON, 0.33)
+        if metal1:
+            canvas.cuts("mcon", left + 0.14, bottom, right - 0.14, top, MCON, 0.33)
     for left, bottom, right, top in sides[2:]:
         canvas.cuts("licon1", left, bottom + 0.2, right, top - 0.2, LICON, 0.33)
-        canvas.cuts("mcon", left, bottom + 0.2, right, top - 0.2, MCON, 0.33)
+        if metal1:
+            canvas.cuts("mcon", left, bottom + 0.2, right, top - 0.2, MCON, 0.33)
     return (x0 - width, y0 - width, x1 + width, y1 + width)

@@ -13,19 +13,19 @@ signed off after extraction over corners and mismatch.
 
 The charge mirror, the threshold resistor and the timing capacitor of the
 oscillator are built so far with their schematics, layouts, benches and
-sign-off rows. The whole oscillator is drawn as a
-schematic, whose mirror, comparator pair and load, R_t and C are sized by
-`thimo size designs/osc.yaml`, and `signoff run` holds that schematic to
-every row of the specification at every corner and temperature and with the
-40-sample Monte Carlo (the items ROW/schematic), through the `tran` and
-`line` benches. The bias reference and the comparator are characterised
-with their own benches. The datasheets are in `doc/` (`datasheet.rst` for
-the oscillator), as are the mismatch commands `area` and `fit`, and the
-prediction (`thimo predict`), which holds Thimo's predicted mirror sigma
-against a Monte Carlo of the kit. Every part that is not built yet, the
-layout of the bias reference, the comparator, the reset latch, the toggle and
-the whole oscillator among them, stands in
-`signoff/pending`.
+sign-off rows, and the comparator is laid out without rows of its own yet.
+The whole oscillator is drawn as a schematic, whose mirror, comparator pair
+and load, R_t and C are sized by `thimo size designs/osc.yaml`, and `signoff
+run` holds that schematic to every row of the specification at every corner
+and temperature and with the 40-sample Monte Carlo (the items
+ROW/schematic), through the `tran` and `line` benches. The bias reference
+and the comparator are characterised with their own benches. The datasheets
+are in `doc/` (`datasheet.rst` for the oscillator), as are the mismatch
+commands `area` and `fit`, and the prediction (`thimo predict`), which holds
+Thimo's predicted mirror sigma against a Monte Carlo of the kit. Every part
+that is not built yet, the layout of the bias reference, the reset latch,
+the toggle and the whole oscillator and the comparator's own rows among
+them, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -72,7 +72,7 @@ stands in `signoff/pending`, and it is what CI accepts while rows are pending.
 
 | Command | Function |
 |---|---|
-| `thimo layout [PLACEMENT] [--out FOLDER] [--netlists FOLDER]` | draws every cell of the placement file, and the threshold resistor and timing capacitor from their netlists, into GDS (defaults `layout/placement.yaml`, `build/gds/` and `build/netlists/`) |
+| `thimo layout [PLACEMENT] [--out FOLDER] [--netlists FOLDER] [--cells FILE]` | draws every cell of the placement file, the threshold resistor and timing capacitor from their netlists, and the cells of the row placement file from theirs, into GDS (defaults `layout/placement.yaml`, `build/gds/`, `build/netlists/` and `layout/cells.yaml`) |
 | `thimo area --avt A --abeta B --n N --sigma S --if I...` | least gate area of a 1:1 pair at each inversion level from 1e-4 to 1e4, in the EKV and the simpler form (`--temp` 200 to 450 K, `--format csv`, `--plot FILE.png`), refusing a value that is not finite or that gives an area outside the float range |
 | `thimo fit --device D [--runs 40] [--seed 7] [--corner tt ...] [--grid FILE] [--out FOLDER]` | fixed-seed pair Monte Carlo over a W and L grid in one deck a corner, fitting A_VT, A_beta, n and I_SQ into `FOLDER/DEVICE_CORNER.toml` (default `build/fit/`) with a Pelgrom plot, at 2 to 200 runs (about 5 GB of ngspice memory at 200 runs of the default grid) |
 | `thimo size [designs/osc.yaml] [--root DIR] [--ramp FILE]` | sizes the oscillator from its design file to a fixed point of ramp runs at TT and writes the sizes into the drawn schematics by instance name, `layout/placement.yaml` and, through its generator, `xschem/charge_mirror.sch` (`make size`); `--ramp` takes recorded ramp figures in place of the runs |
@@ -89,8 +89,14 @@ from the netlists that xschem writes (`make netlists`): the segment length
 and count of R_t, which must be equal `res_high_po_0p35` segments in one
 chain from `top` to `vss` (L 0.5 to 200 um, 1 to 200 segments), and the W
 and L of the one `cap_mim_m3_1` unit (2 to 30 um) with its top plate on
-`ramp`. A missing netlist, a garbled value or a size outside these limits
-gives one line and nothing is written. The GDS is written without
+`ramp`. The comparator is placed in rows from `layout/cells.yaml`, which
+names only the order of the devices, their orientation and their groups,
+each group in a ring of its own; every size and every wire comes from the
+netlist. A device that is missing from either file, an entry naming two
+devices, a unit narrower than 0.42 um after its width is shared among its
+fingers, a row offset outside 0 to 200 um, or two stubs of local nets that
+would touch is refused. A missing netlist, a garbled value or a size
+outside these limits gives one line and nothing is written. The GDS is written without
 timestamps, so a rebuild is identical byte for byte.
 
 `thimo size` reads A_VT, A_beta, n and I_SQ from the committed fits. For the
@@ -136,6 +142,7 @@ the fits at the longest dead time.
 | `xschem/` | schematics, symbols and `xschemrc`; `charge_mirror.sch` is typed out by `make_charge_mirror.py`, and every other cell (`bias_reference`, `threshold_resistor`, `timing_cap`, `comparator`, `reset_latch`, `toggle` and the top cell `osc`) is drawn |
 | `designs/osc.yaml` | targets and design choices of the oscillator, read by `thimo size` |
 | `layout/placement.yaml` | unit sizes and placement of the mirror arrays, written by `thimo size` |
+| `layout/cells.yaml` | row placement of the cells drawn from their netlists (the comparator so far) |
 | `fits/` | committed fits, each naming the command that made it |
 | `timing/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
 | `benches/` | ngspice benches run by `signoff` (`tran` and `line` of the specification, `mirror`, `bias`, `comparator`, and `hand`, the operating points behind the datasheets' hand calculations), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
