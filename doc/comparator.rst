@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------
-.. comparator.rst  comparator datasheet and hand sizing
+.. comparator.rst  comparator datasheet, hand sizing and layout
 .. ------------------------------------------------------------------
 
 ===========
@@ -613,5 +613,226 @@ sigma(f)/f = 1.214 % over 40 samples at tt, against the 2 % row and the
 The trip plus release of 0.909 us at 78.9 nA (run B) is shorter than the
 1.19 us at about 100 nA that the feasibility study reached with ideal bias
 currents (Thimo design review, section 3, DR-18). The resistor corners were
-not run (bias reference datasheet, section 5), and the substrate-ring fault
-of this cell comes with its layout.
+not run (bias reference datasheet, section 5). The layout and its planted
+fault are in section 6.
+
+6. Layout
+=========
+
+6.1 Drawing
+-----------
+
+The comparator is drawn by ``thimo layout`` from its netlist and from the
+row placement in ``layout/cells.yaml``, which gives only the order of the
+units, their orientation and their groups. Every size and every wire comes
+from ``build/netlists/comparator.spice``. The groups are stacked from the
+bottom as in the table below, each in a ring of its own.
+
+.. list-table:: Groups of the comparator layout
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Group
+     - Ring
+     - Rows, bottom first
+   * - output stages, pMOS
+     - n-well on ``vdd``
+     - starving devices and ``Mt``, then ``M6``, ``M8``, ``M12``, ``M16``
+       and ``M20``
+   * - output stages and load, nMOS
+     - p+ substrate on ``vss``
+     - ``M9``, ``M13``, ``M17`` and ``M21`` under their pMOS partners, the
+       starving devices (``M22`` as two units of 12.5 um), and the load
+       ``M3a M4a M4b M3b`` between dummies, with ``M5``
+   * - input pair
+     - n-well on ``tail``
+     - ``M1a M2a M2b M1b`` between dummies, turned over so that the drains
+       face the load
+
+Each unit is a separate diffusion with its source and drain contact rows
+at its ends. Its drain and gate face one channel and its source the other,
+and every terminal reaches a met2 track in that channel through a met1
+stub. A net on tracks in several channels is joined by a met3 riser near
+its terminals. The nets ``o1``, ``d1``, ``o2``, ``o3``, ``o4`` and ``out``
+are local: each takes one track in the channel that both of its sides
+face, and no riser. A gate of 2 um or more is contacted only at its channel
+end, which keeps the long gates of the load off ``d1``. Dummies are tied to
+their ring's net on their source side only. The layout passes drc (the
+kit's KLayout deck and Magic's full rules), lvs and pex in the sign-off
+run.
+
+The drawn area is 4,237.8 um^2 (51.12 x 82.89 um) against the budget of 840
+to 1,550 um^2 in the floorplan of the oscillator datasheet (section 8.1),
+which it misses by a factor of 2.7. The widest rows are the pair (six
+units of 6.12 um) and the starving nMOS devices (41 um of width in all),
+and every group adds a ring and a channel of its own.
+
+6.2 Wiring
+----------
+
+The wiring capacitance that the sign-off extraction gives on each node is
+listed in the table below, with the limit that the oscillator datasheet
+(section 8.3) sets where it sets one. Each figure is the sum of that
+node's capacitances to every other net.
+
+.. list-table:: Extracted wiring of the comparator
+   :header-rows: 1
+   :widths: 16 20 20 44
+
+   * - Node
+     - Wiring (fF)
+     - Limit (fF)
+     - Largest parts
+   * - ``o1``
+     - 6.8
+     - about 4
+     - ``tail`` 1.9, ``vss`` 1.7, ``inn`` 1.4, ``d1`` 1.4
+   * - ``d1``
+     - 14.5
+     - 
+     - ``vss`` 10.4, from the load's gates
+   * - ``o2``
+     - 8.8
+     - 
+     - ``vss`` 3.3, ``tail`` 2.3, ``o3`` 1.3
+   * - ``o3``
+     - 5.5
+     - 
+     - ``o4`` and ``vss``
+   * - ``o4``
+     - 5.7
+     - 
+     - ``o3`` and ``vss``
+   * - ``out``
+     - 1.7
+     - 
+     - 
+   * - ``tail``
+     - 47.6
+     - 
+     - riser from ``Mt`` to the pair
+
+6.3 Extracted figures
+---------------------
+
+The bench of section 3 was run on the extracted netlist and on the
+schematic at every corner and at -40, 27 and 85 C (runs L1 and L2). The
+figures at TT, 27 C are compared in the table below.
+
+.. list-table:: Comparator at tt, 27 C, 3.3 V
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Schematic (run L2)
+     - Extracted (run L1)
+     - Change
+   * - trip delay (us)
+     - 0.796
+     - 1.323
+     - +66 %
+   * - release delay (us)
+     - 0.113
+     - 0.295
+     - +160 %
+   * - trip plus release (us)
+     - 0.909
+     - 1.617
+     - +78 %
+   * - supply current (nA)
+     - 78.9
+     - 92.4
+     - +17 %
+   * - crowbar current (nA)
+     - 10.8
+     - 33.2
+     - +207 %
+
+Over the corners and temperatures the schematic's trip plus release spans
+0.830 to 1.070 us. The extracted one spans 1.444 to 1.772 us in the twelve
+runs in which the comparator trips while the input is still above the
+threshold. At -40 C it trips 1.50 to 1.59 us after the crossing at every
+corner, which is when the bench starts to discharge the input (1.5 us
+after the crossing), and at tt, ss and fs the trip comes only during that
+discharge, at 0.48, 0.09 and 0.28 V on ``inp``. In the oscillator the ramp
+keeps rising until the comparator trips, so the dead time would grow by
+about 0.7 us (about 4 % of f at TT) rather than stop the oscillator.
+
+The share of each node is shown in the table below, from runs of the
+extracted netlist of run L1 at tt, 27 C with the wiring capacitances of one
+node taken out (those to other nodes included). The trip delay on the
+schematic is 0.795 us and on the extracted netlist with every wiring
+capacitance taken out 0.795 us, so the devices themselves match.
+
+.. list-table:: Trip delay with one node's wiring taken out
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Node taken out
+     - Trip (us)
+     - Release (us)
+     - Trip per fF (ns)
+   * - none
+     - 1.323
+     - 0.295
+     - 
+   * - ``o1``
+     - 1.067
+     - 0.272
+     - 38
+   * - ``o2``
+     - 1.180
+     - 0.129
+     - 16
+   * - ``o3``
+     - 1.191
+     - 0.212
+     - 24
+   * - ``d1``
+     - 1.243
+     - 0.277
+     - 5.5
+   * - ``o4``
+     - 1.253
+     - 0.261
+     - 12
+   * - ``tail``
+     - 1.238
+     - 0.313
+     - 1.8
+
+The hand model of section 2.2 with the extracted wiring added (C_o1 =
+8.6 + 6.8 = 15.4 fF, C_d1 = 45.1 + 14.5 = 59.6 fF) gives tau_m = 124 ns,
+A = 0.911 us^2 and t_1 = 1.01 us. The inverter on ``o2`` then charges about
+13.8 fF at 155 nA to mid-supply in about 0.15 us, and with the later
+stages the hand estimate is about 1.21 us, against 1.323 us extracted, 9 %
+short. On the schematic it was 0.82 against 0.796 us.
+
+The trip delay moves by 38 ns per fF on ``o1``, four times the 10 ns per fF
+that the floorplan of the oscillator assumes, because ``o1`` also slows the
+pair's approach to the trip level and not only the swing to ``M5``'s
+threshold. With 6.8 fF on ``o1`` and 8.8 fF on ``o2`` the trip window of
+the cell's rows, placed from the schematic's figures, cannot hold the
+extracted comparator, so the cell's own rows are not written yet and stay in
+``signoff/pending`` (``thimo:cell:comparator``). A faster first stage, or a
+layout of the pair and load with ``o1`` wired across the rings in about
+2 fF, is needed before they can be.
+
+6.4 Planted fault
+-----------------
+
+The ``deleted_substrate_ring`` fault leaves out the p+ ring around the
+nMOS rows, while the n-well rings, the labels and every wire stay. The
+``vss`` label lies on a met3 riser, so no pin goes missing. In a scratch
+run of lvs on the patched layout the comparator failed with 22 nets in the
+layout against 21 and ``vss`` lacking 11 nMOS bodies on an untied
+substrate net. The sign-off run plants it as a ``[[fault]]`` with
+``fails = "lvs"``.
+
+6.5 Runs
+--------
+
+Run L1 is ``signoff sim signoff/osc.toml comparator --at
+temp=-40,27,85`` on the extracted netlists of commit 659b419, and run L2
+the same with ``--schematic``. The runs with one node's wiring taken out
+were made on copies of run L1's deck at tt, 27 C, outside CI.

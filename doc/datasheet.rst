@@ -1326,7 +1326,10 @@ end of their area budget.
      - by hand
 
 The column is 157 x 175.5 um (27,554 um^2). The 4 um gaps between the
-rows hold the wiring between the cells.
+rows hold the wiring between the cells. The comparator as drawn now
+(51.12 x 82.89 um, comparator datasheet, section 6.1) does not fit its
+place in the top row. With it the column would be about 217 um tall
+(34,000 um^2), still under the 40,000 um^2 of the specification.
 
 The area of each cell is compared with its budget in the table below. The
 drawn areas are the figures ``CELL.area_um2`` of the sign-off run (run L,
@@ -1358,8 +1361,8 @@ section 8.5), which measure the bounding box of the cell.
      - 0.9 %
    * - ``comparator``
      - 840 to 1,550
-     - not drawn
-     - 2.1 to 3.9 %
+     - 4,237.8 (no rows yet)
+     - 10.6 %
    * - ``reset_latch``
      - 500 to 1,020
      - not drawn
@@ -1479,8 +1482,8 @@ than 1 % and passes both lvs and the TT row (design review n10).
 -------------------
 
 The nodes below set how much wiring each may carry in the top cell. The
-sensitivities are the plan's hand estimates at TT, and only ``ramp`` and
-``top`` are extracted yet.
+sensitivities are the plan's hand estimates at TT, and only ``ramp``,
+``top`` and ``o1`` are extracted yet.
 
 .. list-table:: Sensitive nodes
    :header-rows: 1
@@ -1503,9 +1506,10 @@ sensitivities are the plan's hand estimates at TT, and only ``ramp`` and
      - 2 to 3 fF stops ``clk``
      - not drawn
    * - ``o1`` (comparator)
-     - 40 ns of trip delay per 4 fF, 0.24 % of f
+     - 40 ns of trip delay per 4 fF, 0.24 % of f, and 38 ns per fF on the
+       extracted comparator (comparator datasheet, section 6.3)
      - about 4 fF
-     - not drawn
+     - 6.8 fF inside ``comparator``
    * - ``top``, ``bp``, ``bn``
      - DC, 1 to 7.5 Mohm, so coupling from logic is the risk
      - any length, shielded by ``vss``

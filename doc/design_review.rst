@@ -633,3 +633,42 @@ The table below gives the findings of this part and what covers each.
      - The top plate is reached through a 1 x 4 um met4 pad (1.09 fF), and
        ``ramp_capacitance`` holds C within 1 % of 491.1 fF on the extracted
        cell.
+
+
+8. Findings on the comparator layout
+====================================
+
+The comparator is laid out by the row placer of ``thimo layout`` and
+passes drc and lvs, but its own rows are not written yet (comparator
+datasheet, section 6). The table below gives the findings of this part.
+
+.. list-table:: Comparator layout
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - ID
+     - Finding
+     - Covered by
+   * - n12
+     - The extracted trip delay moves by 38 ns per fF of wiring on ``o1``,
+       not the 10 ns per fF of the plan (section 4.6 of the architecture),
+       and by 16 and 24 ns per fF on ``o2`` and ``o3``. With the 6.8, 8.8
+       and 5.5 fF that the row placer leaves on them, trip plus release
+       grows from 0.909 to 1.617 us at TT, and at -40 C the comparator
+       trips only as the bench discharges its input.
+     - Not covered. The cell's rows stay pending until a faster first
+       stage or a tighter pair and load bring the extracted delay back into
+       a window placed from the schematic's figures.
+   * - n13
+     - The row placer draws the comparator in 4,237.8 um^2, 2.7 times the
+       upper end of its budget, because each group takes a ring and a
+       channel of its own and the pair and the starving devices set the
+       width.
+     - The oscillator's floorplan still closes at about 34,000 um^2
+       (oscillator datasheet, section 8.1). Not covered by a row until
+       ``osc`` is laid out.
+   * - n14
+     - A ring deleted from the nMOS rows leaves their bulks on an untied
+       substrate, which lvs finds only because the ``vss`` label is on a
+       met3 riser and not on the ring.
+     - Planted fault ``deleted_substrate_ring`` (``fails = "lvs"``).
