@@ -129,11 +129,13 @@ def draw_nmos_unit(canvas, x, y, width, length, series=1):
     return draw_mos_unit(canvas, x, y, width, length, series, "n")
 
 
-def draw_mos_unit(canvas, x, y, width, length, series=1, polarity="n", tab=None):
+def draw_mos_unit(canvas, x, y, width, length, series=1, polarity="n", tab=None, row_metal=True):
     """One nMOS or pMOS unit; the pMOS unit needs an n-well from its group.
 
     With tab = 1 or -1 a single gate is contacted only at its top or bottom
     end, which keeps a long gate's contact column off the node it drives.
+    Without row_metal the source and drain stop at li1, and the boxes returned
+    for them are their li1 rows.
     """
     device = DEVICE if polarity == "n" else "pfet_g5v0d10v5"
     width, length, series = check_size(width, length, series, device)
@@ -161,7 +163,7 @@ def draw_mos_unit(canvas, x, y, width, length, series=1, polarity="n", tab=None)
         canvas.rect("li1", cut_left, low, cut_right, low + TAB)
         gate = (cut_left - GATE_METAL, low, cut_right + GATE_METAL, low + TAB)
         canvas.rect("met1", *gate)
-        return _finish(canvas, x, y, width, top, gate)
+        return _finish(canvas, x, y, width, top, gate, row_metal)
 
     # stacked gates; poly licon and mcon share one array at the mcon pitch (ct.2)
     for segment in range(series):
@@ -178,17 +180,21 @@ def draw_mos_unit(canvas, x, y, width, length, series=1, polarity="n", tab=None)
     canvas.rect("li1", cut_left, gates_low, cut_right, gates_high)
     gate = (cut_left - GATE_METAL, gates_low, cut_right + GATE_METAL, gates_high)
     canvas.rect("met1", *gate)
-    return _finish(canvas, x, y, width, top, gate)
+    return _finish(canvas, x, y, width, top, gate, row_metal)
 
 
-def _finish(canvas, x, y, width, top, gate):
+def _finish(canvas, x, y, width, top, gate, row_metal=True):
     # source row at the bottom, drain row at the top
     source_row = y + CONTACT_ROW
     drain_row = top - CONTACT_ROW - LICON
-    diff_contact_row(canvas, x, x + width, source_row)
-    diff_contact_row(canvas, x, x + width, drain_row)
-    source = _row_metal(canvas, x, width, source_row)
-    drain = _row_metal(canvas, x, width, drain_row)
+    diff_contact_row(canvas, x, x + width, source_row, to_metal1=row_metal)
+    diff_contact_row(canvas, x, x + width, drain_row, to_metal1=row_metal)
+    if row_metal:
+        source = _row_metal(canvas, x, width, source_row)
+        drain = _row_metal(canvas, x, width, drain_row)
+    else:
+        source = (x - 0.02, source_row, x + width + 0.02, source_row + LICON)
+        drain = (x - 0.02, drain_row, x + width + 0.02, drain_row + LICON)
 
     # thick oxide over the whole unit, past hvntm and so past hvdifftap.22 (0.18)
     outline = (x - POLY_HEAD, y - HVNTM_MARGIN, max(x + width + POLY_END, source[2]), top + HVNTM_MARGIN)

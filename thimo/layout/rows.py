@@ -25,14 +25,15 @@ TRACK_WIDTH   = 0.32     # via1 landing
 STUB_WIDTH    = 0.26     # met1 stub from a terminal to its track
 STUB_SPACE    = 0.50     # stub to stub of two nets, landings included
 PAD_END       = 0.20     # stub centre to the end of its pad
-CLEAR         = 0.80     # unit outline to the nearest track
+CUT_COVER     = 0.06     # met1 past the mcon at a stub's foot, m1.5
+CLEAR         = 0.50     # unit outline to the nearest track
 RISER_PITCH   = 1.50     # met3 risers joining one net's tracks, apart to cut their coupling
 RISER_WIDTH   = 0.40
 RING_WIDTH    = 0.45
 RING_TIE      = 1.50     # room inside a ring, right of its rows, for its tie
 WELL_SPACE    = 0.30     # pMOS outline to the n-well ring
 WELL_MARGIN   = 0.40     # n-well ring to the n-well edge
-GROUP_SPACE   = 0.40     # ring or well edge to the tracks outside it
+GROUP_SPACE   = 0.30     # ring or well edge to the tracks outside it
 TAB_LENGTH    = 2.00     # gates this long are contacted at their channel end only
 OFFSET_LIMIT  = 200.0    # a row's left edge, at most the side of the oscillator's area
 
@@ -47,8 +48,9 @@ class Terminal:
     x: float
     y: float             # where the stub starts
     face: int            # +1 up, -1 down
-    left: float = None   # met1 pad along which the stub may move
+    left: float = None   # li1 row along which the stub may move
     right: float = None
+    cut: float = None    # bottom of that li1 row, where the stub takes an mcon
 
 
 @dataclass
@@ -63,7 +65,7 @@ class Group:
     ring: str            # "substrate" or "nwell"
     net: str
     rows: list
-    tie: str = "above"   # side on which the ring is tied to a track
+    tie: str = "above"   # where the ring is tied to a track: above, below or inside
 
 
 @dataclass
@@ -122,8 +124,8 @@ def load_plans(path):
             label = f"{where}: group {index + 1}"
             if not isinstance(group, dict) or set(group) - {"ring", "net", "rows", "tie"}:
                 raise PlacementError(f"{label} takes ring, net, rows and tie only")
-            if group.get("tie", "above") not in ("above", "below"):
-                raise PlacementError(f"{label} tie {group.get('tie')!r} is not above or below")
+            if group.get("tie", "above") not in ("above", "below", "inside"):
+                raise PlacementError(f"{label} tie {group.get('tie')!r} is not above, below or inside")
             if group.get("ring") not in ("substrate", "nwell"):
                 raise PlacementError(f"{label} ring {group.get('ring')!r} is not substrate or nwell")
             if not isinstance(group.get("net"), str):
@@ -230,7 +232,8 @@ def _draw_row(canvas, row, devices, group, base, where, fingers, left=0.0):
         lift = tallest - unit_height(length, 1) if face == 1 else 0.0
         try:
             unit = draw_mos_unit(canvas, x, _snap(base + lift), _snap(width), length, 1, polarity,
-                                 tab=face if length >= TAB_LENGTH and name != DUMMY else None)
+                                 tab=face if length >= TAB_LENGTH and name != DUMMY else None,
+                                 row_metal=name == DUMMY)
         except ValueError as error:
             raise PlacementError(f"{where}: {name}: {error}") from None
         if name == DUMMY:
@@ -239,10 +242,11 @@ def _draw_row(canvas, row, devices, group, base, where, fingers, left=0.0):
             top = max(top, unit.outline[3])
             continue
         upper, lower = (drain, source) if face == 1 else (source, drain)
-        terminals.append(Terminal(upper, _snap((unit.drain[0] + unit.drain[2]) / 2), unit.drain[3], 1,
-                                  unit.drain[0], unit.drain[2]))
-        terminals.append(Terminal(lower, _snap((unit.source[0] + unit.source[2]) / 2), unit.source[1], -1,
-                                  unit.source[0], unit.source[2]))
+        # met1 reaches a source or drain only where its stub takes the mcon
+        terminals.append(Terminal(upper, _snap((unit.drain[0] + unit.drain[2]) / 2), unit.drain[1] - CUT_COVER, 1,
+                                  unit.drain[0], unit.drain[2], unit.drain[1]))
+        terminals.append(Terminal(lower, _snap((unit.source[0] + unit.source[2]) / 2), unit.source[3] + CUT_COVER,
+                                  -1, unit.source[0], unit.source[2], unit.source[1]))
         gate_y = unit.gate[3] if face == 1 else unit.gate[1]
         terminals.append(Terminal(gate, _snap((unit.gate[0] + unit.gate[2]) / 2), gate_y, face))
         cursor = unit.outline[2] + UNIT_SPACE
@@ -388,6 +392,7 @@ def draw_cell(plan, ports, devices, layout):
 
     # met1 stubs from the terminals to their met2 tracks
     spans = {}
+    tied = set()
     for index, tracks in enumerate(channels):
         ys = {(side, net): channel_y[index][k] for k, (side, net) in enumerate(tracks)}
 
@@ -410,9 +415,25 @@ def draw_cell(plan, ports, devices, layout):
                 stubs.append((Terminal(group.net, x, inner[1], -1), track_y("above", group.net)))
         _check_stubs(stubs, where)
         half = STUB_WIDTH / 2
+
+        # a ring tied inside meets the first track of its net between two of its rows
+        if 0 < index < len(rows) and rows[index][0] is rows[index - 1][0]:
+            group = rows[index][0]
+            target = track_y("below", group.net) or track_y("above", group.net)
+            if group.tie == "inside" and target is not None and id(group) not in tied:
+                outer, inner = ring_ties[id(group)]
+                x = _snap(inner[2] - RING_TIE / 2)
+                canvas.cuts("mcon", inner[2], target - 0.1, outer[2], target + 0.1, MCON, 0.19)
+                canvas.rect("met1", x - half, target - TRACK_WIDTH / 2, outer[2], target + TRACK_WIDTH / 2)
+                via_stack(canvas, x, target)
+                spans.setdefault((index, target, group.net), []).append(x)
+                tied.add(id(group))
+
         for terminal, target in stubs:
             low, high = sorted((terminal.y, target))
             canvas.rect("met1", terminal.x - half, low, terminal.x + half, high)
+            if terminal.cut is not None:
+                canvas.rect("mcon", terminal.x - MCON / 2, terminal.cut, terminal.x + MCON / 2, terminal.cut + MCON)
             vias = spans.setdefault((index, target, terminal.net), [])
 
             # a via beside another of its net would merge with it, so the stub jogs onto that one
@@ -423,6 +444,11 @@ def draw_cell(plan, ports, devices, layout):
                 continue
             via_stack(canvas, terminal.x, target)
             vias.append(terminal.x)
+
+    untied = [group.net for group in plan.groups if group.tie == "inside" and id(group) not in tied]
+    if untied:
+        raise PlacementError(f"{where}: the ring on {untied[0]} is tied inside but no track of its net lies "
+                             f"between two of its rows")
 
     # each net's tracks, joined by a met3 riser near its terminals where it has several
     per_net = {}
