@@ -147,7 +147,7 @@ def test_bad_plan_fails(tmp_path, change, message):
     "text, message",
     [
         (PLAN.replace("ring: substrate", "ring: deep"), "ring 'deep' is not substrate or nwell"),
-        (PLAN.replace("    net: vss\n", "    net: vss\n    tie: left\n"), "tie 'left' is not above or below"),
+        (PLAN.replace("    net: vss\n", "    net: vss\n    tie: left\n"), "tie 'left' is not above, below or inside"),
         (PLAN.replace("    - [XN1, XN2]", "    - offset: 200.005\n      devices: [XN1, XN2]"),
          "offset must be a number from 0 to 200 um"),
         (PLAN.replace("    - [XN1, XN2]", "    - offset: -0.005\n      devices: [XN1, XN2]"),
@@ -170,6 +170,19 @@ def test_bad_placement_file_fails(tmp_path, text, message):
         rows.load_plans(write(tmp_path, "cells.yaml", text))
     assert message in str(error.value)
     assert len(str(error.value).splitlines()) == 1
+
+
+def test_ring_tied_inside_without_a_track_fails(tmp_path):
+    plan = PLAN.replace("    net: vss\n", "    net: vss\n    tie: inside\n")
+    with pytest.raises(rows.PlacementError, match="the ring on vss is tied inside but no track"):
+        draw(tmp_path, plan)
+
+
+def test_ring_tied_inside_between_its_rows(tmp_path):
+    plan = PLAN.replace("    net: vss\n", "    net: vss\n    tie: inside\n").replace(
+        "    - [XN1, XN2]", "    - [XN1]\n    - [XN2]")
+    layout, cell = draw(tmp_path, plan)
+    assert gate_area(layout, cell) == pytest.approx(0.5 * 0.84 * 2 + 0.5 * 0.42 + 4 * 2, abs=1e-6)
 
 
 def test_missing_placement_file_fails(tmp_path):
