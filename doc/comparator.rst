@@ -656,14 +656,16 @@ stub. A net on tracks in several channels is joined by a met3 riser near
 its terminals. The nets ``o1``, ``d1``, ``o2``, ``o3``, ``o4`` and ``out``
 are local: each takes one track in the channel that both of its sides
 face, and no riser. A gate of 2 um or more is contacted only at its channel
-end, which keeps the long gates of the load off ``d1``. Dummies are tied to
-their ring's net on their source side only. The layout passes drc (the
+end, which keeps the long gates of the load off ``d1``. Source and drain
+rows stop at li1, and met1 reaches them only under each stub. The rings on
+``vdd`` and ``vss`` are tied to a track between two of their own rows, and
+dummies are tied to their ring's net on their source side only. The layout passes drc (the
 kit's KLayout deck and Magic's full rules), lvs and pex in the sign-off
 run.
 
-The drawn area is 4,237.8 um^2 (51.12 x 82.89 um) against the budget of 840
+The drawn area is 4,033.3 um^2 (51.12 x 78.89 um) against the budget of 840
 to 1,550 um^2 in the floorplan of the oscillator datasheet (section 8.1),
-which it misses by a factor of 2.7. The widest rows are the pair (six
+which it misses by a factor of 2.6. The widest rows are the pair (six
 units of 6.12 um) and the starving nMOS devices (41 um of width in all),
 and every group adds a ring and a channel of its own.
 
@@ -684,31 +686,31 @@ node's capacitances to every other net.
      - Limit (fF)
      - Largest parts
    * - ``o1``
-     - 6.8
-     - about 4
-     - ``tail`` 1.9, ``vss`` 1.7, ``inn`` 1.4, ``d1`` 1.4
-   * - ``d1``
-     - 14.5
-     - 
-     - ``vss`` 10.4, from the load's gates
-   * - ``o2``
-     - 8.8
-     - 
-     - ``vss`` 3.3, ``tail`` 2.3, ``o3`` 1.3
-   * - ``o3``
      - 5.5
+     - about 4
+     - ``vss`` 1.4, ``d1`` 1.3, ``tail`` 1.2, ``inn`` 1.1
+   * - ``d1``
+     - 13.1
      - 
-     - ``o4`` and ``vss``
+     - ``vss`` 9.2, mostly from the load's gates
+   * - ``o2``
+     - 8.0
+     - 
+     - ``vss`` 3.4, ``tail`` 1.2, ``o3`` 1.1
+   * - ``o3``
+     - 4.7
+     - 
+     - ``o4`` 1.9, ``o2`` 1.1, ``vss`` 1.0
    * - ``o4``
-     - 5.7
+     - 4.9
      - 
-     - ``o3`` and ``vss``
+     - ``o3`` 1.9, ``vss`` 1.3
    * - ``out``
-     - 1.7
+     - 1.3
      - 
      - 
    * - ``tail``
-     - 47.6
+     - 44.4
      - 
      - riser from ``Mt`` to the pair
 
@@ -729,34 +731,34 @@ figures at TT, 27 C are compared in the table below.
      - Change
    * - trip delay (us)
      - 0.796
-     - 1.323
-     - +66 %
+     - 1.264
+     - +59 %
    * - release delay (us)
      - 0.113
-     - 0.295
-     - +160 %
+     - 0.275
+     - +143 %
    * - trip plus release (us)
      - 0.909
-     - 1.617
-     - +78 %
+     - 1.540
+     - +69 %
    * - supply current (nA)
      - 78.9
-     - 92.4
-     - +17 %
+     - 90.8
+     - +15 %
    * - crowbar current (nA)
      - 10.8
-     - 33.2
-     - +207 %
+     - 30.1
+     - +178 %
 
 Over the corners and temperatures the schematic's trip plus release spans
-0.830 to 1.070 us. The extracted one spans 1.444 to 1.772 us in the twelve
-runs in which the comparator trips while the input is still above the
-threshold. At -40 C it trips 1.50 to 1.59 us after the crossing at every
-corner, which is when the bench starts to discharge the input (1.5 us
-after the crossing), and at tt, ss and fs the trip comes only during that
-discharge, at 0.48, 0.09 and 0.28 V on ``inp``. In the oscillator the ramp
-keeps rising until the comparator trips, so the dead time would grow by
-about 0.7 us (about 4 % of f at TT) rather than stop the oscillator.
+0.830 to 1.070 us and the extracted one 1.377 to 1.892 us. At -40 C the
+extracted comparator trips 1.43 to 1.51 us after the crossing, close to the
+1.5 us at which the bench starts to discharge the input, and at ss it trips
+only during that discharge (0.57 V on ``inp``). At -40 C the trip also
+comes too late for the bench's window of tripped current, so no supply or
+crowbar current is printed there. In the oscillator the ramp keeps rising
+until the comparator trips, so the dead time would grow by about 0.6 us
+(about 4 % of f at TT) rather than stop the oscillator.
 
 The share of each node is shown in the table below, from runs of the
 extracted netlist of run L1 at tt, 27 C with the wiring capacitances of one
@@ -773,66 +775,68 @@ capacitance taken out 0.795 us, so the devices themselves match.
      - Release (us)
      - Trip per fF (ns)
    * - none
-     - 1.323
-     - 0.295
+     - 1.264
+     - 0.275
      - 
    * - ``o1``
-     - 1.067
-     - 0.272
-     - 38
+     - 1.042
+     - 0.256
+     - 40
    * - ``o2``
-     - 1.180
-     - 0.129
-     - 16
+     - 1.131
+     - 0.125
+     - 17
    * - ``o3``
-     - 1.191
-     - 0.212
+     - 1.150
+     - 0.203
      - 24
    * - ``d1``
-     - 1.243
-     - 0.277
+     - 1.192
+     - 0.260
      - 5.5
    * - ``o4``
-     - 1.253
-     - 0.261
+     - 1.204
+     - 0.248
      - 12
    * - ``tail``
-     - 1.238
-     - 0.313
-     - 1.8
+     - 1.194
+     - 0.292
+     - 1.6
 
 The hand model of section 2.2 with the extracted wiring added (C_o1 =
-8.6 + 6.8 = 15.4 fF, C_d1 = 45.1 + 14.5 = 59.6 fF) gives tau_m = 124 ns,
-A = 0.911 us^2 and t_1 = 1.01 us. The inverter on ``o2`` then charges about
-13.8 fF at 155 nA to mid-supply in about 0.15 us, and with the later
-stages the hand estimate is about 1.21 us, against 1.323 us extracted, 9 %
-short. On the schematic it was 0.82 against 0.796 us.
+8.6 + 5.5 = 14.1 fF, C_d1 = 45.1 + 13.1 = 58.2 fF) gives tau_m = 121 ns,
+A = 0.834 us^2 and t_1 = 0.97 us. The inverter on ``o2`` then charges about
+13 fF at 155 nA to mid-supply in about 0.14 us, and with the later stages
+the hand estimate is about 1.16 us, against 1.264 us extracted, 8 % short.
+On the schematic it was 0.82 against 0.796 us.
 
-The trip delay moves by 38 ns per fF on ``o1``, four times the 10 ns per fF
-that the floorplan of the oscillator assumes, because ``o1`` also slows the
-pair's approach to the trip level and not only the swing to ``M5``'s
-threshold. With 6.8 fF on ``o1`` and 8.8 fF on ``o2`` the trip window of
-the cell's rows, placed from the schematic's figures, cannot hold the
-extracted comparator, so the cell's own rows are not written yet and stay in
-``signoff/pending`` (``thimo:cell:comparator``). A faster first stage, or a
-layout of the pair and load with ``o1`` wired across the rings in about
-2 fF, is needed before they can be.
+The trip delay moves by 40 ns per fF on ``o1``, four times the 10 ns per fF
+that the floorplan of the oscillator assumes. In the hand model t_1 grows
+as the square root of C_o1, so its slope is t_1/(2 C_o1), 44 ns per fF at
+the schematic's 8.6 fF, and the plan's figure was too low. With 5.5 fF on
+``o1`` and 8.0 fF on ``o2`` the trip window of the cell's rows, placed from
+the schematic's figures, cannot hold the extracted comparator, so the
+cell's own rows are not written yet and stay in ``signoff/pending``
+(``thimo:cell:comparator``). A faster first stage (a larger tail current
+raises gm s in the hand model) or a layout of the pair and load with
+``o1`` wired across the rings in about 2 fF is needed before they can be.
 
 6.4 Planted fault
 -----------------
 
 The ``deleted_substrate_ring`` fault leaves out the p+ ring around the
 nMOS rows, while the n-well rings, the labels and every wire stay. The
-``vss`` label lies on a met3 riser, so no pin goes missing. In a scratch
-run of lvs on the patched layout the comparator failed with 22 nets in the
-layout against 21 and ``vss`` lacking 11 nMOS bodies on an untied
-substrate net. The sign-off run plants it as a ``[[fault]]`` with
+``vss`` label lies on a met3 riser, so no pin goes missing. In scratch
+runs of lvs on the patched layouts of commits 659b419 and 9c99362 the
+comparator failed with 22 nets in the layout against 21 and ``vss``
+lacking 11 nMOS bodies on an untied substrate net. The sign-off run plants it as a ``[[fault]]`` with
 ``fails = "lvs"``.
 
 6.5 Runs
 --------
 
 Run L1 is ``signoff sim signoff/osc.toml comparator --at
-temp=-40,27,85`` on the extracted netlists of commit 659b419, and run L2
-the same with ``--schematic``. The runs with one node's wiring taken out
-were made on copies of run L1's deck at tt, 27 C, outside CI.
+temp=-40,27,85`` on the extracted netlists of commit 9c99362, and run L2
+the same with ``--schematic`` on commit 659b419, whose schematics are the
+same. The runs with one node's wiring taken out were made on copies of run
+L1's deck at tt, 27 C, outside CI.

@@ -1327,9 +1327,9 @@ end of their area budget.
 
 The column is 157 x 175.5 um (27,554 um^2). The 4 um gaps between the
 rows hold the wiring between the cells. The comparator as drawn now
-(51.12 x 82.89 um, comparator datasheet, section 6.1) does not fit its
-place in the top row. With it the column would be about 217 um tall
-(34,000 um^2), still under the 40,000 um^2 of the specification.
+(51.12 x 78.89 um, comparator datasheet, section 6.1) does not fit its
+place in the top row. With it the column would be about 213 um tall
+(33,400 um^2), still under the 40,000 um^2 of the specification.
 
 The area of each cell is compared with its budget in the table below. The
 drawn areas are the figures ``CELL.area_um2`` of the sign-off run (run L,
@@ -1361,8 +1361,8 @@ section 8.5), which measure the bounding box of the cell.
      - 0.9 %
    * - ``comparator``
      - 840 to 1,550
-     - 4,237.8 (no rows yet)
-     - 10.6 %
+     - 4,033.3 (no rows yet)
+     - 10.1 %
    * - ``reset_latch``
      - 500 to 1,020
      - not drawn
@@ -1506,10 +1506,10 @@ sensitivities are the plan's hand estimates at TT, and only ``ramp``,
      - 2 to 3 fF stops ``clk``
      - not drawn
    * - ``o1`` (comparator)
-     - 40 ns of trip delay per 4 fF, 0.24 % of f, and 38 ns per fF on the
+     - 40 ns of trip delay per 4 fF, 0.24 % of f, and 40 ns per fF on the
        extracted comparator (comparator datasheet, section 6.3)
      - about 4 fF
-     - 6.8 fF inside ``comparator``
+     - 5.5 fF inside ``comparator``
    * - ``top``, ``bp``, ``bn``
      - DC, 1 to 7.5 Mohm, so coupling from logic is the risk
      - any length, shielded by ``vss``

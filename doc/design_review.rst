@@ -650,21 +650,21 @@ datasheet, section 6). The table below gives the findings of this part.
      - Finding
      - Covered by
    * - n12
-     - The extracted trip delay moves by 38 ns per fF of wiring on ``o1``,
+     - The extracted trip delay moves by 40 ns per fF of wiring on ``o1``,
        not the 10 ns per fF of the plan (section 4.6 of the architecture),
-       and by 16 and 24 ns per fF on ``o2`` and ``o3``. With the 6.8, 8.8
-       and 5.5 fF that the row placer leaves on them, trip plus release
-       grows from 0.909 to 1.617 us at TT, and at -40 C the comparator
-       trips only as the bench discharges its input.
+       and by 17 and 24 ns per fF on ``o2`` and ``o3``. With the 5.5, 8.0
+       and 4.7 fF that the row placer leaves on them, trip plus release
+       grows from 0.909 to 1.540 us at TT, and at -40 C the comparator
+       trips about as late as the bench starts to discharge its input.
      - Not covered. The cell's rows stay pending until a faster first
        stage or a tighter pair and load bring the extracted delay back into
        a window placed from the schematic's figures.
    * - n13
-     - The row placer draws the comparator in 4,237.8 um^2, 2.7 times the
+     - The row placer draws the comparator in 4,033.3 um^2, 2.6 times the
        upper end of its budget, because each group takes a ring and a
        channel of its own and the pair and the starving devices set the
        width.
-     - The oscillator's floorplan still closes at about 34,000 um^2
+     - The oscillator's floorplan still closes at about 33,400 um^2
        (oscillator datasheet, section 8.1). Not covered by a row until
        ``osc`` is laid out.
    * - n14
