@@ -404,6 +404,16 @@ below shape it now.
    * - m6
      - The n-well guard ring carries no port label and no source strap, so
        deleting it unties the well and fails LVS rather than a pin.
+   * - n15
+     - The generator accepts unit widths down to the kit's 0.42 um, but
+       scratch drawings at L = 0.87 um fail drc at W = 0.42 um (met1
+       spacing, and li1 over the end gate cuts), 0.6 and 1.0 um (via
+       spacing) and pass at 0.8 um. The committed 2.17 x 19.64 um unit
+       passes. The li1 column now covers its end cuts by 0.08 um at every
+       length and a narrow contact row stretches its met1 to 0.083 um^2
+       (``tests/test_mirror_geometry.py``), but the met1 and via spacing at
+       narrow widths is not covered, and ``thimo layout`` still draws such
+       a mirror without a refusal.
 
 The netlist rule of m1, the ring check of DR-10 and the centroid check of
 DR-11 also run on the charge mirror now, as their rows state.

@@ -135,7 +135,8 @@ def draw(mirror, layout):
             canvas.cuts("mcon", -0.50, local(bottom + 0.10), -0.33, local(bottom + mirror.length - 0.10), 0.17, 0.33)
         gates_low, gates_high = SOURCE_DRAIN, height - SOURCE_DRAIN
         canvas.rect("npc", -0.60, local(gates_low), -0.23, local(gates_high))
-        canvas.rect("li1", -0.50, local(gates_low + 0.05), -0.33, local(gates_high - 0.05))
+        # li1 covers the end cuts by 0.08 (li.5) even where the cut array fills its gate
+        canvas.rect("li1", -0.50, local(gates_low + 0.02), -0.33, local(gates_high - 0.02))
 
         # source row and strap on the far side, drain rows on the channel side
         for column, device in enumerate(row):

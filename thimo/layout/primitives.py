@@ -25,6 +25,7 @@ MCON = 0.17
 MCON_SPACE = 0.19
 VIA = 0.15
 VIA_SPACE = 0.17
+MET1_AREA = 0.083        # met1.6
 
 
 class Canvas:
@@ -82,7 +83,11 @@ def diff_contact_row(canvas, x0, x1, y0, to_metal1=True):
     canvas.rect("li1", x0 + 0.06 - 0.08, y0, x1 - 0.06 + 0.08, y0 + LICON)
     if to_metal1:
         canvas.cuts("mcon", x0 + 0.12, y0, x1 - 0.12, y0 + MCON, MCON, MCON_SPACE)
-        canvas.rect("met1", x0 + 0.06, y0 - 0.03, x1 - 0.06, y0 + MCON + 0.03)
+
+        # a narrow row is stretched to the right to reach met1.6
+        height = MCON + 0.06
+        right = max(x1 - 0.06, x0 + 0.06 + math.ceil(MET1_AREA / height / 0.005 - 1e-6) * 0.005)
+        canvas.rect("met1", x0 + 0.06, y0 - 0.03, right, y0 + MCON + 0.03)
 
 
 def via_stack(canvas, x, y):
