@@ -821,6 +821,16 @@ cell's own rows are not written yet and stay in ``signoff/pending``
 raises gm s in the hand model) or a layout of the pair and load with
 ``o1`` wired across the rings in about 2 fF is needed before they can be.
 
+A 300-sample run of the bench on the extracted netlist at tt (run L3)
+gives a trip delay of 1.270 us on average with a sigma of 0.118 us. In 5
+of the 300 samples the comparator trips only during the bench's
+discharge. In the other 295 the trip level lies 52.2 mV above V_th on
+average with a sigma of 5.32 mV, against 5.58 mV over the 40 samples of
+run C on the schematic. That sigma holds the spread of the late trip as
+well as the offset, and it lies above the 4.9 mV at which a 40-sample row
+under 6 mV keeps two standard errors, so the offset row is not written
+either.
+
 6.4 Planted fault
 -----------------
 
@@ -838,5 +848,7 @@ lacking 11 nMOS bodies on an untied substrate net. The sign-off run plants it as
 Run L1 is ``signoff sim signoff/osc.toml comparator --at
 temp=-40,27,85`` on the extracted netlists of commit 9c99362, and run L2
 the same with ``--schematic`` on commit 659b419, whose schematics are the
-same. The runs with one node's wiring taken out were made on copies of run
+same. Run L3 is ``signoff sim signoff/osc.toml comparator --samples 300``
+on the extracted netlists of commit 1d67236, whose comparator layout is
+that of run L1. The runs with one node's wiring taken out were made on copies of run
 L1's deck at tt, 27 C, outside CI.

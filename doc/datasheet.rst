@@ -1126,6 +1126,11 @@ cannot be compared. What this part adds was timed in run L itself: 16
 ``passives`` runs of 0.2 s, and one ``tran`` run of 93.9 s for the shrunk
 capacitor, which runs beside the halved mirror's samples.
 
+With the comparator laid out and its substrate-ring fault planted (commit
+ab663b8), the same kind of run took 40.5 min (rc 0), while other clones ran
+on the other six cores. pytest took 618.5 s beside the sign-off, whose
+drc, lvs and pex took 8 s each, spec 1645.0 s and faults 750.6 s.
+
 7.2 Simulations of the sign-off run
 -----------------------------------
 
