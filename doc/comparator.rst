@@ -659,9 +659,9 @@ face, and no riser. A gate of 2 um or more is contacted only at its channel
 end, which keeps the long gates of the load off ``d1``. Source and drain
 rows stop at li1, and met1 reaches them only under each stub. The rings on
 ``vdd`` and ``vss`` are tied to a track between two of their own rows, and
-dummies are tied to their ring's net on their source side only. The layout passes drc (the
-kit's KLayout deck and Magic's full rules), lvs and pex in the sign-off
-run.
+dummies are tied to their ring's net on their source side only. The
+layout passes drc (the kit's KLayout deck and Magic's full rules), lvs and
+pex in the sign-off run of ``.ci/run`` on a clean clone of commit bfee121.
 
 The drawn area is 4,033.3 um^2 (51.12 x 78.89 um) against the budget of 840
 to 1,550 um^2 in the floorplan of the oscillator datasheet (section 8.1),
@@ -672,9 +672,9 @@ and every group adds a ring and a channel of its own.
 6.2 Wiring
 ----------
 
-The wiring capacitance that the sign-off extraction gives on each node is
-listed in the table below, with the limit that the oscillator datasheet
-(section 8.3) sets where it sets one. Each figure is the sum of that
+The wiring capacitance that the sign-off extraction of run L1 gives on each
+node is listed in the table below, with the limit that the oscillator
+datasheet (section 8.3) sets where it sets one. Each figure is the sum of that
 node's capacitances to every other net.
 
 .. list-table:: Extracted wiring of the comparator

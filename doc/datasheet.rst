@@ -1412,8 +1412,8 @@ screens it, and a met4 plate over the whole capacitor read 23.4 fF from
 sign-off's Magic script, outside CI).
 
 Both cells pass drc (the kit's KLayout deck and Magic's full rules), lvs
-and pex in the sign-off run. The extracted capacitance of their nodes to
-``vss`` is given in the table below.
+and pex in run L. The extracted capacitance of their nodes to ``vss`` in
+that run is given in the table below.
 
 .. list-table:: Extracted wiring of the passive cells
    :header-rows: 1

@@ -96,6 +96,7 @@ def test_segment_count_at_limit_reads(tmp_path):
         (resistor_netlist(2).replace("L=149.8", "L=149.8 =3", 1), "'=3' is not a key=value parameter"),
         (resistor_netlist(2).replace("L=149.8", "", 1), "XRt1 has no L"),
         ("\x00\x01garbled", "holds no .subckt threshold_resistor"),
+        (resistor_netlist(2, extra="R9 top vss 1meg"), "holds R9, which is no kit subcircuit"),
     ],
 )
 def test_bad_resistor_netlist_fails(tmp_path, text, message):

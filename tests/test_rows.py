@@ -128,6 +128,8 @@ def test_finger_at_width_limit_draws(tmp_path):
         (("[XN1, XN2]", "['XN1 XN2']"), "places 'XN1 XN2' on one spot"),
         (("[XN1, XN2]", "[XN1, XP2]"), "XP2 is pMOS but is placed in a substrate group"),
         (("[XN1, XN2]", "[dummy, dummy]"), "row 1.1 holds only dummies"),
+        (("    net: vss\n", "    net: vdd\n"), "XN1 has its bulk on vss, but its group's ring is on vdd"),
+        (("local: [m]", "local: [m, q]"), "local net q is on no terminal of the netlist"),
         (("[XN1, XN2]", "[XN1, XN2, XN1]"), None),
     ],
 )
@@ -198,6 +200,8 @@ def test_missing_placement_file_fails(tmp_path):
         (("W=0.42 nf=1", "W=0.42 nf=2"), "XN1 has nf=2"),
         (("XN1 m a vss vss", "XN1 m a vss"), "XN1 has 3 nodes, not 4"),
         (("XN1 m a vss vss " + NFET, "XN1 m a vss vss sky130_fd_pr__res_high_po_0p35"), "which the row placer"),
+        (("XN1 m a vss vss", "C1 m vss 1p\nXN1 m a vss vss"), "holds C1, which is no kit subcircuit"),
+        (("XP2 y m vdd vdd", "XN1 y m vdd vdd"), "holds XN1 twice"),
     ],
 )
 def test_bad_netlist_fails(tmp_path, change, message):

@@ -112,6 +112,9 @@ def read_subcircuit(path, cell):
             break
         if keyword.startswith("x"):
             instances.append(_instance(path, words))
+        elif not keyword.startswith("."):
+            # a primitive element such as R1 or C1 would be dropped from the layout unseen
+            raise NetlistError(f"netlist {path}: {cell} holds {words[0]}, which is no kit subcircuit")
     if ports is None:
         raise NetlistError(f"netlist {path} holds no .subckt {cell}")
     return Subcircuit(cell, ports, tuple(instances))
@@ -283,6 +286,8 @@ def read_mos(path, cell):
         width = number(path, instance, "w")
         length = number(path, instance, "l")
         drain, gate, source, bulk = instance.nodes
+        if instance.name in devices:
+            raise NetlistError(f"netlist {path}: {cell} holds {instance.name} twice")
         devices[instance.name] = Mos(instance.name, MOS[instance.model], drain, gate, source, bulk, width, length)
     if not devices:
         raise NetlistError(f"netlist {path}: {cell} holds no MOS device")

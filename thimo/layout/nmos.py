@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from ..placement import DEVICES, GRID
-from .primitives import LICON, MCON, MCON_SPACE, diff_contact_row, guard_ring
+from .primitives import DBU, LICON, MCON, MCON_SPACE, diff_contact_row, guard_ring
 
 DEVICE = "nfet_g5v0d10v5"
 
@@ -25,9 +25,6 @@ GATE_CUT_END   = 0.10     # licon.15 npc, also licon.8 and li.5
 GATE_METAL     = 0.06     # met1.5, mcon enclosure across the column
 NSDM_MARGIN    = 0.125    # nsd.5a
 HVNTM_MARGIN   = 0.185    # hvntm.3
-MET1_AREA      = 0.083    # met1.6
-ROW_METAL      = 0.06     # met1 row inset from the diffusion edge
-ROW_OVERHANG   = 0.03     # met1 row beyond its mcon, m1.4
 TAB            = 0.50     # poly, li1 and met1 of a gate contacted at one end
 
 # ------------------------------------------------------------------
@@ -107,19 +104,6 @@ def unit_height(length, series):
 # Unit
 # ------------------------------------------------------------------
 
-def _row_metal(canvas, x, width, bottom):
-    """Met1 over a contact row, stretched to the right where it falls short of met1.6."""
-    height = MCON + 2 * ROW_OVERHANG
-    left = x + ROW_METAL
-    right = max(x + width - ROW_METAL, _ceil_grid(left + MET1_AREA / height))
-    canvas.rect("met1", left, bottom - ROW_OVERHANG, right, bottom + MCON + ROW_OVERHANG)
-    return (left, bottom - ROW_OVERHANG, right, bottom + MCON + ROW_OVERHANG)
-
-
-def _ceil_grid(value):
-    return math.ceil(value / GRID - 1e-6) * GRID
-
-
 def _rounded(box):
     return tuple(round(value, 4) for value in box)
 
@@ -187,11 +171,11 @@ def _finish(canvas, x, y, width, top, gate, row_metal=True):
     # source row at the bottom, drain row at the top
     source_row = y + CONTACT_ROW
     drain_row = top - CONTACT_ROW - LICON
-    diff_contact_row(canvas, x, x + width, source_row, to_metal1=row_metal)
-    diff_contact_row(canvas, x, x + width, drain_row, to_metal1=row_metal)
+    source = diff_contact_row(canvas, x, x + width, source_row, to_metal1=row_metal)
+    drain = diff_contact_row(canvas, x, x + width, drain_row, to_metal1=row_metal)
     if row_metal:
-        source = _row_metal(canvas, x, width, source_row)
-        drain = _row_metal(canvas, x, width, drain_row)
+        source = tuple(value * DBU for value in (source.left, source.bottom, source.right, source.top))
+        drain = tuple(value * DBU for value in (drain.left, drain.bottom, drain.right, drain.top))
     else:
         source = (x - 0.02, source_row, x + width + 0.02, source_row + LICON)
         drain = (x - 0.02, drain_row, x + width + 0.02, drain_row + LICON)

@@ -78,7 +78,7 @@ def _snap(value, grid=0.005):
 # ------------------------------------------------------------------
 
 def diff_contact_row(canvas, x0, x1, y0, to_metal1=True):
-    """One row of licon, li1, mcon and met1 over diffusion, 0.17 um tall starting at y0."""
+    """One row of licon, li1, mcon and met1 over diffusion, 0.17 um tall starting at y0; returns the met1 box."""
     canvas.cuts("licon1", x0 + 0.06, y0, x1 - 0.06, y0 + LICON, LICON, LICON_SPACE)
     canvas.rect("li1", x0 + 0.06 - 0.08, y0, x1 - 0.06 + 0.08, y0 + LICON)
     if to_metal1:
@@ -87,7 +87,8 @@ def diff_contact_row(canvas, x0, x1, y0, to_metal1=True):
         # a narrow row is stretched to the right to reach met1.6
         height = MCON + 0.06
         right = max(x1 - 0.06, x0 + 0.06 + math.ceil(MET1_AREA / height / 0.005 - 1e-6) * 0.005)
-        canvas.rect("met1", x0 + 0.06, y0 - 0.03, right, y0 + MCON + 0.03)
+        return canvas.rect("met1", x0 + 0.06, y0 - 0.03, right, y0 + MCON + 0.03)
+    return None
 
 
 def via_stack(canvas, x, y):

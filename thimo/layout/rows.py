@@ -182,8 +182,15 @@ def check_plan(plan, devices, where):
                 if devices[name].polarity != polarity:
                     kind = "nMOS" if devices[name].polarity == "n" else "pMOS"
                     raise PlacementError(f"{where}: {name} is {kind} but is placed in a {group.ring} group")
+                if devices[name].bulk != group.net:
+                    raise PlacementError(f"{where}: {name} has its bulk on {devices[name].bulk}, but its group's "
+                                         f"ring is on {group.net}")
             if all(entry == DUMMY for entry in row.entries):
                 raise PlacementError(f"{where}: row {spot} holds only dummies")
+    nets = {net for device in devices.values() for net in (device.drain, device.gate, device.source)}
+    for net in plan.local:
+        if net not in nets:
+            raise PlacementError(f"{where}: local net {net} is on no terminal of the netlist")
     left_out = sorted(set(devices) - set(fingers))
     if left_out:
         verb = "is" if len(left_out) == 1 else "are"

@@ -83,8 +83,8 @@ outside the kit's limits (W 0.42 to 100 um, L 0.5 to 20 um), a unit count
 below 1, or devices that do not share one centroid within 0.01 um. Every
 array must be drawn in two rows, with a unit stack no taller than 200 um and
 no more than 40,000 um² to the well edge, the area limit of the whole
-oscillator. A refused placement gives one line naming the file and nothing is
-written. The threshold resistor and the timing capacitor take every size
+oscillator. A refused placement gives one line naming the file and nothing
+is written. The threshold resistor and the timing capacitor take every size
 from the netlists that xschem writes (`make netlists`): the segment length
 and count of R_t, which must be equal `res_high_po_0p35` segments in one
 chain from `top` to `vss` (L 0.5 to 200 um, 1 to 200 segments), and the W
@@ -92,12 +92,14 @@ and L of the one `cap_mim_m3_1` unit (2 to 30 um) with its top plate on
 `ramp`. The comparator is placed in rows from `layout/cells.yaml`, which
 names only the order of the devices, their orientation and their groups,
 each group in a ring of its own; every size and every wire comes from the
-netlist. A device that is missing from either file, an entry naming two
-devices, a unit narrower than 0.42 um after its width is shared among its
-fingers, a row offset outside 0 to 200 um, or two stubs of local nets that
-would touch is refused. A missing netlist, a garbled value or a size
-outside these limits gives one line and nothing is written. The GDS is written without
-timestamps, so a rebuild is identical byte for byte.
+netlist. A device that is missing from either file or whose bulk is not its
+ring's net, a local net on no terminal, an element that is no kit
+subcircuit, an entry naming two devices, a unit narrower than 0.42 um after
+its width is shared among its fingers, a row offset outside 0 to 200 um, or
+two stubs of different nets that would touch is refused. A missing netlist,
+a garbled value or a size outside these limits gives one line and nothing is
+written. The GDS is written without timestamps, so a rebuild is identical
+byte for byte.
 
 `thimo size` reads A_VT, A_beta, n and I_SQ from the committed fits. For the
 charge mirror it holds the inversion level of the design file, because the
