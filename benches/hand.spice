@@ -28,11 +28,13 @@ Xp2   mid bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2   W=0.42 nf=1 mult=1 m=1
 Xp3   mid bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.42 nf=1 mult=1 m=1
 Xp4   mid bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8   W=0.42 nf=1 mult=1 m=1
 Xp5   mid bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1    nf=1 mult=1 m=1
+Xp6   mid bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1   W=0.42 nf=1 mult=1 m=1
 Xn1   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1   W=9  nf=1 mult=1 m=1
 Xn2   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5  nf=1 mult=1 m=1
 Xn3   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1   W=2  nf=1 mult=1 m=1
 Xn4   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=25 nf=1 mult=1 m=1
 Xn5   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=1 mult=1 m=1
+Xn6   mid bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1   W=18 nf=1 mult=1 m=1
 
 * operating point of the reference, away from its zero-current state
 .nodeset v(bp)=2.2 v(bn)=0.68
@@ -80,7 +82,10 @@ let n_5_05_na = @m.xn2.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
 let n_2_1_na = @m.xn3.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
 let n_25_05_na = @m.xn4.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
 let n_20_05_na = @m.xn5.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
+let p_042_1_na = @m.xp6.msky130_fd_pr__pfet_g5v0d10v5[id]*1e9
+let n_18_1_na = @m.xn6.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
 print tail_na p_042_2_na p_042_05_na p_042_8_na p_1_05_na n_9_1_na n_5_05_na n_2_1_na n_25_05_na n_20_05_na
+print p_042_1_na n_18_1_na
 .endc
 
 .end

@@ -242,6 +242,46 @@ def test_late_trip(tmp_path, trip, measured):
 
 
 # ------------------------------------------------------------------
+# Comparator line bench
+# ------------------------------------------------------------------
+
+COMPARATOR_LINE = ("delay_low_us", "delay_middle_us", "delay_high_us", "delay_change_us")
+LEVELS = (2.7, 3.3, 3.6)
+
+
+def comparator_line(folder, shift, second="1"):
+    """Trip 0.5 us and release 0.2 us, the second trip moved by shift us, an expression of the deck's level."""
+    text = cell("comparator", idle=IDLE, extra=EXTRA, charge=CHARGE, rise1=crossing(0) + 0.5e-6,
+                fall1=falling(0) + 0.2e-6, rise2=crossing(1) + 0.5e-6, fall2=falling(1) + 0.2e-6)
+    text, count = re.subn(r"(?<![\w.])rise2=(\S+)", lambda m: f"rise2={{{m.group(1)} + ({shift})*1e-6}}", text)
+    assert count == 1
+    text, count = re.subn(r"(?<![\w.])second=\S+", f"second={{{second}}}", text)
+    assert count == 1
+    run = simulate(folder, deck("comparator_line.spice", [cell("bias_reference_held"), text]))
+    return run
+
+
+@pytest.mark.parametrize("shift, delays", [
+    ("0.2*(level - 3.3)", (0.58, 0.7, 0.76)),
+    ("-0.2*(level - 3.3)", (0.82, 0.7, 0.64)),
+    ("-0.5*(level - 3.3)*(level - 3.3)", (0.52, 0.7, 0.655))], ids=["rising", "falling", "middle"])
+def test_comparator_line_figures(tmp_path, shift, delays):
+    run = comparator_line(tmp_path, shift)
+    assert run.returncode == 0, run.log[-2000:]
+    for name, delay in zip(COMPARATOR_LINE, delays):
+        assert run.figures[name] == pytest.approx(delay, abs=4e-3)
+    assert run.figures["delay_change_us"] == pytest.approx(max(delays) - min(delays), abs=4e-3)
+
+
+# a level at which the comparator does not trip voids the run, whichever it is
+@pytest.mark.parametrize("second", ["level > 3.0 ? 1 : 0", "level < 3.5 ? 1 : 0"], ids=["lowest", "highest"])
+def test_comparator_line_missing_trip(tmp_path, second):
+    run = comparator_line(tmp_path, "0", second)
+    assert printed(run.figures, COMPARATOR_LINE) == []
+    assert re.search(r"(?im)^\s*error\b", run.log), run.log[-2000:]
+
+
+# ------------------------------------------------------------------
 # Oscillator tran bench
 # ------------------------------------------------------------------
 

@@ -93,7 +93,7 @@ C {lab_pin.sym} 410 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -40 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {second stage} 520 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -400 0 0 {name=M6
-L=2
+L=1
 W=0.42
 nf=1 mult=1
 model=pfet_g5v0d10v5
@@ -123,7 +123,7 @@ C {lab_pin.sym} 710 -100 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -40 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {starved inverter 1} 820 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=M7
-L=2
+L=1
 W=0.42
 nf=1 mult=1
 model=pfet_g5v0d10v5
@@ -145,7 +145,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -100 0 0 {name=M10
 L=1
-W=9
+W=18
 nf=1 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
