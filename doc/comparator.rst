@@ -53,7 +53,7 @@ device a side, a 6 / 5 um pair on a 0.6 / 20 um load, with 84 um² of gate.
      - 0.2 V
 
 The second stage is an nMOS common-source device (``M5``) on ``o1`` with a
-pull-up starved from ``bp`` (``M6``, about 160 nA). Node ``o2`` falls fast on
+pull-up starved from ``bp`` (``M6``, about 430 nA). Node ``o2`` falls fast on
 the trip, because ``M5`` can sink far more than ``M6`` delivers, and rises at
 the starved current on the release. ``M6`` conducts only while the comparator
 is tripped, which is at most about 6 % of the cycle on the bench of section 3
@@ -67,9 +67,13 @@ current while its input is slow, and none draws static current. The
 inverters on ``o3`` and ``o4`` form a latch with the weak feedback inverter
 ``M15`` to ``M18``, which the first inverter overdrives by a factor of about
 four. The latch gives hysteresis, and once it flips, the feedback adds to the
-edge. The starve currents grow along the chain, from about 160 nA on ``o3``
-to about 2 uA on ``out``, so every node is driven several times faster than
-its input moved.
+edge. The starve currents grow along the chain, from about 310 to 430 nA on
+``o3`` to about 2 uA on ``out``, so every node is driven several times faster
+than its input moved. ``M6``, ``M7`` and ``M10`` were sized up from
+0.42 / 2 um, 0.42 / 2 um and 9 / 1 um in commit 44b2862, after the extracted
+comparator had shown that the wiring of ``o2`` and ``o3`` slowed it and made
+its delays follow the supply (section 6.4). Sections 2 to 5 give the figures
+of the design before that change.
 
 The ports are listed in the table below.
 
@@ -138,13 +142,13 @@ printed by ``signoff sim signoff/osc.toml hand --schematic --corner tt``
      - second stage
    * - ``M6``
      - pMOS
-     - 0.42 / 2
-     - 155 nA
+     - 0.42 / 1
+     - 431 nA
      - second-stage pull-up
    * - ``M7``, ``M10``
      - pMOS, nMOS
-     - 0.42 / 2, 9 / 1
-     - 155 nA, 158 nA
+     - 0.42 / 1, 18 / 1
+     - 431 nA, 314 nA
      - starving of the inverter ``o2`` to ``o3``
    * - ``M11``, ``M14``
      - pMOS, nMOS
@@ -167,11 +171,16 @@ printed by ``signoff sim signoff/osc.toml hand --schematic --corner tt``
      -
      - inverter switches
 
-The tail, the second stage and the output stage are those of the hand-sized
-comparator. Their pMOS currents read one unit lower in the last digit given
-than they did for it (61 nA against 62 nA on ``Mt``, 155 nA against 156 nA on
-``M6`` and ``M7``, 1.84 uA against 1.85 uA on ``M11``), so the change is in
-``bp``. Their nMOS currents are the same to the digits given.
+The currents of ``M6``, ``M7`` and ``M10`` were printed by the same bench on
+commit 44b2862, which holds a 0.42 / 1 um pMOS and an 18 / 1 um nMOS for them;
+before the change they were 155 nA, 155 nA and 158 nA. The nMOS current
+doubles with the width, and the pMOS current grows by 2.8 times for half the
+length, more than the square law gives, because a 1 um channel of this device
+is short enough to lower its threshold. The other starving devices and the
+tail are those of the hand-sized comparator. Their pMOS currents read one
+unit lower in the last digit given than they did for it (61 nA against 62 nA
+on ``Mt``, 1.84 uA against 1.85 uA on ``M11``), so the change is in ``bp``.
+Their nMOS currents are the same to the digits given.
 
 The starving devices of L = 0.5 um follow ``bp`` and ``bn`` loosely over the
 corners, because their threshold differs from that of the long devices in the
@@ -369,11 +378,26 @@ The figures are given in the table below.
      - charge drawn by the minimum gate on the rising and falling edge of
        ``out``
 
+A second bench (``benches/comparator_line.spice``) holds the same ramp, load
+and edge search, and runs them at three supplies within one run: the corner
+supply less 0.6 V, the corner supply and the corner supply plus 0.3 V (2.7,
+3.3 and 3.6 V at the specification's corners). Every supply of the deck takes
+the level, and each level is a transient of its own from its own operating
+point, with the run's mismatch kept. It prints the trip plus release at each
+level (``delay_low_us``, ``delay_middle_us``, ``delay_high_us``) and their
+greatest less their least (``delay_change_us``), so that a row on the
+change is judged on the figure of one run. A level whose second cycle lacks
+its trip or its release prints no figure at all. Its tests
+(``tests/test_benches.py``) run it on a stand-in whose trip moves with the
+level, rising, falling and greatest at the middle level, and with the trip
+missing at the lowest or the highest level.
+
 4. Simulated figures
 ====================
 
-The delay and current tables come from run B, made on the schematic of the
-sized design (commit b9343e1) at the five corners of the specification and at
+The tables of this section and of section 5 describe the output stage before
+the change of section 6.4. The delay and current tables come from run B, made
+on the schematic of the sized design (commit b9343e1) at the five corners of the specification and at
 every temperature, supply and threshold voltage named. Run B was printed by
 the command below.
 
@@ -663,7 +687,8 @@ dummies are tied to their ring's net on their source side only. The
 layout passes drc (the kit's KLayout deck and Magic's full rules), lvs and
 pex in the sign-off run of ``.ci/run`` on a clean clone of commit bfee121.
 
-The drawn area is 4,033.3 um^2 (51.12 x 78.89 um) against the budget of 840
+Before the change of section 6.4, the drawn area was 4,033.3 um^2
+(51.12 x 78.89 um) against the budget of 840
 to 1,550 um^2 in the floorplan of the oscillator datasheet (section 8.1),
 which it misses by a factor of 2.6. The widest rows are the pair (six
 units of 6.12 um) and the starving nMOS devices (41 um of width in all),
@@ -814,12 +839,11 @@ The trip delay moves by 40 ns per fF on ``o1``, four times the 10 ns per fF
 that the floorplan of the oscillator assumes. In the hand model t_1 grows
 as the square root of C_o1, so its slope is t_1/(2 C_o1), 44 ns per fF at
 the schematic's 8.6 fF, and the plan's figure was too low. With 5.5 fF on
-``o1`` and 8.0 fF on ``o2`` the trip window of the cell's rows, placed from
-the schematic's figures, cannot hold the extracted comparator, so the
-cell's own rows are not written yet and stay in ``signoff/pending``
-(``thimo:cell:comparator``). A faster first stage (a larger tail current
-raises gm s in the hand model) or a layout of the pair and load with
-``o1`` wired across the rings in about 2 fF is needed before they can be.
+``o1`` and 8.0 fF on ``o2`` no trip window placed from the schematic's
+figures could hold the extracted comparator, and on the supply-step bench of
+section 3 its trip plus release changed by up to 0.165 us from 2.7 to 3.6 V
+(ss, -40 C, run L6a), against 0.15 us, where the schematic changed by at most
+0.03 us. Section 6.4 gives the change that followed.
 
 A 300-sample run of the bench on the extracted netlist at tt (run L3)
 gives a trip delay of 1.270 us on average with a sigma of 0.118 us. In 5
@@ -828,10 +852,123 @@ discharge. In the other 295 the trip level lies 52.2 mV above V_th on
 average with a sigma of 5.32 mV, against 5.58 mV over the 40 samples of
 run C on the schematic. That sigma holds the spread of the late trip as
 well as the offset, and it lies above the 4.9 mV at which a 40-sample row
-under 6 mV keeps two standard errors, so the offset row is not written
-either.
+under 6 mV keeps two standard errors.
 
-6.4 Planted fault
+6.4 Output stage change and the cell's rows
+-------------------------------------------
+
+Copies of run L1's extracted deck were run at tt 27 C, ss -40 C, ff 85 C and
+fs -40 C with one change each, outside CI. ``M6`` at L = 1 um took the
+release at tt from 0.275 to 0.164 us, and ``M7`` at L = 1 um took the trip
+from 1.264 to 1.057 us. A tail current 1.25 and 1.5 times as large shortened
+the trip further but drew 117 and 134 nA at tt, over the 110 nA share of the
+current budget, and was not taken. ``M5`` at W = 1 and 2 um made the trip
+longer (1.135 and 1.170 us against 1.107 us with the other changes in),
+because its gate adds to ``o1``. A pair of 2.04 / 4.29 um units, the same
+gate area, moved the trip by 1 %. ``M6`` and ``M7`` at L = 1 um and ``M10``
+at W = 18 um, which keeps the pull-down of ``o3`` near its pull-up, are the
+change of commit 44b2862.
+
+A placement with the pair and the output stage's pMOS rows side by side
+above the nMOS rows, so that ``o1`` and ``o2`` to ``out`` would each meet in
+one channel, was drawn on a scratch branch with a row placer that set groups
+beside each other, and extracted. Its tracks run parallel in that channel,
+so it read 9.5 fF on ``o1``, 5.8 fF on ``o2``, 7.4 fF on ``o3`` and 8.3 fF on
+``o4``, and 1.374 us of trip plus release at tt against 1.250 us for the
+committed placement. It was not kept, and the placer takes no such groups.
+
+The comparator of commit 44b2862 was run on its schematic (run L4) and on its
+extracted netlist (run L5), and the supply-step bench on both (runs L7 and
+L6). The figures are given in the table below, at 3.3 V, with ``vth`` at
+0.6 V; "change" is the supply-step bench's ``delay_change_us``.
+
+.. table:: Comparator of commit 44b2862, schematic (runs L4, L7) and extracted (runs L5, L6)
+
+   ======  ====  =====  =======  =====  =====  =======  =====  =======  =====  =====  =======  ======  ======
+   Corner  Temp  Schematic                              Extracted                              Change
+   ------  ----  -------------------------------------  -------------------------------------  --------------
+            (C)   trip     rel.    sum    idd  crowbar   trip     rel.    sum    idd  crowbar    sch.    ext.
+   ======  ====  =====  =======  =====  =====  =======  =====  =======  =====  =====  =======  ======  ======
+   tt       -40  0.850    0.098  0.948   69.9      8.4  1.250    0.154  1.403   74.0     21.9   0.012   0.033
+   tt        27  0.755    0.092  0.847   95.6     10.6  1.107    0.143  1.250  100.6     28.7   0.003   0.032
+   tt        85  0.717    0.090  0.807  113.1     14.4  1.048    0.140  1.189  119.1     33.4   0.001   0.034
+   ss       -40  0.872    0.099  0.971   67.9     10.5  1.292    0.173  1.466   71.5     22.2   0.010   0.036
+   ss        27  0.774    0.093  0.867   93.8     10.6  1.142    0.157  1.299   98.3     25.9   0.001   0.035
+   ss        85  0.734    0.091  0.824  111.5     12.3  1.082    0.151  1.233  116.7     30.4   0.004   0.036
+   ff       -40  0.832    0.097  0.929   73.2      9.5  1.218    0.139  1.357   78.0     26.9   0.013   0.030
+   ff        27  0.738    0.091  0.830   98.9     14.3  1.078    0.132  1.210  105.0     37.8   0.005   0.032
+   ff        85  0.698    0.090  0.788  116.4     16.0  1.019    0.131  1.150  123.7     38.0   0.001   0.031
+   sf       -40  0.815    0.120  0.936   65.7      8.1  1.202    0.160  1.362   72.9     25.6   0.015   0.034
+   sf        27  0.716    0.112  0.828   91.1     10.7  1.060    0.165  1.225  100.7     29.2   0.002   0.050
+   sf        85  0.673    0.109  0.782  110.5     16.3  0.999    0.161  1.160  121.1     41.0   0.006   0.052
+   fs       -40  0.872    0.079  0.952   75.1     11.3  1.285    0.138  1.423   75.3     22.6   0.016   0.009
+   fs        27  0.781    0.075  0.856  100.7     10.3  1.141    0.126  1.266  101.8     24.5   0.007   0.004
+   fs        85  0.742    0.073  0.815  117.5     12.8  1.084    0.123  1.207  119.8     30.9   0.008   0.010
+   ======  ====  =====  =======  =====  =====  =======  =====  =======  =====  =====  =======  ======  ======
+
+Times are in us and currents in nA. At tt 27 C the change took the extracted
+trip plus release from 1.540 to 1.250 us and the schematic's from 0.909 to
+0.847 us. The extracted supply step now moves it by at most 0.052 us (sf,
+85 C), a third of its earlier worst, and the extracted comparator draws
+100.6 nA at tt, 27 C, against 90.8 nA before, because ``M6`` passes 431 nA
+while the comparator is tripped. The extracted wiring of run L5 is that of
+section 6.2 within 0.5 fF (``o2`` reads 8.5 fF). The drawn area grew to
+4,683.1 um^2 (60.13 x 77.89 um), since ``M10`` widens the row of starving
+devices.
+
+The hand model of section 2.2 with the wiring of run L5 gives t_1 = 0.97 us
+as before, since ``o1`` and ``d1`` are unchanged; the inverter on ``o2`` now
+charges about 13 fF at 431 nA to mid-supply in about 50 ns, and with the
+later stages the estimate is about 1.04 us against 1.107 us extracted, 6 %
+short.
+
+A 300-sample run on the extracted netlist at tt (run L8) tripped in every
+sample, 46.2 mV above V_th on average, with a sigma of 4.63 mV, under the
+4.9 mV at which a 40-sample row under 6 mV keeps two standard errors; its
+first 40 samples read 4.87 mV. Nine samples tripped too late for the bench's
+window of tripped current and printed no supply current.
+
+The cell's own rows on the extracted netlist, in ``signoff/osc.toml``, are
+listed in the table below with the figures of runs L5, L6 and L8.
+
+.. list-table:: Own rows of the comparator
+   :header-rows: 1
+   :widths: 26 24 20 30
+
+   * - Row
+     - Limit
+     - Extracted
+     - Status
+   * - ``comparator_line_change``, every corner at -40, 27 and 85 C
+     - at most 0.15 us
+     - at most 0.052 us (run L6)
+     - written, met
+   * - ``comparator_current``, tt 27 C
+     - at most 110 nA
+     - 100.6 nA (run L5)
+     - written, met
+   * - ``comparator_offset``, 40 samples at tt
+     - sigma at most 6 mV
+     - 4.87 mV on the first 40 of run L8
+     - written, met
+   * - trip plus release, every corner and temperature
+     - a window 0.5 us wide placed from the schematic's figures
+     - 1.150 to 1.466 us against 0.782 to 0.971 us on the schematic
+     - not written
+   * - crowbar, ff 85 C 3.6 V and fs -40 C 3.6 V
+     - at most 30 nA
+     - 42.9 and 35.3 nA (run L9)
+     - not written
+
+A window 0.5 us wide that holds the schematic's least figure ends at
+1.282 us at most, which six of the fifteen extracted figures pass, all at
+-40 C or at ss. The crowbar reads 19.0 and 11.4 nA on the schematic at the
+same conditions. Taking one node's wiring out of the extracted deck at ff
+85 C 3.6 V moved it at most from 43.1 to 34.9 nA (``o4``), so no single node
+carries it. Both rows stay in ``signoff/pending``
+(``thimo:cell:comparator``), and neither is a design change of this commit.
+
+6.5 Planted fault
 -----------------
 
 The ``deleted_substrate_ring`` fault leaves out the p+ ring around the
@@ -842,7 +979,7 @@ comparator failed with 22 nets in the layout against 21 and ``vss``
 lacking 11 nMOS bodies on an untied substrate net. The sign-off run plants it as a ``[[fault]]`` with
 ``fails = "lvs"``.
 
-6.5 Runs
+6.6 Runs
 --------
 
 Run L1 is ``signoff sim signoff/osc.toml comparator --at
@@ -852,3 +989,15 @@ same. Run L3 is ``signoff sim signoff/osc.toml comparator --samples 300``
 on the extracted netlists of commit 1d67236, whose comparator layout is
 that of run L1. The runs with one node's wiring taken out were made on copies of run
 L1's deck at tt, 27 C, outside CI.
+
+Runs L4 to L9 were made on the schematics and layouts of commit 44b2862:
+L4 is ``signoff sim signoff/osc.toml comparator --schematic --at
+temp=-40,27,85`` and L5 the same on the extracted netlists; L6 is
+``signoff sim signoff/osc.toml comparator_line --at temp=-40,27,85`` and L7
+the same with ``--schematic``; L8 is ``signoff sim signoff/osc.toml
+comparator --samples 300 --corner tt``; L9 is ``signoff sim
+signoff/osc.toml comparator --corner ff --at vdd=3.6 --at temp=85`` and the
+same at fs and -40 C, on the extracted netlists and with ``--schematic``.
+Run L6a is run L6 on the layout and schematics of commit e910f20, before the
+change. The hand bench's currents of section 1 were printed by ``signoff sim
+signoff/osc.toml hand --schematic --corner tt`` on commit 44b2862.

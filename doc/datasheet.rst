@@ -1334,7 +1334,9 @@ The column is 157 x 175.5 um (27,554 um^2). The 4 um gaps between the
 rows hold the wiring between the cells. The comparator as drawn now
 (51.12 x 78.89 um, comparator datasheet, section 6.1) does not fit its
 place in the top row. With it the column would be about 213 um tall
-(33,400 um^2), still under the 40,000 um^2 of the specification.
+(33,400 um^2), still under the 40,000 um^2 of the specification. Since
+commit 44b2862 the comparator is 60.13 x 77.89 um (comparator datasheet,
+section 6.4); the column's estimate was not redone for it.
 
 The area of each cell is compared with its budget in the table below. The
 drawn areas are the figures ``CELL.area_um2`` of the sign-off run (run L,
@@ -1366,7 +1368,7 @@ section 8.5), which measure the bounding box of the cell.
      - 0.9 %
    * - ``comparator``
      - 840 to 1,550
-     - 4,033.3 (no rows yet)
+     - 4,033.3 (run L); 4,683.1 since commit 44b2862
      - 10.1 %
    * - ``reset_latch``
      - 500 to 1,020

@@ -666,14 +666,17 @@ datasheet, section 6). The table below gives the findings of this part.
        and 4.7 fF that the row placer leaves on them, trip plus release
        grows from 0.909 to 1.540 us at TT, and at -40 C the comparator
        trips about as late as the bench starts to discharge its input.
-     - Not covered. The cell's rows stay pending until a faster first
-       stage or a tighter pair and load bring the extracted delay back into
-       a window placed from the schematic's figures.
+     - Partly covered. Since commit 44b2862 (``M6`` and ``M7`` at
+       L = 1 um, ``M10`` at W = 18 um) the extracted trip plus release is
+       1.250 us at TT, and the rows of the supply step, the supply current
+       and the offset are written and met; the trip window and the crowbar
+       stay pending (comparator datasheet, section 6.4).
    * - n13
      - The row placer draws the comparator in 4,033.3 um^2, 2.6 times the
        upper end of its budget, because each group takes a ring and a
        channel of its own and the pair and the starving devices set the
-       width.
+       width. Since commit 44b2862 it is 4,683.1 um^2, because the wider
+       ``M10`` widens the row of starving devices.
      - The oscillator's floorplan still closes at about 33,400 um^2
        (oscillator datasheet, section 8.1). Not covered by a row until
        ``osc`` is laid out.
