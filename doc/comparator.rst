@@ -947,6 +947,10 @@ listed in the table below with the figures of runs L5, L6 and L8.
      - at most 110 nA
      - 100.6 nA (run L5)
      - written, met
+   * - ``comparator_crowbar``, tt 27 C
+     - at most 30 nA
+     - 28.7 nA (run L5)
+     - written, met
    * - ``comparator_offset``, 40 samples at tt
      - sigma at most 6 mV
      - 4.87 mV on the first 40 of run L8
@@ -955,18 +959,34 @@ listed in the table below with the figures of runs L5, L6 and L8.
      - a window 0.5 us wide placed from the schematic's figures
      - 1.150 to 1.466 us against 0.782 to 0.971 us on the schematic
      - not written
-   * - crowbar, ff 85 C 3.6 V and fs -40 C 3.6 V
+   * - crowbar, ff 85 C 3.6 V and fs -40 C 3.6 V (section 5)
      - at most 30 nA
      - 42.9 and 35.3 nA (run L9)
      - not written
 
+The current budget of the architecture (section 4.3) gives the comparator
+110 nA and the crowbar 30 nA at TT, and the two rows at tt, 27 C hold those
+shares; the crowbar share is the whole circuit's, so the comparator's 28.7 nA
+leaves 1.3 nA for the starved logic. The crowbar target of section 5 at ff
+85 C and fs -40 C, 3.6 V is the project's own and stricter.
+
 A window 0.5 us wide that holds the schematic's least figure ends at
 1.282 us at most, which six of the fifteen extracted figures pass, all at
--40 C or at ss. The crowbar reads 19.0 and 11.4 nA on the schematic at the
-same conditions. Taking one node's wiring out of the extracted deck at ff
-85 C 3.6 V moved it at most from 43.1 to 34.9 nA (``o4``), so no single node
-carries it. Both rows stay in ``signoff/pending``
-(``thimo:cell:comparator``), and neither is a design change of this commit.
+-40 C or at ss. Tail current does not close the gap: it shortens the
+schematic's least figure as much as the extracted greatest, and at 1.25
+times the tail the comparator draws 117 nA at tt. The crowbar at ff 85 C
+3.6 V reads 19.0 nA on the schematic and 18.8 nA on the extracted deck with
+every wiring capacitance taken out, so the wiring adds all of the rest.
+Taking one node's wiring out moved it at most from 43.1 to 34.9 nA
+(``o4``), and 48 sizes of the output stage's starving devices (``M14`` at 1
+to 3 times its width, ``M22`` at 0.5 to 1.5 times, ``M11`` at L = 0.5 and
+0.7 um, ``M19`` at W = 1 and 2 um) on copies of run L9's extracted deck
+kept it at 43.1 nA or more at ff 85 C. In the supply current of that run,
+0.14 us pass from ``o2`` falling to ``out`` rising, against 0.06 us without
+the wiring, and 255 fC are drawn in that time against 111 fC; the 0.4 us
+of the release draw 265 fC against 133 fC, while ``o2`` and ``o3`` move
+slowly through the starved inverters. Both rows stay in
+``signoff/pending`` (``thimo:cell:comparator``).
 
 6.5 Planted fault
 -----------------
@@ -1000,4 +1020,8 @@ signoff/osc.toml comparator --corner ff --at vdd=3.6 --at temp=85`` and the
 same at fs and -40 C, on the extracted netlists and with ``--schematic``.
 Run L6a is run L6 on the layout and schematics of commit e910f20, before the
 change. The hand bench's currents of section 1 were printed by ``signoff sim
-signoff/osc.toml hand --schematic --corner tt`` on commit 44b2862.
+signoff/osc.toml hand --schematic --corner tt`` on commit 44b2862. The
+scratch runs of section 6.4 with devices resized or wiring taken out were
+made on copies of the decks of runs L1, L5 and L9, outside CI, and the
+supply currents of the last paragraph were written out by ngspice from
+copies of run L9's ff 85 C deck, with and without the wiring.

@@ -14,8 +14,8 @@ signed off after extraction over corners and mismatch.
 The charge mirror, the threshold resistor and the timing capacitor of the
 oscillator are built so far with their schematics, layouts, benches and
 sign-off rows, and the comparator is laid out with its rows of the supply
-step, the supply current and the offset; its trip window and crowbar rows
-are not written yet.
+step, the supply current and the crowbar at TT and the offset; its trip
+window and its crowbar at the fast and cold corners are not written yet.
 The whole oscillator is drawn as a schematic, whose mirror, comparator pair
 and load, R_t and C are sized by `thimo size designs/osc.yaml`, and `signoff
 run` holds that schematic to every row of the specification at every corner
