@@ -378,19 +378,34 @@ The figures are given in the table below.
      - charge drawn by the minimum gate on the rising and falling edge of
        ``out``
 
-A second bench (``benches/comparator_line.spice``) holds the same ramp, load
-and edge search, and runs them at three supplies within one run: the corner
-supply less 0.6 V, the corner supply and the corner supply plus 0.3 V (2.7,
-3.3 and 3.6 V at the specification's corners). Every supply of the deck takes
-the level, and each level is a transient of its own from its own operating
-point, with the run's mismatch kept. It prints the trip plus release at each
-level (``delay_low_us``, ``delay_middle_us``, ``delay_high_us``) and their
-greatest less their least (``delay_change_us``), so that a row on the
-change is judged on the figure of one run. A level whose second cycle lacks
-its trip or its release prints no figure at all. Its tests
-(``tests/test_benches.py``) run it on a stand-in whose trip moves with the
-level, rising, falling and greatest at the middle level, and with the trip
-missing at the lowest or the highest level.
+A second bench (``benches/comparator_rows.spice``) holds the cell's own rows
+on its extracted netlist. It has the same ramp, load and edge search, but
+``bp`` and ``bn`` come from fixed currents into diode-connected kit devices of
+the bias reference's sizes (four stacks of three 2.17 / 19.64 um pMOS units
+and one 16 / 8 um nMOS), since a row on an extracted cell may hold no cell
+that is not laid out, and the bias reference is not. The currents are the
+reference's 40 nA a branch at 27 C and follow absolute temperature, as its
+unit current does before the resistor's temperature coefficient. The bench
+runs the ramp at three supplies within one run: the corner supply less
+0.6 V, the corner supply and the corner supply plus 0.3 V (2.7, 3.3 and
+3.6 V at the specification's corners). Every supply of the deck takes the
+level, and each level is a transient of its own from its own operating
+point, with the run's mismatch kept. It prints the trip plus release at
+each level (``delay_low_us``, ``delay_middle_us``, ``delay_high_us``) and
+their greatest less their least (``delay_change_us``), so that a row on the
+change is judged on the figure of one run, and at the middle level the
+trip, release, trip level, supply current and crowbar current as
+``benches/comparator.spice`` measures them. A level whose second cycle lacks
+its trip or its release prints no figure at all, and a middle level that
+trips too late for the window of tripped current prints no current. Its
+tests (``tests/test_benches.py``) run it on a stand-in whose trip moves with
+the level (rising, falling, and greatest at the middle level), with the
+trip missing at the lowest or the highest level, against
+``comparator.spice`` on the same edges, and with a trip just inside and
+just past the window of tripped current. The last case failed on the
+bench's first form, which kept its figures in vectors made by ``vector(n)``;
+ngspice fills those with 0 to n - 1, so a late trip printed a supply current
+of 3 nA.
 
 4. Simulated figures
 ====================
@@ -840,9 +855,9 @@ that the floorplan of the oscillator assumes. In the hand model t_1 grows
 as the square root of C_o1, so its slope is t_1/(2 C_o1), 44 ns per fF at
 the schematic's 8.6 fF, and the plan's figure was too low. With 5.5 fF on
 ``o1`` and 8.0 fF on ``o2`` no trip window placed from the schematic's
-figures could hold the extracted comparator, and on the supply-step bench of
-section 3 its trip plus release changed by up to 0.165 us from 2.7 to 3.6 V
-(ss, -40 C, run L6a), against 0.15 us, where the schematic changed by at most
+figures could hold the extracted comparator, and on the first form of the
+supply-step bench (section 6.6) its trip plus release changed by up to
+0.165 us from 2.7 to 3.6 V (ss, -40 C, run L6a), against 0.15 us, where the schematic changed by at most
 0.03 us. Section 6.4 gives the change that followed.
 
 A 300-sample run of the bench on the extracted netlist at tt (run L3)
@@ -878,9 +893,10 @@ so it read 9.5 fF on ``o1``, 5.8 fF on ``o2``, 7.4 fF on ``o3`` and 8.3 fF on
 committed placement. It was not kept, and the placer takes no such groups.
 
 The comparator of commit 44b2862 was run on its schematic (run L4) and on its
-extracted netlist (run L5), and the supply-step bench on both (runs L7 and
-L6). The figures are given in the table below, at 3.3 V, with ``vth`` at
-0.6 V; "change" is the supply-step bench's ``delay_change_us``.
+extracted netlist (run L5), both fed from the bias reference, and the
+supply-step bench in its first form, which was also fed from the reference,
+on both (runs L7 and L6). The figures are given in the table below, at
+3.3 V, with ``vth`` at 0.6 V; "change" is that bench's ``delay_change_us``.
 
 .. table:: Comparator of commit 44b2862, schematic (runs L4, L7) and extracted (runs L5, L6)
 
@@ -923,13 +939,58 @@ later stages the estimate is about 1.04 us against 1.107 us extracted, 6 %
 short.
 
 A 300-sample run on the extracted netlist at tt (run L8) tripped in every
-sample, 46.2 mV above V_th on average, with a sigma of 4.63 mV, under the
-4.9 mV at which a 40-sample row under 6 mV keeps two standard errors; its
-first 40 samples read 4.87 mV. Nine samples tripped too late for the bench's
-window of tripped current and printed no supply current.
+sample, 46.2 mV above V_th on average, with a sigma of 4.63 mV; its first 40
+samples read 4.87 mV. Nine samples tripped too late for the bench's window
+of tripped current and printed no supply current.
+
+A row on an extracted cell may hold no cell that is not laid out, so the
+rows run on the rows bench of section 3, whose bias comes from fixed
+currents into kit devices. Its figures on the extracted netlist (run L10)
+and on the schematic (run L11) are given in the table below, at 3.3 V with
+``vth`` at 0.6 V. The trip plus release is that of the middle level.
+
+.. table:: Rows bench, schematic (run L11) and extracted (run L10)
+
+   ======  ====  =====  ======  =====  =======  =====  ======  =====  =======
+   Corner  Temp  Schematic                      Extracted
+   ------  ----  -----------------------------  -----------------------------
+            (C)    sum  change    idd  crowbar    sum  change    idd  crowbar
+   ======  ====  =====  ======  =====  =======  =====  ======  =====  =======
+   tt       -40  0.965   0.003   67.7      9.4  1.420   0.044   71.8     29.7
+   tt        27  0.832   0.005   98.6     10.6  1.222   0.041  104.1     24.5
+   tt        85  0.749   0.006  127.4     13.5  1.103   0.041  133.5     30.8
+   ss       -40  1.008   0.001   63.2      9.9  1.509   0.047   66.7     23.9
+   ss        27  0.868   0.006   93.3     10.2  1.296   0.045   98.0     28.5
+   ss        85  0.784   0.009  121.3     12.0  1.167   0.045  126.6     28.7
+   ff       -40  0.925   0.005   73.6     11.9  1.348   0.042   78.8     26.4
+   ff        27  0.796   0.002  105.7     13.3  1.159   0.037  111.8     29.8
+   ff        85  0.716   0.005  135.6     15.2  1.044   0.037  143.2     39.6
+   sf       -40  0.952   0.008   63.6      8.1  1.372   0.038   70.9     23.7
+   sf        27  0.810   0.005   93.9     10.2  1.186   0.050  102.9     31.6
+   sf        85  0.723   0.008  123.9     16.0  1.066   0.053  133.7     34.0
+   fs       -40  0.969   0.009   72.6      9.8  1.440   0.005   72.9     25.5
+   fs        27  0.839   0.002  103.8     10.7  1.238   0.015  105.1     24.8
+   fs        85  0.758   0.002  132.2     13.1  1.121   0.019  134.5     30.5
+   ======  ====  =====  ======  =====  =======  =====  ======  =====  =======
+
+Times are in us and currents in nA. Against the runs fed from the reference
+the bias of fixed currents makes the extracted comparator 0.03 us faster at
+tt, 27 C and the schematic's figures spread further over temperature
+(0.716 to 1.008 us against 0.782 to 0.971 us), because the fixed currents
+follow absolute temperature more closely than the reference's unit current
+does. The crowbar at ff 85 C, 3.6 V and fs -40 C, 3.6 V reads 40.8 and
+28.9 nA extracted and 18.0 and 10.1 nA on the schematic (run L12).
+
+A 300-sample run of the rows bench on the extracted netlist at tt (run L13)
+tripped in every sample, 44.8 mV above V_th on average, with a sigma of
+5.24 mV, and its first 40 samples read 5.20 mV. Here the bias devices take
+their own mismatch draws, as the reference's would. 5.24 mV lies above the
+4.9 mV at which a 40-sample row under 6 mV keeps two standard errors, so
+the offset row is not written: the pair is to be enlarged by ``thimo size``
+first, as the sizing's offset target asks.
 
 The cell's own rows on the extracted netlist, in ``signoff/osc.toml``, are
-listed in the table below with the figures of runs L5, L6 and L8.
+listed in the table below with the figures of runs L10, L12 and L13.
 
 .. list-table:: Own rows of the comparator
    :header-rows: 1
@@ -939,44 +1000,45 @@ listed in the table below with the figures of runs L5, L6 and L8.
      - Limit
      - Extracted
      - Status
-   * - ``comparator_line_change``, every corner at -40, 27 and 85 C
+   * - ``comparator_supply_step``, every corner at -40, 27 and 85 C
      - at most 0.15 us
-     - at most 0.052 us (run L6)
+     - at most 0.053 us (run L10)
      - written, met
    * - ``comparator_current``, tt 27 C
      - at most 110 nA
-     - 100.6 nA (run L5)
+     - 104.1 nA (run L10)
      - written, met
    * - ``comparator_crowbar``, tt 27 C
      - at most 30 nA
-     - 28.7 nA (run L5)
+     - 24.5 nA (run L10)
      - written, met
-   * - ``comparator_offset``, 40 samples at tt
-     - sigma at most 6 mV
-     - 4.87 mV on the first 40 of run L8
-     - written, met
+   * - offset sigma, 40 samples at tt
+     - at most 6 mV, with 300 samples under about 4.9 mV first
+     - 5.24 mV over 300 samples (run L13)
+     - not written
    * - trip plus release, every corner and temperature
      - a window 0.5 us wide placed from the schematic's figures
-     - 1.150 to 1.466 us against 0.782 to 0.971 us on the schematic
+     - 1.044 to 1.509 us against 0.716 to 1.008 us on the schematic
      - not written
    * - crowbar, ff 85 C 3.6 V and fs -40 C 3.6 V (section 5)
      - at most 30 nA
-     - 42.9 and 35.3 nA (run L9)
+     - 40.8 and 28.9 nA (run L12)
      - not written
 
 The current budget of the architecture (section 4.3) gives the comparator
 110 nA and the crowbar 30 nA at TT, and the two rows at tt, 27 C hold those
-shares; the crowbar share is the whole circuit's, so the comparator's 28.7 nA
-leaves 1.3 nA for the starved logic. The crowbar target of section 5 at ff
+shares; the crowbar share is the whole circuit's, so the comparator's 24.5 nA
+leaves 5.5 nA for the starved logic. The crowbar target of section 5 at ff
 85 C and fs -40 C, 3.6 V is the project's own and stricter.
 
 A window 0.5 us wide that holds the schematic's least figure ends at
-1.282 us at most, which six of the fifteen extracted figures pass, all at
--40 C or at ss. Tail current does not close the gap: it shortens the
+1.216 us at most, which seven of the fifteen extracted figures of run L10
+meet; the eight that miss are at -40 C or at 27 C (on the runs fed from the
+reference the window would end at 1.282 us, and six would miss). Tail current does not close the gap: it shortens the
 schematic's least figure as much as the extracted greatest, and at 1.25
 times the tail the comparator draws 117 nA at tt. The crowbar at ff 85 C
-3.6 V reads 19.0 nA on the schematic and 18.8 nA on the extracted deck with
-every wiring capacitance taken out, so the wiring adds all of the rest.
+3.6 V, fed from the reference (run L9), reads 19.0 nA on the schematic and
+18.8 nA on the extracted deck with every wiring capacitance taken out, so the wiring adds all of the rest.
 Taking one node's wiring out moved it at most from 43.1 to 34.9 nA
 (``o4``), and 48 sizes of the output stage's starving devices (``M14`` at 1
 to 3 times its width, ``M22`` at 0.5 to 1.5 times, ``M11`` at L = 0.5 and
@@ -1019,7 +1081,16 @@ comparator --samples 300 --corner tt``; L9 is ``signoff sim
 signoff/osc.toml comparator --corner ff --at vdd=3.6 --at temp=85`` and the
 same at fs and -40 C, on the extracted netlists and with ``--schematic``.
 Run L6a is run L6 on the layout and schematics of commit e910f20, before the
-change. The hand bench's currents of section 1 were printed by ``signoff sim
+change. Runs L6, L6a and L7 used the supply-step bench's first form,
+``benches/comparator_line.spice`` of commit 44b2862, which was fed from the
+bias reference and printed only the delays; it became the rows bench of
+section 3. Runs L10 to L13 were made on the rows bench with the schematics
+and layouts of commit 44b2862: L10 is ``signoff sim signoff/osc.toml
+comparator_rows --at temp=-40,27,85 --samples 0`` on the extracted
+netlists and L11 the same with ``--schematic``; L12 is ``signoff sim
+signoff/osc.toml comparator_rows --corner ff --at vdd=3.6 --at temp=85
+--samples 0`` and the same at fs and -40 C, on both; L13 is ``signoff sim
+signoff/osc.toml comparator_rows --samples 300 --corner tt``. The hand bench's currents of section 1 were printed by ``signoff sim
 signoff/osc.toml hand --schematic --corner tt`` on commit 44b2862. The
 scratch runs of section 6.4 with devices resized or wiring taken out were
 made on copies of the decks of runs L1, L5 and L9, outside CI, and the

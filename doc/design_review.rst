@@ -668,10 +668,10 @@ datasheet, section 6). The table below gives the findings of this part.
        trips about as late as the bench starts to discharge its input.
      - Partly covered. Since commit 44b2862 (``M6`` and ``M7`` at
        L = 1 um, ``M10`` at W = 18 um) the extracted trip plus release is
-       1.250 us at TT, and the rows of the supply step, the supply current,
-       the crowbar at TT and the offset are written and met; the trip window
-       and the crowbar at ff 85 C and fs -40 C, 3.6 V stay pending
-       (comparator datasheet, section 6.4).
+       1.250 us at TT, and the rows of the supply step and of the supply and
+       crowbar currents at TT are written and met; the trip window, the
+       crowbar at ff 85 C and fs -40 C, 3.6 V and the offset (5.24 mV over
+       300 samples) stay pending (comparator datasheet, section 6.4).
    * - n13
      - The row placer draws the comparator in 4,033.3 um^2, 2.6 times the
        upper end of its budget, because each group takes a ring and a

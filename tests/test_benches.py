@@ -242,43 +242,66 @@ def test_late_trip(tmp_path, trip, measured):
 
 
 # ------------------------------------------------------------------
-# Comparator line bench
+# Comparator rows bench
 # ------------------------------------------------------------------
 
-COMPARATOR_LINE = ("delay_low_us", "delay_middle_us", "delay_high_us", "delay_change_us")
-LEVELS = (2.7, 3.3, 3.6)
+ROWS = ("delay_low_us", "delay_middle_us", "delay_high_us", "delay_change_us", "trip_us", "release_us", "vtrip_mv")
+ROW_CURRENTS = ("idd_na", "crowbar_na")
 
 
-def comparator_line(folder, shift, second="1"):
-    """Trip 0.5 us and release 0.2 us, the second trip moved by shift us, an expression of the deck's level."""
-    text = cell("comparator", idle=IDLE, extra=EXTRA, charge=CHARGE, rise1=crossing(0) + 0.5e-6,
-                fall1=falling(0) + 0.2e-6, rise2=crossing(1) + 0.5e-6, fall2=falling(1) + 0.2e-6)
+def comparator_rows(folder, shift="0", second="1", trip=0.5e-6, release=0.2e-6):
+    """The second trip moved by shift us, an expression of the deck's level; the deck holds its own bias."""
+    text = cell("comparator", idle=IDLE, extra=EXTRA, charge=CHARGE, rise1=crossing(0) + trip,
+                fall1=falling(0) + release, rise2=crossing(1) + trip, fall2=falling(1) + release)
     text, count = re.subn(r"(?<![\w.])rise2=(\S+)", lambda m: f"rise2={{{m.group(1)} + ({shift})*1e-6}}", text)
     assert count == 1
     text, count = re.subn(r"(?<![\w.])second=\S+", f"second={{{second}}}", text)
     assert count == 1
-    run = simulate(folder, deck("comparator_line.spice", [cell("bias_reference_held"), text]))
-    return run
+    return simulate(folder, deck("comparator_rows.spice", [text]))
 
 
 @pytest.mark.parametrize("shift, delays", [
     ("0.2*(level - 3.3)", (0.58, 0.7, 0.76)),
     ("-0.2*(level - 3.3)", (0.82, 0.7, 0.64)),
     ("-0.5*(level - 3.3)*(level - 3.3)", (0.52, 0.7, 0.655))], ids=["rising", "falling", "middle"])
-def test_comparator_line_figures(tmp_path, shift, delays):
-    run = comparator_line(tmp_path, shift)
+def test_comparator_rows_delays(tmp_path, shift, delays):
+    run = comparator_rows(tmp_path, shift)
     assert run.returncode == 0, run.log[-2000:]
-    for name, delay in zip(COMPARATOR_LINE, delays):
+    for name, delay in zip(ROWS, delays):
         assert run.figures[name] == pytest.approx(delay, abs=4e-3)
     assert run.figures["delay_change_us"] == pytest.approx(max(delays) - min(delays), abs=4e-3)
 
 
+# the middle level's figures are those of comparator.spice for the same edges
+def test_comparator_rows_middle_figures(tmp_path):
+    found = comparator_rows(tmp_path, "0.2*(level - 3.3)").figures
+    (tmp_path / "plain").mkdir()
+    plain = comparator(tmp_path / "plain", 0.5e-6, 0.2e-6)
+    tripped = falling(1) + 0.2e-6 - crossing(1) - 0.5e-6
+    assert found["trip_us"] == pytest.approx(0.5, abs=2e-3)
+    assert found["release_us"] == pytest.approx(0.2, abs=2e-3)
+    assert found["vtrip_mv"] == pytest.approx(0.6 / RISE * 0.5e-6 * 1e3, abs=0.01)
+    idd = (IDLE * PERIOD + EXTRA * tripped + 2 * CHARGE) / PERIOD * 1e9
+    assert found["idd_na"] == pytest.approx(idd, rel=0.01)
+    assert found["idd_na"] == pytest.approx(plain["idd_na"], rel=1e-3)
+    assert found["crowbar_na"] == pytest.approx(plain["crowbar_na"], rel=0.02)
+    assert found["crowbar_na"] - gate_current(plain) == pytest.approx(EDGE, rel=0.05)
+
+
 # a level at which the comparator does not trip voids the run, whichever it is
 @pytest.mark.parametrize("second", ["level > 3.0 ? 1 : 0", "level < 3.5 ? 1 : 0"], ids=["lowest", "highest"])
-def test_comparator_line_missing_trip(tmp_path, second):
-    run = comparator_line(tmp_path, "0", second)
-    assert printed(run.figures, COMPARATOR_LINE) == []
+def test_comparator_rows_missing_trip(tmp_path, second):
+    run = comparator_rows(tmp_path, "0", second)
+    assert printed(run.figures, ROWS + ROW_CURRENTS) == []
     assert re.search(r"(?im)^\s*error\b", run.log), run.log[-2000:]
+
+
+# the tripped current needs 0.05 us of window from 0.1 us after the trip to the discharge
+@pytest.mark.parametrize("trip, measured", [(1.33e-6, True), (1.37e-6, False)])
+def test_comparator_rows_late_trip(tmp_path, trip, measured):
+    run = comparator_rows(tmp_path, trip=trip, release=0.05e-6)
+    assert run.figures["trip_us"] == pytest.approx(trip * 1e6, abs=2e-3)
+    assert printed(run.figures, ROW_CURRENTS) == (list(ROW_CURRENTS) if measured else [])
 
 
 # ------------------------------------------------------------------

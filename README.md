@@ -14,8 +14,8 @@ signed off after extraction over corners and mismatch.
 The charge mirror, the threshold resistor and the timing capacitor of the
 oscillator are built so far with their schematics, layouts, benches and
 sign-off rows, and the comparator is laid out with its rows of the supply
-step, the supply current and the crowbar at TT and the offset; its trip
-window and its crowbar at the fast and cold corners are not written yet.
+step and of the supply and crowbar currents at TT; its trip window, its
+crowbar at the fast and cold corners and its offset are not written yet.
 The whole oscillator is drawn as a schematic, whose mirror, comparator pair
 and load, R_t and C are sized by `thimo size designs/osc.yaml`, and `signoff
 run` holds that schematic to every row of the specification at every corner
@@ -26,8 +26,8 @@ are in `doc/` (`datasheet.rst` for the oscillator), as are the mismatch
 commands `area` and `fit`, and the prediction (`thimo predict`), which holds
 Thimo's predicted mirror sigma against a Monte Carlo of the kit. Every part
 that is not built yet, the layout of the bias reference, the reset latch,
-the toggle and the whole oscillator and the comparator's trip window and
-crowbar among them, stands in `signoff/pending`.
+the toggle and the whole oscillator and the comparator's trip window,
+crowbar corners and offset among them, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -149,7 +149,7 @@ the fits at the longest dead time.
 | `layout/cells.yaml` | row placement of the cells drawn from their netlists (the comparator so far) |
 | `fits/` | committed fits, each naming the command that made it |
 | `timing/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
-| `benches/` | ngspice benches run by `signoff` (`tran` and `line` of the specification, `mirror`, `bias`, `comparator`, `comparator_line` (the comparator at three supplies in one run), `passives`, and `hand`, the operating points behind the datasheets' hand calculations), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
+| `benches/` | ngspice benches run by `signoff` (`tran` and `line` of the specification, `mirror`, `bias`, `comparator`, `comparator_rows` (the comparator's own rows: fixed bias currents, three supplies in one run), `passives`, and `hand`, the operating points behind the datasheets' hand calculations), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
 | `signoff/` | `osc.toml`, the locked `osc.limits.toml` and `pending` |
 | `tests/` | pytest files, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheets, the mismatch study and the design review table |
