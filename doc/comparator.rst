@@ -986,8 +986,21 @@ tripped in every sample, 44.8 mV above V_th on average, with a sigma of
 5.24 mV, and its first 40 samples read 5.20 mV. Here the bias devices take
 their own mismatch draws, as the reference's would. 5.24 mV lies above the
 4.9 mV at which a 40-sample row under 6 mV keeps two standard errors, so
-the offset row is not written: the pair is to be enlarged by ``thimo size``
-first, as the sizing's offset target asks.
+the offset row is not written.
+
+A scratch run of ``thimo size`` whose hand sigma was scaled by 1.082, the
+ratio of run L13's 5.24 mV to the 4.844 mV that the sizing printed, chose a
+pair of 2 x 7.64 / 1.34 um a side and a load of 2 x 0.53 / 9.35 um
+(60.77 um^2 of gate against 52.93 um^2), and a MIM side of 15.45 um, since
+the dead time of its ramp run had changed with the output stage. Laid out
+and extracted on a scratch branch, it passed drc and lvs, tripped 1.192 us
+after the crossing at tt against 1.086 us (the wider pair adds drain
+capacitance on ``o1``), and read a trip level sigma of 4.65 mV over 298 of
+300 samples (run L14). The other two samples tripped only after the
+bench's ramp had begun to fall, 1.51 and 1.54 us after the crossing, and
+took the sigma of all 300 to 15.9 mV. A larger pair trades the offset for
+late trips, so it was not kept, and neither was the scaling, since it
+would have changed the committed sizes.
 
 The cell's own rows on the extracted netlist, in ``signoff/osc.toml``, are
 listed in the table below with the figures of runs L10, L12 and L13.
@@ -1090,7 +1103,8 @@ comparator_rows --at temp=-40,27,85 --samples 0`` on the extracted
 netlists and L11 the same with ``--schematic``; L12 is ``signoff sim
 signoff/osc.toml comparator_rows --corner ff --at vdd=3.6 --at temp=85
 --samples 0`` and the same at fs and -40 C, on both; L13 is ``signoff sim
-signoff/osc.toml comparator_rows --samples 300 --corner tt``. The hand bench's currents of section 1 were printed by ``signoff sim
+signoff/osc.toml comparator_rows --samples 300 --corner tt``. Run L14 is
+run L13 on the scratch sizes of section 6.4, outside the repository. The hand bench's currents of section 1 were printed by ``signoff sim
 signoff/osc.toml hand --schematic --corner tt`` on commit 44b2862. The
 scratch runs of section 6.4 with devices resized or wiring taken out were
 made on copies of the decks of runs L1, L5 and L9, outside CI, and the

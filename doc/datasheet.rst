@@ -64,7 +64,7 @@ kit device (``nfet_g5v0d10v5``, ``pfet_g5v0d10v5``, ``res_high_po_0p35``,
      - R_t, 50 segments of ``res_high_po_0p35``, L = 149.8 um, 7.50 Mohm
    * - ``timing_cap``
      - ``ramp vss``
-     - one ``cap_mim_m3_1`` of 15.52 x 15.52 um, top plate on ``ramp``
+     - one ``cap_mim_m3_1`` of 15.53 x 15.53 um, top plate on ``ramp``
    * - ``comparator``
      - ``vdd vss inp inn bp bn out``
      - pMOS-input stage with two units a side in the pair and the load, and a starved regenerative output stage (27 devices)
@@ -314,7 +314,11 @@ period of 16.40 us, V_th 600.3 mV, 40.41 mV/us and I_c 20.03 nA, so a dead
 time of 1.541 us and a ramp capacitance of 495.5 fF, of which the MIM
 capacitor of 15.52 x 15.52 um is 491.0 fF. The input pair is much smaller
 than in the plan (comparator datasheet), so the ramp node adds only about
-4.5 fF to the MIM capacitor at the slope's voltages.
+4.5 fF to the MIM capacitor at the slope's voltages. After the comparator's
+output stage changed (commit 44b2862), ``make size`` read a dead time of
+1.513 us and a MIM capacitor of 492 fF, and wrote a side of 15.53 um, the
+committed size from then on; the figures of this section and of section 8
+are those of the 15.52 um side.
 
 The frequency equation is compared with the sign-off run at TT in the table
 below. The hand column takes the unit current of 10.01 nA from the bias
@@ -1403,7 +1407,7 @@ and count are read from ``build/netlists/threshold_resistor.spice``, and
 ``thimo layout`` refuses a netlist whose segments differ in length or do
 not form one chain from ``top`` to ``vss``.
 
-The timing capacitor is one ``cap_mim_m3_1`` unit of 15.52 x 15.52 um,
+The timing capacitor is one ``cap_mim_m3_1`` unit (15.52 x 15.52 um in run L, 15.53 um a side now),
 also read from its netlist. The met3 bottom plate reaches 2 um past the
 capacitor on one side, where via2 and via take it down to met1 and to a
 p+ substrate ring on ``vss``. The top plate is reached through a met4 pad
@@ -1525,7 +1529,7 @@ sensitivities are the plan's hand estimates at TT, and only ``ramp``,
 8.4 Shrunk timing capacitor
 ---------------------------
 
-The ``shrunk_timing_cap`` fault shrinks the MIM unit from 15.52 to 10.97 um
+The ``shrunk_timing_cap`` fault shrinks the MIM unit from 15.53 to 10.98 um (15.52 to 10.97 um in run L)
 a side in the schematic, which halves its drawn area. ``thimo layout``
 draws the capacitor from the rebuilt netlist, so the shrunk cell still
 matches in LVS, and only the frequency shows the fault. The row it must

@@ -14,8 +14,8 @@ C {iopin.sym} -440 -520 0 0 {name=p2 lab=vss}
 T {MIM capacitor, top plate on ramp} -60 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=Ct
 model=cap_mim_m3_1
-W=15.52
-L=15.52
+W=15.53
+L=15.53
 MF=1
 spiceprefix=X
 }
