@@ -686,3 +686,25 @@ datasheet, section 6). The table below gives the findings of this part.
        substrate, which lvs finds only because the ``vss`` label is on a
        met3 riser and not on the ring.
      - Planted fault ``deleted_substrate_ring`` (``fails = "lvs"``).
+   * - n16
+     - A row on an extracted cell fails while its bench holds a cell that
+       is not laid out, so the comparator's rows cannot run on
+       ``benches/comparator.spice``, which is fed from the bias reference.
+       Their bench feeds ``bp`` and ``bn`` from fixed currents that follow
+       absolute temperature into kit devices of the reference's sizes, so
+       the rows see neither the reference's own spread over corners nor
+       the temperature coefficient of R_b: at tt, 27 C the extracted trip
+       plus release reads 1.222 us on it against 1.250 us from the
+       reference, and the schematic spans 0.716 to 1.008 us over the
+       corners and temperatures against 0.782 to 0.971 us.
+     - Not covered. The rows move to the reference once it is laid out
+       (``thimo:cell:bias_reference``).
+   * - n17
+     - The comparator's offset target and its speed pull against each
+       other: ``thimo size`` meets a tighter offset with a wider pair,
+       whose drain capacitance on ``o1`` slows the trip, so that a
+       scratch sizing at 4.52 mV read 4.65 mV over 298 of 300 extracted
+       samples but tripped after the bench's ramp had begun to fall in the
+       other two.
+     - Not covered. The offset row stays pending (comparator datasheet,
+       section 6.4); the sizing knows no delay.
