@@ -85,7 +85,7 @@
   edits: [[xschem/comparator.sch, "{name=M2a\n", "{name=M1a\n"]]
   message: "comparator.pair.sides M1a: xschem/comparator.sch: instance M1a is drawn 2 times$"
 - case: capacitor_width_garbled
-  edits: [[xschem/timing_cap.sch, "W=15.52", "W=wide"]]
+  edits: [[xschem/timing_cap.sch, "W=15.53", "W=wide"]]
   message: "timing_cap.instance Ct: xschem/timing_cap.sch: W of Ct is not a number: 'wide'$"
 - case: segments_of_two_lengths
   edits: [[xschem/threshold_resistor.sch, "{name=Rt50\nL=149.8\n", "{name=Rt50\nL=150\n"]]
