@@ -1135,6 +1135,18 @@ ab663b8), the same kind of run took 40.5 min (rc 0), while other clones ran
 on the other six cores. pytest took 618.5 s beside the sign-off, whose
 drc, lvs and pex took 8 s each, spec 1645.0 s and faults 750.6 s.
 
+With the comparator's output stage changed and its own rows on the
+``comparator_rows`` bench (commit 62915fa), a clean clone pinned to two
+cores on an otherwise idle machine took 39.3 min (2360 s, rc 0). pytest
+took 695.7 s (755 passed, 8 listed misses) beside the sign-off, whose drc
+took 13 s, lvs and pex 88 s each, spec 1637 s and faults 681 s. The
+comparator's rows added 16 runs of the rows bench, 69.3 s in all (0.6 min
+of the two cores); the ``tran`` runs took 2490.7 s and the ``line`` runs
+688.7 s. An earlier run of commit 1603a79 on two cores, while clones and
+scratch runs loaded the other six, took 59.9 min with the same work, its
+``tran`` runs taking 4554 s, so the two-core time depends on the load of
+the rest of the host.
+
 7.2 Simulations of the sign-off run
 -----------------------------------
 
@@ -1205,9 +1217,10 @@ times above and from single runs of the cell benches at TT.
    * - passive cells' rows on the ``passives`` bench (run L)
      - 16 at 0.2 s
      - below 0.1
-   * - comparator rows (15 conditions, 40-sample offset)
-     - 55 at about 8 s
-     - 3.7
+   * - comparator rows (15 conditions of the rows bench, commit 62915fa;
+       the 40-sample offset row is not written yet)
+     - 16 at 4.3 s
+     - 0.6
    * - bias reference rows (15 conditions, two 40-sample starts on the
        1 ms ramp)
      - 95 at about 3 s
