@@ -1107,6 +1107,9 @@ signoff/osc.toml comparator_rows --samples 300 --corner tt``. Run L14 is
 run L13 on the scratch sizes of section 6.4, outside the repository. The hand bench's currents of section 1 were printed by ``signoff sim
 signoff/osc.toml hand --schematic --corner tt`` on commit 44b2862. The
 scratch runs of section 6.4 with devices resized or wiring taken out were
-made on copies of the decks of runs L1, L5 and L9, outside CI, and the
+made on copies of the decks of runs L1, L5 and L9, outside CI; the
+placement with groups side by side was drawn, checked by ``signoff run
+signoff/osc.toml --only drc,lvs,pex`` and run as run L5 on a scratch
+branch of commit 44b2862, outside the repository; and the
 supply currents of the last paragraph were written out by ngspice from
 copies of run L9's ff 85 C deck, with and without the wiring.

@@ -315,7 +315,8 @@ time of 1.541 us and a ramp capacitance of 495.5 fF, of which the MIM
 capacitor of 15.52 x 15.52 um is 491.0 fF. The input pair is much smaller
 than in the plan (comparator datasheet), so the ramp node adds only about
 4.5 fF to the MIM capacitor at the slope's voltages. After the comparator's
-output stage changed (commit 44b2862), ``make size`` read a dead time of
+output stage changed (commit 44b2862), ``make size`` on a clean clone of
+commit 1603a79, outside CI, read a dead time of
 1.513 us and a MIM capacitor of 492 fF, and wrote a side of 15.53 um, the
 committed size from then on; the figures of this section and of section 8
 are those of the 15.52 um side.

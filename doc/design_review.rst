@@ -668,15 +668,17 @@ datasheet, section 6). The table below gives the findings of this part.
        trips about as late as the bench starts to discharge its input.
      - Partly covered. Since commit 44b2862 (``M6`` and ``M7`` at
        L = 1 um, ``M10`` at W = 18 um) the extracted trip plus release is
-       1.250 us at TT, and the rows of the supply step and of the supply and
+       1.250 us at TT (comparator datasheet, run L5), and the rows of the supply step and of the supply and
        crowbar currents at TT are written and met; the trip window, the
        crowbar at ff 85 C and fs -40 C, 3.6 V and the offset (5.24 mV over
-       300 samples) stay pending (comparator datasheet, section 6.4).
+       300 samples, run L13) stay pending (comparator datasheet, section 6.4).
    * - n13
      - The row placer draws the comparator in 4,033.3 um^2, 2.6 times the
        upper end of its budget, because each group takes a ring and a
        channel of its own and the pair and the starving devices set the
-       width. Since commit 44b2862 it is 4,683.1 um^2, because the wider
+       width. Since commit 44b2862 it is 4,683.1 um^2 (the figure
+       ``comparator.area_um2`` of a sign-off drc run on that commit and of
+       the CI run of commit 15e3ff8), because the wider
        ``M10`` widens the row of starving devices.
      - The oscillator's floorplan still closes at about 33,400 um^2
        (oscillator datasheet, section 8.1). Not covered by a row until
@@ -694,9 +696,10 @@ datasheet, section 6). The table below gives the findings of this part.
        absolute temperature into kit devices of the reference's sizes, so
        the rows see neither the reference's own spread over corners nor
        the temperature coefficient of R_b: at tt, 27 C the extracted trip
-       plus release reads 1.222 us on it against 1.250 us from the
-       reference, and the schematic spans 0.716 to 1.008 us over the
-       corners and temperatures against 0.782 to 0.971 us.
+       plus release reads 1.222 us on it (comparator datasheet, run L10)
+       against 1.250 us from the reference (run L5), and the schematic
+       spans 0.716 to 1.008 us over the corners and temperatures (run L11)
+       against 0.782 to 0.971 us (run L4).
      - Not covered. The rows move to the reference once it is laid out
        (``thimo:cell:bias_reference``).
    * - n17
@@ -704,7 +707,7 @@ datasheet, section 6). The table below gives the findings of this part.
        other: ``thimo size`` meets a tighter offset with a wider pair,
        whose drain capacitance on ``o1`` slows the trip, so that a
        scratch sizing at 4.52 mV read 4.65 mV over 298 of 300 extracted
-       samples but tripped after the bench's ramp had begun to fall in the
+       samples (comparator datasheet, run L14) but tripped after the bench's ramp had begun to fall in the
        other two.
      - Not covered. The offset row stays pending (comparator datasheet,
        section 6.4); the sizing knows no delay.

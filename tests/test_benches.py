@@ -289,7 +289,8 @@ def test_comparator_rows_middle_figures(tmp_path):
 
 
 # a level at which the comparator does not trip voids the run, whichever it is
-@pytest.mark.parametrize("second", ["level > 3.0 ? 1 : 0", "level < 3.5 ? 1 : 0"], ids=["lowest", "highest"])
+@pytest.mark.parametrize("second", ["level > 3.0 ? 1 : 0", "abs(level - 3.3) > 0.1 ? 1 : 0", "level < 3.5 ? 1 : 0"],
+                         ids=["lowest", "middle", "highest"])
 def test_comparator_rows_missing_trip(tmp_path, second):
     run = comparator_rows(tmp_path, "0", second)
     assert printed(run.figures, ROWS + ROW_CURRENTS) == []
