@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 
 CELLS     = charge_mirror bias_reference threshold_resistor timing_cap comparator \
             reset_latch toggle osc
-LAID_OUT  = charge_mirror threshold_resistor timing_cap comparator
+LAID_OUT  = charge_mirror bias_reference threshold_resistor timing_cap comparator
 NETLISTS  = $(CELLS:%=build/netlists/%.spice)
 LAYOUTS   = $(LAID_OUT:%=build/gds/%.gds)
 SOURCES   = $(wildcard thimo/*.py thimo/layout/*.py)
@@ -54,7 +54,7 @@ layout: $(LAYOUTS)
 # netlists.
 $(LAYOUTS) &: layout/placement.yaml layout/cells.yaml $(SOURCES) \
               build/netlists/threshold_resistor.spice build/netlists/timing_cap.spice \
-              build/netlists/comparator.spice
+              build/netlists/comparator.spice build/netlists/bias_reference.spice
 	$(PYTHON) -m thimo.cli layout layout/placement.yaml --out build/gds --netlists build/netlists \
 	    --cells layout/cells.yaml
 

@@ -6,12 +6,16 @@ import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 from thimo.kit import model_library
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import starve_loads  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -115,13 +119,31 @@ def simulate(folder, text):
 SETTLE = TAU * math.log(100) * 1e6
 
 
-def bias(folder, mirror=None, reference=None):
-    """Both starts reach 10 nA a unit and 100 nA a start-up device, unless told otherwise."""
+def bias(folder, mirror=None, reference=None, sample=False):
+    """Both starts reach 10 nA a unit with su held at 1 V, unless told otherwise."""
     mirror = cell("charge_mirror", **{"final_fast": 10e-9, "final_slow": 10e-9, "tau": TAU, **(mirror or {})})
-    reference = cell("bias_reference", **{"load": LOAD, "start_fast": 100e-9, "start_slow": 100e-9, **(reference or {})})
-    run = simulate(folder, deck("bias.spice", [mirror, reference]))
+    reference = cell("bias_reference", **{"load": LOAD, "su_fast": 1.0, "su_slow": 1.0, **(reference or {})})
+    run = simulate(folder, deck("bias.spice", [mirror, reference], sample=sample))
     assert run.returncode == 0, run.log[-2000:]
     return run
+
+
+def startup_copies(folder, su):
+    """Drain currents (nA) of the kit's Ms1 and Ms2 at the stand-in's bias, from an operating point of their own."""
+    copies = [line for line in (BENCHES / "bias.spice").read_text().splitlines() if re.match(r"Xs[12]\s", line)]
+    assert len(copies) == 2
+    text = "\n".join([
+        "start-up devices at the stand-in's bias",
+        f".lib {model_library()} tt", ".temp 27",
+        "Vd1 d1 0 2.2", f"Vg1 g1 0 {su}", f"Vd2 d2 0 {su}", "Vg2 g2 0 0.68", *copies,
+        ".control", "op",
+        "print @m.xs1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xs2.msky130_fd_pr__nfet_g5v0d10v5[id]",
+        ".endc", ".end"])
+    (folder / "copies.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "copies.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    currents = re.findall(r"\[id\]\s*=\s*(\S+)", done.stdout)
+    assert len(currents) == 2, done.stdout[-2000:]
+    return [float(value) * 1e9 for value in currents]
 
 
 def test_clean_settle(tmp_path):
@@ -159,20 +181,49 @@ def test_agreement_limit(tmp_path, higher, step, agreed):
     assert ("unit_na" in found) == agreed
 
 
-@pytest.mark.parametrize("fast, slow", [(150e-9, 100e-9), (100e-9, 150e-9)])
+@pytest.mark.parametrize("fast, slow", [(1.0, 0.9), (0.9, 1.0)])
 def test_startup_larger_start(tmp_path, fast, slow):
-    found = bias(tmp_path, reference={"start_fast": fast, "start_slow": slow}).figures
+    found = bias(tmp_path, reference={"su_fast": fast, "su_slow": slow}).figures
 
-    # Ms1 and Ms2 each carry the forced current
-    assert found["startup_na"] == pytest.approx(2 * max(fast, slow) * 1e9, rel=0.01)
+    # the copies of Ms1 and Ms2 carry what the kit's devices carry at that bias
+    expected = sum(map(abs, startup_copies(tmp_path, max(fast, slow))))
+    assert expected > 1.0
+    assert found["startup_na"] == pytest.approx(expected, rel=0.01)
 
 
 @pytest.mark.parametrize("mirror, reference", [("charge_mirror_no_ith", "bias_reference"),
-                                               ("charge_mirror", "bias_reference_no_ms1")])
+                                               ("charge_mirror", "bias_reference_no_su")])
 def test_garbled_cell(tmp_path, mirror, reference):
     run = simulate(tmp_path, deck("bias.spice", [cell(mirror), cell(reference)]))
     assert "unit_na" not in run.figures
     assert re.search(r"(?im)^\s*error\b", run.log), run.log[-2000:]
+
+
+def test_sample_starts_on_slow_ramp_only(tmp_path):
+    found = bias(tmp_path, {"final_fast": 5e-9, "final_slow": 10e-9}, sample=True).figures
+    assert found["unit_na"] == pytest.approx(10.0, rel=1e-3)
+    for name in ("settle_fast_us", "settle_slow_us", "reference_na", "startup_na"):
+        assert name not in found
+
+
+@pytest.mark.parametrize("final, drift, settled", [(0.9e-9, 0.0, False), (1.1e-9, 0.0, True),
+                                                   (10e-9, 0.0011, False), (10e-9, 0.0009, True)])
+def test_sample_settle_limits(tmp_path, final, drift, settled):
+    found = bias(tmp_path, {"final_slow": final, "drift_slow": drift}, sample=True).figures
+    assert ("unit_na" in found) == settled
+
+
+def test_starve_loads_follow_netlists():
+    """The bench's copies of the starve gates are the cells' own, as the script types them out."""
+    text = (BENCHES / "bias.spice").read_text().splitlines()
+    begin, end = text.index(starve_loads.BEGIN), text.index(starve_loads.END)
+    assert text[begin:end + 1] == starve_loads.load_lines(ROOT / "build" / "netlists")
+    assert end - begin - 1 == 46
+
+
+def test_starve_loads_refuse_missing_netlist(tmp_path, capsys):
+    assert starve_loads.main(["--netlists", str(tmp_path)]) == 1
+    assert "comparator.spice is missing" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------

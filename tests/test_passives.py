@@ -196,4 +196,4 @@ def test_layout_writes_every_drawn_cell(tmp_path):
     out = tmp_path / "gds"
     assert main(["layout", PLACEMENT, "--out", str(out), "--netlists", str(BUILT)]) == 0
     assert sorted(path.name for path in out.iterdir()) == [
-        "charge_mirror.gds", "comparator.gds", "threshold_resistor.gds", "timing_cap.gds"]
+        "bias_reference.gds", "charge_mirror.gds", "comparator.gds", "threshold_resistor.gds", "timing_cap.gds"]

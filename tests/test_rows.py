@@ -162,7 +162,18 @@ def test_bad_plan_fails(tmp_path, change, message):
         (PLAN.replace("    - [XN1, XN2]", "    - [XN1, 7]"), "must be a list of device names"),
         (PLAN.replace("  local: [m]", "  local: m"), "local must be a list of net names"),
         (PLAN.replace("    rows:\n    - [XN1, XN2]", "    rows: []"), "has no rows"),
-        ("chain: [1, 2]\n", "a cell takes groups and local only"),
+        ("chain: [1, 2]\n", "a cell takes groups, local, matched, stacks and spine only"),
+        (PLAN + "  stacks: {rows: [[a]]}\n", "stacks and spine are given together or not at all"),
+        (PLAN + "  spine: [a]\n", "stacks and spine are given together or not at all"),
+        (PLAN + "  stacks: {rows: [[a]]}\n  spine: [a, b, a]\n", "spine names a twice"),
+        (PLAN + "  stacks: {rows: [[a]]}\n  spine: a\n", "spine must be a list of net names"),
+        (PLAN + "  stacks: {rows: [[a, 3]]}\n  spine: [a]\n", "stacks row 1 must be a list of drain nets"),
+        (PLAN + "  stacks: {rows: []}\n  spine: [a]\n", "stacks take rows only"),
+        (PLAN + "  stacks: {rows: [[a]], cols: 1}\n  spine: [a]\n", "stacks take rows only"),
+        (PLAN + "  matched: [XN1, XN2]\n", "matched must map each group's name to its sides"),
+        (PLAN + "  matched: {pair: [[XN1]]}\n", "matched pair needs two sides or more"),
+        (PLAN + "  matched: {pair: [[XN1], [XN1, XN2]]}\n", "matched pair names XN1 on two sides"),
+        (PLAN + "  matched: {pair: [[XN1], XN2]}\n", "a side of matched pair must be a list of device names"),
         ("", "holds no cell"),
         ("chain: {groups: [\n", "cannot be read"),
     ],
@@ -245,3 +256,73 @@ def test_cli_without_cells_file_writes_nothing(tmp_path, capsys):
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1 and "cells.yaml is missing" in error[0]
     assert not out.exists() or not any(out.iterdir())
+
+
+# ------------------------------------------------------------------
+# Matched groups and exits
+# ------------------------------------------------------------------
+
+PAIR = f"""\
+.subckt chain vss a b g
+XA a g vss vss {NFET} L=1 W=4 nf=1 mult=1 m=1
+XB b g vss vss {NFET} L=1 W=4 nf=1 mult=1 m=1
+.ends
+"""
+
+
+def pair_plan(row, matched="[[XA], [XB]]"):
+    return f"""\
+chain:
+  matched: {{pair: {matched}}}
+  groups:
+  - ring: substrate
+    net: vss
+    rows:
+    - [{row}]
+"""
+
+
+def test_matched_common_centroid_passes(tmp_path):
+    layout, cell = draw(tmp_path, pair_plan("dummy, XA, XB, XB, XA, dummy"), PAIR)
+    # each device as two units of 2 um, and two dummies of their size
+    assert gate_area(layout, cell) == pytest.approx(4 * 1 + 4 * 1 + 2 * 2 * 1, abs=1e-6)
+
+
+@pytest.mark.parametrize("row", ["dummy, XA, XA, XB, XB, dummy", "dummy, XB, XB, XA, XA, dummy"])
+def test_matched_off_centroid_fails(tmp_path, row):
+    with pytest.raises(rows.PlacementError, match=r"matched pair: centroid of 1 lies 7\.2000 um from that of 0"):
+        draw(tmp_path, pair_plan(row), PAIR)
+
+
+@pytest.mark.parametrize("row", ["XA, XB, XB, XA, dummy", "dummy, XA, XB, XB, XA"])
+def test_matched_without_dummy_fails(tmp_path, row):
+    with pytest.raises(rows.PlacementError, match="matched pair has no dummy at each end in row 1"):
+        draw(tmp_path, pair_plan(row), PAIR)
+
+
+def test_matched_device_not_placed_fails(tmp_path):
+    plan = pair_plan("dummy, XA, XB, XB, XA, dummy", "[[XA], [XC]]")
+    with pytest.raises(rows.PlacementError, match="matched pair names XC, which no row places"):
+        draw(tmp_path, plan, PAIR)
+
+
+def test_exits_leave_past_the_right_edge(tmp_path):
+    plan, (ports, devices) = plan_and_devices(tmp_path, pair_plan("dummy, XA, XB, XB, XA, dummy"), PAIR)
+    layout = mirror_array.new_layout()
+    cell, ends = rows.place_rows(plan, (), devices, layout, ["a", "g"])
+    assert set(ends) == {"a", "g"}
+    metal = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["met2"])))
+    others = kdb.Region()
+    for name in ("diff", "poly", "li1", "met1", "met3", "tap"):
+        others += kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+    for net, (x, y) in ends.items():
+        assert x * 1000 > others.bbox().right
+        spot = kdb.Box(int(x * 1000) - 10, int(y * 1000) - 10, int(x * 1000), int(y * 1000) + 10)
+        assert not (metal & kdb.Region(spot)).is_empty(), net
+    assert ends["a"][1] != ends["g"][1]
+
+
+def test_exit_without_terminal_fails(tmp_path):
+    plan, (ports, devices) = plan_and_devices(tmp_path, pair_plan("dummy, XA, XB, XB, XA, dummy"), PAIR)
+    with pytest.raises(rows.PlacementError, match="exit vdd reaches no terminal"):
+        rows.place_rows(plan, (), devices, mirror_array.new_layout(), ["vdd"])

@@ -359,6 +359,183 @@ C {lab_pin.sym} 2050 -300 0 0 {name=l47 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 2230 -400 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2230 -300 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2230 -200 0 1 {name=l50 sig_type=std_logic lab=vdd}
+T {dummy stacks (array ends)} 2420 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -400 0 0 {name=Mdm1_3
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -300 0 0 {name=Mdm1_2
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -200 0 0 {name=Mdm1_1
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 2420 -460 2420 -430 {lab=vdd}
+N 2420 -370 2420 -350 {lab=dm1_s2}
+N 2420 -350 2420 -330 {lab=dm1_s2}
+N 2420 -270 2420 -250 {lab=dm1_s1}
+N 2420 -250 2420 -230 {lab=dm1_s1}
+N 2420 -170 2420 -140 {lab=vdd}
+N 2380 -400 2350 -400 {lab=bp}
+N 2380 -300 2350 -300 {lab=bp}
+N 2380 -200 2350 -200 {lab=bp}
+N 2350 -400 2350 -300 {lab=bp}
+N 2350 -300 2350 -200 {lab=bp}
+N 2350 -300 2330 -300 {lab=bp}
+N 2420 -400 2510 -400 {lab=vdd}
+N 2420 -300 2510 -300 {lab=vdd}
+N 2420 -200 2510 -200 {lab=vdd}
+C {lab_pin.sym} 2420 -350 0 1 {name=l108 sig_type=std_logic lab=dm1_s2}
+C {lab_pin.sym} 2420 -250 0 1 {name=l109 sig_type=std_logic lab=dm1_s1}
+C {lab_pin.sym} 2330 -300 0 0 {name=l110 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 2510 -400 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2510 -300 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2510 -200 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 -460 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 -140 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2680 -400 0 0 {name=Mdm2_3
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2680 -300 0 0 {name=Mdm2_2
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2680 -200 0 0 {name=Mdm2_1
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 2700 -460 2700 -430 {lab=vdd}
+N 2700 -370 2700 -350 {lab=dm2_s2}
+N 2700 -350 2700 -330 {lab=dm2_s2}
+N 2700 -270 2700 -250 {lab=dm2_s1}
+N 2700 -250 2700 -230 {lab=dm2_s1}
+N 2700 -170 2700 -140 {lab=vdd}
+N 2660 -400 2630 -400 {lab=bp}
+N 2660 -300 2630 -300 {lab=bp}
+N 2660 -200 2630 -200 {lab=bp}
+N 2630 -400 2630 -300 {lab=bp}
+N 2630 -300 2630 -200 {lab=bp}
+N 2630 -300 2610 -300 {lab=bp}
+N 2700 -400 2790 -400 {lab=vdd}
+N 2700 -300 2790 -300 {lab=vdd}
+N 2700 -200 2790 -200 {lab=vdd}
+C {lab_pin.sym} 2700 -350 0 1 {name=l116 sig_type=std_logic lab=dm2_s2}
+C {lab_pin.sym} 2700 -250 0 1 {name=l117 sig_type=std_logic lab=dm2_s1}
+C {lab_pin.sym} 2610 -300 0 0 {name=l118 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 2790 -400 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2790 -300 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2790 -200 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2700 -460 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2700 -140 0 1 {name=l123 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2960 -400 0 0 {name=Mdm3_3
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2960 -300 0 0 {name=Mdm3_2
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2960 -200 0 0 {name=Mdm3_1
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 2980 -460 2980 -430 {lab=vdd}
+N 2980 -370 2980 -350 {lab=dm3_s2}
+N 2980 -350 2980 -330 {lab=dm3_s2}
+N 2980 -270 2980 -250 {lab=dm3_s1}
+N 2980 -250 2980 -230 {lab=dm3_s1}
+N 2980 -170 2980 -140 {lab=vdd}
+N 2940 -400 2910 -400 {lab=bp}
+N 2940 -300 2910 -300 {lab=bp}
+N 2940 -200 2910 -200 {lab=bp}
+N 2910 -400 2910 -300 {lab=bp}
+N 2910 -300 2910 -200 {lab=bp}
+N 2910 -300 2890 -300 {lab=bp}
+N 2980 -400 3070 -400 {lab=vdd}
+N 2980 -300 3070 -300 {lab=vdd}
+N 2980 -200 3070 -200 {lab=vdd}
+C {lab_pin.sym} 2980 -350 0 1 {name=l124 sig_type=std_logic lab=dm3_s2}
+C {lab_pin.sym} 2980 -250 0 1 {name=l125 sig_type=std_logic lab=dm3_s1}
+C {lab_pin.sym} 2890 -300 0 0 {name=l126 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 3070 -400 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3070 -300 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3070 -200 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -460 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -140 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3240 -400 0 0 {name=Mdm4_3
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3240 -300 0 0 {name=Mdm4_2
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3240 -200 0 0 {name=Mdm4_1
+L=19.64
+W=2.17
+nf=1 mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 3260 -460 3260 -430 {lab=vdd}
+N 3260 -370 3260 -350 {lab=dm4_s2}
+N 3260 -350 3260 -330 {lab=dm4_s2}
+N 3260 -270 3260 -250 {lab=dm4_s1}
+N 3260 -250 3260 -230 {lab=dm4_s1}
+N 3260 -170 3260 -140 {lab=vdd}
+N 3220 -400 3190 -400 {lab=bp}
+N 3220 -300 3190 -300 {lab=bp}
+N 3220 -200 3190 -200 {lab=bp}
+N 3190 -400 3190 -300 {lab=bp}
+N 3190 -300 3190 -200 {lab=bp}
+N 3190 -300 3170 -300 {lab=bp}
+N 3260 -400 3350 -400 {lab=vdd}
+N 3260 -300 3350 -300 {lab=vdd}
+N 3260 -200 3350 -200 {lab=vdd}
+C {lab_pin.sym} 3260 -350 0 1 {name=l132 sig_type=std_logic lab=dm4_s2}
+C {lab_pin.sym} 3260 -250 0 1 {name=l133 sig_type=std_logic lab=dm4_s1}
+C {lab_pin.sym} 3170 -300 0 0 {name=l134 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 3350 -400 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3350 -300 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3350 -200 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3260 -460 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3260 -140 0 1 {name=l139 sig_type=std_logic lab=vdd}
 N 1300 -460 1580 -460 {lab=vdd}
 N 1580 -460 1860 -460 {lab=vdd}
 N 1860 -460 2140 -460 {lab=vdd}

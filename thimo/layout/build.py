@@ -11,6 +11,7 @@ import klayout.db as kdb
 from ..placement import load
 from . import mirror as mirror_array
 from . import passives
+from . import reference
 from . import rows as row_cells
 from .centroid import CentroidError, check_centroids, check_dummies
 from .netlist import read_capacitor, read_resistor_chain
@@ -72,8 +73,9 @@ def build(placement_path, out_folder, netlist_folder="build/netlists", cells_pat
     if cells_path is not None:
         for plan in row_cells.load_plans(cells_path):
             layout = mirror_array.new_layout()
+            draw = row_cells.draw if plan.stacks is None else reference.draw
             try:
-                drawn.append((plan.name, layout, row_cells.draw(plan, netlist_folder, layout)))
+                drawn.append((plan.name, layout, draw(plan, netlist_folder, layout)))
             except row_cells.PlacementError as error:
                 raise ValueError(f"placement file {cells_path}: {error}") from None
 

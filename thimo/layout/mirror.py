@@ -21,6 +21,7 @@ COLUMN_SPACE = 0.40      # diffusion to diffusion across columns
 TRACK_PITCH = 1.00       # met2 buses in the channel between rows
 STUB = 0.40              # met1 stub from a drain to its bus
 STRAP = 0.90             # met1 source strap
+GATE_BAR = -0.415        # centre of the met1 bar over the gate contact columns
 RING_CLEARANCE = 1.00    # content to the inner edge of the ring
 RING_WIDTH = 0.45
 WELL_MARGIN = 0.40       # ring to the n-well and hvi edge
@@ -43,6 +44,14 @@ class PlacedUnit:
     column: int
     x: float
     y: float
+
+
+@dataclass(frozen=True)
+class Array:
+    """A drawn array with its channel buses, each (y, x_low, x_high) in um."""
+    cell: object
+    units: list
+    buses: dict
 
 
 def unit_columns(mirror):
@@ -89,6 +98,12 @@ def check_size(mirror):
 
 def draw(mirror, layout):
     """Draws the mirror as a new top cell and returns it with its placed units."""
+    array = draw_array(mirror, layout)
+    return array.cell, array.units
+
+
+def draw_array(mirror, layout, labels=True, gate_bus=None):
+    """Draws the array; with gate_bus the gate bar is joined to that output's bus, as in a diode-connected bank."""
     if mirror.polarity != "p":
         raise ValueError(f"{mirror.name}: only the pMOS mirror array is drawn so far")
     check_size(mirror)
@@ -157,24 +172,30 @@ def draw(mirror, layout):
 
     # gate bar joining every gate contact column
     top = row_base[-1] + height
-    canvas.rect("met1", -0.56, SOURCE_DRAIN + 0.05, -0.27, top - SOURCE_DRAIN - 0.05)
+    canvas.rect("met1", GATE_BAR - 0.145, SOURCE_DRAIN + 0.05, GATE_BAR + 0.145, top - SOURCE_DRAIN - 0.05)
 
     # channel buses; the source track also ties the dummy drains to the straps
+    buses = {}
     for net in nets:
         low, high = min(stubs[net]), max(stubs[net])
         if net == mirror.source:
             high = span + 0.85
+        if net == gate_bus:
+            low = GATE_BAR
+            via_stack(canvas, GATE_BAR, track_y[net])
         canvas.rect("met2", low - 0.25, track_y[net] - 0.25, high + 0.25, track_y[net] + 0.25)
+        buses[net] = (track_y[net], low - 0.25, high + 0.25)
     riser = span + 0.85
     canvas.rect("met2", riser - 0.25, min(strap_y), riser + 0.25, max(strap_y))
     for y in strap_y:
         via_stack(canvas, riser, y)
 
     # port labels, never on the ring
-    canvas.label("met1.label", mirror.source, span / 2, strap_y[0])
-    canvas.label("met1.label", mirror.gate, -0.415, height / 2)
-    for net in mirror.outputs:
-        canvas.label("met2.label", net, (min(stubs[net]) + max(stubs[net])) / 2, track_y[net])
+    if labels:
+        canvas.label("met1.label", mirror.source, span / 2, strap_y[0])
+        canvas.label("met1.label", mirror.gate, GATE_BAR, height / 2)
+        for net in mirror.outputs:
+            canvas.label("met2.label", net, (min(stubs[net]) + max(stubs[net])) / 2, track_y[net])
 
     # guard ring and well
     inner = (-0.60 - RING_CLEARANCE, strap_y[0] - STRAP / 2 - RING_CLEARANCE,
@@ -185,7 +206,7 @@ def draw(mirror, layout):
     well = (inner[0] - reach, inner[1] - reach, inner[2] + reach, inner[3] + reach)
     canvas.rect("nwell", *well)
     canvas.rect("hvi", *well)
-    return cell, placed
+    return Array(cell, placed, buses)
 
 
 def new_layout():

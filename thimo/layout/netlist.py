@@ -170,13 +170,31 @@ def read_resistor_chain(path, cell="threshold_resistor"):
     subcircuit = read_subcircuit(path, cell)
     if len(subcircuit.ports) != 2:
         raise NetlistError(f"netlist {path}: {cell} has ports {' '.join(subcircuit.ports)}, not two ends")
-    start, end = subcircuit.ports
-
-    segments = []
     for instance in subcircuit.instances:
         if instance.model != RESISTOR:
             raise NetlistError(f"netlist {path}: {cell} holds {instance.name} ({instance.model}), which the "
                                f"serpentine does not draw")
+    return resistor_chain(path, cell, subcircuit.instances, *subcircuit.ports)
+
+
+def chain_ends(path, cell, instances):
+    """The two nets that only one segment reaches, the one that carries the bodies last."""
+    seen = {}
+    for instance in instances:
+        for node in instance.nodes[:2]:
+            seen[node] = seen.get(node, 0) + 1
+    ends = [node for node, count in seen.items() if count == 1]
+    bodies = {instance.nodes[2] for instance in instances if len(instance.nodes) == 3}
+    if len(ends) != 2 or len(bodies) != 1 or not bodies & set(ends):
+        raise NetlistError(f"netlist {path}: the {RESISTOR} segments of {cell} are not one chain ending on "
+                           f"the net of their bodies")
+    body = bodies.pop()
+    return tuple(sorted(ends, key=lambda node: node == body))
+
+
+def resistor_chain(path, cell, instances, start, end):
+    segments = []
+    for instance in instances:
         if len(instance.nodes) != 3:
             raise NetlistError(f"netlist {path}: {instance.name} has {len(instance.nodes)} nodes, not 3")
         _single(path, instance)
@@ -269,6 +287,22 @@ class Mos:
     length: float
 
 
+def mos_device(path, instance):
+    """One 5 V MOS unit of one finger, or a refusal naming the instance."""
+    if instance.model not in MOS:
+        raise NetlistError(f"netlist {path}: {instance.name} ({instance.model}) is no 5 V MOS unit")
+    if len(instance.nodes) != 4:
+        raise NetlistError(f"netlist {path}: {instance.name} has {len(instance.nodes)} nodes, not 4")
+    _single(path, instance)
+    if "nf" in instance.params and number(path, instance, "nf") != 1:
+        raise NetlistError(f"netlist {path}: {instance.name} has nf={instance.params['nf']}, but units "
+                           f"are drawn with one finger")
+    width = number(path, instance, "w")
+    length = number(path, instance, "l")
+    drain, gate, source, bulk = instance.nodes
+    return Mos(instance.name, MOS[instance.model], drain, gate, source, bulk, width, length)
+
+
 def read_mos(path, cell):
     """Every device of the cell, which must all be 5 V MOS units of one finger."""
     subcircuit = read_subcircuit(path, cell)
@@ -277,18 +311,68 @@ def read_mos(path, cell):
         if instance.model not in MOS:
             raise NetlistError(f"netlist {path}: {cell} holds {instance.name} ({instance.model}), which the row "
                                f"placer does not draw")
-        if len(instance.nodes) != 4:
-            raise NetlistError(f"netlist {path}: {instance.name} has {len(instance.nodes)} nodes, not 4")
-        _single(path, instance)
-        if "nf" in instance.params and number(path, instance, "nf") != 1:
-            raise NetlistError(f"netlist {path}: {instance.name} has nf={instance.params['nf']}, but units "
-                               f"are drawn with one finger")
-        width = number(path, instance, "w")
-        length = number(path, instance, "l")
-        drain, gate, source, bulk = instance.nodes
         if instance.name in devices:
             raise NetlistError(f"netlist {path}: {cell} holds {instance.name} twice")
-        devices[instance.name] = Mos(instance.name, MOS[instance.model], drain, gate, source, bulk, width, length)
+        devices[instance.name] = mos_device(path, instance)
     if not devices:
         raise NetlistError(f"netlist {path}: {cell} holds no MOS device")
     return subcircuit.ports, devices
+
+
+# ------------------------------------------------------------------
+# Series stacks
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Stack:
+    names: tuple         # from one end to the other
+    ends: tuple          # the nets at those two ends
+    gate: str
+    bulk: str
+    polarity: str
+    width: float
+    length: float
+
+    @property
+    def series(self):
+        return len(self.names)
+
+
+def find_stacks(path, cell, devices, outside):
+    """Devices in series through nets that nothing else reaches; outside holds the nets of ports and other parts."""
+    gates = {net for device in devices.values() for net in (device.gate, device.bulk)}
+    touches = {}
+    for device in devices.values():
+        for net in (device.drain, device.source):
+            touches.setdefault(net, []).append(device.name)
+    inner = {net for net, names in touches.items()
+             if len(names) == 2 and net not in outside and net not in gates}
+
+    stacks = []
+    left = dict(devices)
+    while left:
+        # start from a device with an end that is not inner
+        name = next((name for name, device in left.items()
+                     if device.drain not in inner or device.source not in inner), None)
+        if name is None:
+            raise NetlistError(f"netlist {path}: {cell} holds devices in a closed loop ({', '.join(sorted(left))})")
+        device = left.pop(name)
+        start = device.drain if device.drain not in inner else device.source
+        names, node = [name], device.source if start == device.drain else device.drain
+        while node in inner:
+            following = [other for other in touches[node] if other in left]
+            if len(following) != 1:
+                raise NetlistError(f"netlist {path}: the stack through {node} in {cell} is broken")
+            device = left.pop(following[0])
+            names.append(device.name)
+            node = device.source if node == device.drain else device.drain
+        members = [devices[member] for member in names]
+        first = members[0]
+        for member in members[1:]:
+            if (member.gate, member.bulk, member.polarity, member.width, member.length) != \
+                    (first.gate, first.bulk, first.polarity, first.width, first.length):
+                raise NetlistError(f"netlist {path}: {member.name} differs from {first.name} in gate, bulk or "
+                                   f"size, but the two lie in one stack")
+        stacks.append(Stack(tuple(names), (start, node), first.gate, first.bulk, first.polarity, first.width,
+                            first.length))
+    return stacks

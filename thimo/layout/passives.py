@@ -133,15 +133,20 @@ def mim_unit(canvas, x, y, width, length):
 # Cells
 # ------------------------------------------------------------------
 
-def draw_threshold_resistor(chain, layout):
-    cell = layout.create_cell(chain.cell)
-    canvas = Canvas(layout, cell)
+@dataclass(frozen=True)
+class ChainBlock:
+    start: tuple         # met1 pad on the first segment's free head
+    ring: tuple          # outer edge of the substrate ring, met1 all round
+
+
+def draw_chain(canvas, chain):
+    """Serpentine of the chain inside a substrate ring on its body net, with the far end and dummies tied to it."""
     drawn = serpentine(canvas, 0.0, 0.0, chain.length, chain.count)
 
     # substrate ring on the body net, with psdm over all it holds
     left, bottom, right, top = drawn.bbox
     inner = (left - TAP_CLEARANCE, bottom - TAP_CLEARANCE, right + TAP_CLEARANCE, top + TAP_CLEARANCE)
-    substrate_ring(canvas, *inner, thick_oxide=False)
+    outer = substrate_ring(canvas, *inner, thick_oxide=False).outer
     canvas.rect("psdm", *inner)
 
     # dummies and the far end tied to the ring in li1
@@ -153,12 +158,18 @@ def draw_threshold_resistor(chain, layout):
     end = drawn.end
     dummy = drawn.dummy_heads[2] if end[1] < 0 else drawn.dummy_heads[3]
     canvas.rect("li1", end[0], end[1], dummy[2], end[3])
+    return ChainBlock(metal_pad(canvas, drawn.start), outer)
+
+
+def draw_threshold_resistor(chain, layout):
+    cell = layout.create_cell(chain.cell)
+    canvas = Canvas(layout, cell)
+    block = draw_chain(canvas, chain)
 
     # ports
-    start, body = chain.ends[0], chain.body
-    pad = metal_pad(canvas, drawn.start)
-    canvas.label("met1.label", start, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
-    canvas.label("met1.label", body, (inner[0] + inner[2]) / 2, inner[1] - RING_WIDTH / 2)
+    pad, ring = block.start, block.ring
+    canvas.label("met1.label", chain.ends[0], (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
+    canvas.label("met1.label", chain.body, (ring[0] + ring[2]) / 2, ring[1] + RING_WIDTH / 2)
     return cell
 
 

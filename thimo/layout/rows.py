@@ -7,6 +7,8 @@ from pathlib import Path
 
 import yaml
 
+from .centroid import CentroidError, check_centroids
+from .mirror import PlacedUnit
 from .netlist import read_mos
 from .nmos import HVNTM_MARGIN, POLY_HEAD, RING_SPACE, UNIT_SPACE, draw_mos_unit, unit_height
 from .primitives import MCON, Canvas, guard_ring, via_stack
@@ -29,6 +31,7 @@ CUT_COVER     = 0.06     # met1 past the mcon at a stub's foot, m1.5
 CLEAR         = 0.50     # unit outline to the nearest track
 RISER_PITCH   = 1.50     # met3 risers joining one net's tracks, apart to cut their coupling
 RISER_WIDTH   = 0.40
+EXIT_REACH    = 1.00     # an exit's met2 past the cell's right edge
 RING_WIDTH    = 0.45
 RING_TIE      = 1.50     # room inside a ring, right of its rows, for its tie
 WELL_SPACE    = 0.30     # pMOS outline to the n-well ring
@@ -73,6 +76,18 @@ class CellPlan:
     name: str
     groups: list
     local: list = field(default_factory=list)
+    stacks: list = None  # rows of a stack array, by drain net
+    spine: list = None   # nets of the straps that join the parts of the cell, from the left
+    matched: dict = field(default_factory=dict)  # name: sides whose units share one centroid
+
+
+def _net_list(value, where, what, noun="net names"):
+    if not isinstance(value, list) or not value or not all(isinstance(net, str) and net for net in value):
+        raise PlacementError(f"{where}: {what} must be a list of {noun}")
+    if len(set(value)) != len(value):
+        twice = next(net for net in value if value.count(net) > 1)
+        raise PlacementError(f"{where}: {what} names {twice} twice")
+    return list(value)
 
 
 def _snap(value):
@@ -115,8 +130,11 @@ def load_plans(path):
     plans = []
     for name, entry in data.items():
         where = f"placement file {path}: {name}"
-        if not isinstance(entry, dict) or set(entry) - {"groups", "local"} or "groups" not in entry:
-            raise PlacementError(f"{where}: a cell takes groups and local only")
+        if not isinstance(entry, dict) or set(entry) - {"groups", "local", "stacks", "spine", "matched"} \
+                or "groups" not in entry:
+            raise PlacementError(f"{where}: a cell takes groups, local, matched, stacks and spine only")
+        if ("stacks" in entry) != ("spine" in entry):
+            raise PlacementError(f"{where}: stacks and spine are given together or not at all")
         if not isinstance(entry["groups"], list) or not entry["groups"]:
             raise PlacementError(f"{where}: groups must be a list")
         groups = []
@@ -139,8 +157,38 @@ def load_plans(path):
         local = entry.get("local") or []
         if not isinstance(local, list) or not all(isinstance(net, str) for net in local):
             raise PlacementError(f"{where}: local must be a list of net names")
-        plans.append(CellPlan(name, groups, local))
+        stacks = spine = None
+        if "stacks" in entry:
+            value = entry["stacks"]
+            if not isinstance(value, dict) or set(value) != {"rows"} or not isinstance(value["rows"], list) \
+                    or not value["rows"]:
+                raise PlacementError(f"{where}: stacks take rows only, a list of rows of drain nets")
+            stacks = []
+            for index, row in enumerate(value["rows"]):
+                if not isinstance(row, list) or not row or not all(isinstance(net, str) and net for net in row):
+                    raise PlacementError(f"{where}: stacks row {index + 1} must be a list of drain nets")
+                stacks.append(tuple(row))
+            spine = _net_list(entry["spine"], where, "spine")
+        plans.append(CellPlan(name, groups, local, stacks, spine, _matched(entry.get("matched", {}), where)))
     return plans
+
+
+def _matched(value, where):
+    if not isinstance(value, dict):
+        raise PlacementError(f"{where}: matched must map each group's name to its sides")
+    groups = {}
+    named = set()
+    for name, sides in value.items():
+        if not isinstance(sides, list) or len(sides) < 2:
+            raise PlacementError(f"{where}: matched {name} needs two sides or more")
+        for side in sides:
+            devices = _net_list(side, where, f"a side of matched {name}", "device names")
+            twice = named & set(devices)
+            if twice:
+                raise PlacementError(f"{where}: matched {name} names {sorted(twice)[0]} on two sides")
+            named |= set(devices)
+        groups[str(name)] = [list(side) for side in sides]
+    return groups
 
 
 def _units(row, fingers):
@@ -187,6 +235,10 @@ def check_plan(plan, devices, where):
                                          f"ring is on {group.net}")
             if all(entry == DUMMY for entry in row.entries):
                 raise PlacementError(f"{where}: row {spot} holds only dummies")
+    for name, sides in plan.matched.items():
+        for device in (device for side in sides for device in side):
+            if device not in fingers:
+                raise PlacementError(f"{where}: matched {name} names {device}, which no row places")
     nets = {net for device in devices.values() for net in (device.drain, device.gate, device.source)}
     for net in plan.local:
         if net not in nets:
@@ -214,6 +266,7 @@ def _dummy_size(units, index, devices):
 def _draw_row(canvas, row, devices, group, base, where, fingers, left=0.0):
     """Units of one row side by side from x = left; returns their terminals, right edge and top."""
     terminals = []
+    centres = []
     cursor = left
     top = base
     polarity = "n" if group.ring == "substrate" else "p"
@@ -248,6 +301,7 @@ def _draw_row(canvas, row, devices, group, base, where, fingers, left=0.0):
             cursor = unit.outline[2] + UNIT_SPACE
             top = max(top, unit.outline[3])
             continue
+        centres.append((name, x + _snap(width) / 2, base + lift + unit_height(length, 1) / 2))
         upper, lower = (drain, source) if face == 1 else (source, drain)
         # met1 reaches a source or drain only where its stub takes the mcon
         terminals.append(Terminal(upper, _snap((unit.drain[0] + unit.drain[2]) / 2), unit.drain[1] - CUT_COVER, 1,
@@ -258,7 +312,7 @@ def _draw_row(canvas, row, devices, group, base, where, fingers, left=0.0):
         terminals.append(Terminal(gate, _snap((unit.gate[0] + unit.gate[2]) / 2), gate_y, face))
         cursor = unit.outline[2] + UNIT_SPACE
         top = max(top, unit.outline[3])
-    return terminals, cursor - UNIT_SPACE, top
+    return terminals, cursor - UNIT_SPACE, top, centres
 
 
 def _tie_dummy(canvas, unit, face, net):
@@ -269,6 +323,25 @@ def _tie_dummy(canvas, unit, face, net):
     canvas.rect("met1", gate[0], bottom[1], bottom[0] + STUB_WIDTH, gate[1] + STUB_WIDTH)
     pad = top if face == 1 else bottom
     return Terminal(net, _snap(right - STUB_WIDTH / 2), pad[3] if face == 1 else pad[1], face)
+
+
+def _check_matched(plan, rows, centres, where):
+    """Each matched group's sides share one centroid, and a dummy stands beside the group in each of its rows."""
+    for name, sides in plan.matched.items():
+        side_of = {device: index for index, side in enumerate(sides) for device in side}
+        units = [PlacedUnit(str(side_of[device]), row, 0, x, y) for device, x, y, row in centres if device in side_of]
+        try:
+            check_centroids(units)
+        except CentroidError as error:
+            raise PlacementError(f"{where}: matched {name}: {error}") from None
+        for index, (_, row) in enumerate(rows):
+            names = [entry.removeprefix(FLIP) for entry in row.entries]
+            spots = [spot for spot, entry in enumerate(names) if entry in side_of]
+            if not spots:
+                continue
+            low, high = min(spots), max(spots)
+            if low == 0 or high == len(names) - 1 or names[low - 1] != DUMMY or names[high + 1] != DUMMY:
+                raise PlacementError(f"{where}: matched {name} has no dummy at each end in row {index + 1}")
 
 
 def _tracks(below, above, local):
@@ -299,6 +372,12 @@ def _check_stubs(stubs, where):
 # ------------------------------------------------------------------
 
 def draw_cell(plan, ports, devices, layout):
+    cell, _ = place_rows(plan, ports, devices, layout)
+    return cell
+
+
+def place_rows(plan, ports, devices, layout, exits=()):
+    """Draws the rows; each net of exits leaves on met2 past the right edge, returned as {net: (x, y)}."""
     where = f"cell {plan.name}"
     check_plan(plan, devices, where)
     cell = layout.create_cell(plan.name)
@@ -339,6 +418,7 @@ def draw_cell(plan, ports, devices, layout):
     # channels, rings and rows stacked from the bottom
     y = 0.0
     placed = []
+    unit_centres = []
     channel_y = []
     ring_boxes = []
     group_bottom = {}
@@ -359,13 +439,16 @@ def draw_cell(plan, ports, devices, layout):
             y += GROUP_SPACE + (WELL_MARGIN if well else 0.0)
             group_bottom[id(group)] = y
             y += RING_WIDTH + clearance
-        terminals, right, top = _draw_row(canvas, row, devices, group, _snap(y + HVNTM_MARGIN), where, fingers,
-                                          lefts[index])
+        terminals, right, top, units = _draw_row(canvas, row, devices, group, _snap(y + HVNTM_MARGIN), where,
+                                                 fingers, lefts[index])
         placed.append((group, terminals, lefts[index], right))
+        unit_centres += [(name, x, y_centre, index) for name, x, y_centre in units]
         y = top
         if index == len(rows) - 1 or rows[index + 1][0] is not group:
             ring_boxes.append((group, group_bottom[id(group)], y + clearance))
             y += clearance + RING_WIDTH + GROUP_SPACE + (WELL_MARGIN if well else 0.0)
+
+    _check_matched(plan, rows, unit_centres, where)
 
     # a stub on a long pad stands at the end nearest the rest of its net
     centres = {}
@@ -488,6 +571,17 @@ def draw_cell(plan, ports, devices, layout):
             ys = [target for target, _, _ in tracks]
             canvas.rect("met3", x - RISER_WIDTH / 2, min(ys) - 0.2, x + RISER_WIDTH / 2, max(ys) + 0.2)
 
+    # exits along each net's lowest track, which no other net's met2 crosses
+    edge = cell.dbbox().right
+    ends = {}
+    for net in exits:
+        if net not in per_net:
+            raise PlacementError(f"{where}: exit {net} reaches no terminal")
+        target, low, high = min(per_net[net])
+        end = _snap(edge + EXIT_REACH)
+        canvas.rect("met2", high, target - TRACK_WIDTH / 2, end, target + TRACK_WIDTH / 2)
+        ends[net] = (end, target)
+
     # thick oxide over everything
     box = cell.dbbox()
     canvas.rect("hvi", box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5)
@@ -502,7 +596,7 @@ def draw_cell(plan, ports, devices, layout):
             canvas.label("met2.label", port, (low + high) / 2, target)
         else:
             raise PlacementError(f"{where}: port {port} reaches no terminal")
-    return cell
+    return cell, ends
 
 
 def draw(plan, netlist_folder, layout):

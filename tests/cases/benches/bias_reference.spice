@@ -1,11 +1,11 @@
-* bias reference stand-in with known supply and start-up currents
+* bias reference stand-in with known supply current and start-up node
 * ------------------------------------------------------------------
-* bias_reference.spice  resistor load and forced start-up devices
+* bias_reference.spice  resistor load and a held start-up node
 * ------------------------------------------------------------------
 
-.subckt bias_reference vdd vss bp bn load=330meg start_fast=100n start_slow=100n
+.subckt bias_reference vdd vss bp bn load=330meg su_fast=1.0 su_slow=1.0
 
-.param start = {tramp > 100u ? start_slow : start_fast}
+.param su_level = {tramp > 100u ? su_slow : su_fast}
 
 * supply current
 Rload vdd vss {load}
@@ -14,11 +14,6 @@ Rload vdd vss {load}
 Vbp   bp  vss 2.2
 Vbn   bn  vss 0.68
 
-* Each start-up device is diode-connected and fed by an ideal source
-* off the supply, so its drain current is the source current exactly.
-Vsu   su  vss 3.3
-Is1   su  g1  {start}
-Is2   su  g2  {start}
-XMs1  g1  g1  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 mult=1 m=1
-XMs2  g2  g2  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 mult=1 m=1
+* start-up node, which the bench's copies of Ms1 and Ms2 follow
+Vsu   su  vss {su_level}
 .ends bias_reference

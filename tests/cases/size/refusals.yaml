@@ -53,7 +53,7 @@
   edits: [[designs/osc.yaml, "[[M3a, M3b], [M4a, M4b]]", "[[M3a, M3b], [M4a, M8b]]"]]
   message: "comparator.load.sides M8b: xschem/comparator.sch: no instance M8b$"
 - case: stack_not_drawn
-  edits: [[designs/osc.yaml, "Mpd3, Mpd4]", "Mpd3, Mpd9]"]]
+  edits: [[designs/osc.yaml, "Mpd3, Mpd4,", "Mpd3, Mpd9,"]]
   message: "charge_mirror.reference.stacks Mpd9 of charge_mirror.series 3: xschem/bias_reference.sch: no instance Mpd9_1$"
 - case: series_past_the_stacks
   edits: [[designs/osc.yaml, "series:        3", "series:        4"]]
