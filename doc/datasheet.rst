@@ -1034,6 +1034,14 @@ seeds with the bench of that time. The catch rests on those seeds, which
 were not chosen to catch it, and on a design that was not weakened, and a
 draw of other seeds would catch it with the probability of 0.57 above.
 
+Since the bias reference is laid out, its schematic holds four dummy stacks
+more (bias reference datasheet, section 1). They are parsed before every
+later device of ``osc``, so every later device draws other mismatch values
+at the same seeds. In run E of the bias reference datasheet the design reads
+1.186 % and the halved design 1.630 %, so the fault is no longer caught. It
+stands in ``signoff/pending`` (``osc:faults:halved_charge_mirror``) with
+those figures. The seeds and the design are left as they are.
+
 
 6.3 Both starts under mismatch
 ------------------------------
@@ -1293,24 +1301,12 @@ end of their area budget.
      - 156.3
      - 31.3
      - drawn
-   * - R_b of ``bias_reference``
+   * - ``bias_reference``
      - 0
      - 35.3
-     - 137.8
-     - 12.0
-     - by hand, 16 segments
-   * - nMOS array of ``bias_reference``
-     - 0
-     - 51.3
-     - 148.0
-     - 22.0
-     - budget
-   * - pMOS array and start-up of ``bias_reference``
-     - 0
-     - 77.3
-     - 148.0
-     - 25.0
-     - budget
+     - 142.6
+     - 66.2
+     - drawn
    * - ``charge_mirror``
      - 0
      - 106.3
@@ -1349,7 +1345,11 @@ end of their area budget.
      - by hand
 
 The column is 157 x 175.5 um (27,554 um^2). The 4 um gaps between the
-rows hold the wiring between the cells. The comparator as drawn now
+rows hold the wiring between the cells. The bias reference was planned as
+three rows (R_b, 137.8 x 12.0 um, and its nMOS and pMOS arrays at the upper
+end of their budgets, 67.0 um tall with the gaps). Drawn, it is one cell of
+142.55 x 66.24 um with its own spine at the right (bias reference
+datasheet, section 6), so it keeps its place in the column. The comparator as drawn now
 (51.12 x 78.89 um, comparator datasheet, section 6.1) does not fit its
 place in the top row. With it the column would be about 213 um tall
 (33,400 um^2), still under the 40,000 um^2 of the specification. Since
@@ -1370,8 +1370,8 @@ section 8.5), which measure the bounding box of the cell.
      - Share of 40,000
    * - ``bias_reference``
      - 5,600 to 8,600
-     - not drawn
-     - 14 to 22 %
+     - 9,442.5 (run E of the bias reference datasheet)
+     - 23.6 %
    * - ``charge_mirror``
      - 3,026
      - 3,026.3
@@ -1573,15 +1573,16 @@ schematic figures come from ``signoff sim signoff/osc.toml passives
 The items below are not run yet or stay open. Those that stand in
 ``signoff/pending`` name their row.
 
-- Only the charge mirror, the threshold resistor and the timing capacitor
-  are laid out, so every row on the extracted netlist of ``osc`` stays
-  pending (``osc:spec:ROW``), and the other cells' own rows come with their
-  layouts (``thimo:cell:CELL``). The 5 V nMOS unit is drawn by no cell yet.
-  It passed drc and lvs once in a scratch cell of two units in a substrate
-  ring, with a scratch sign-off configuration outside CI.
-- No Monte Carlo sample starts on the 1 ms ramp in CI
-  (the rows ``thimo:cell:bias_reference``, ``thimo:cell:reset_latch`` and
-  ``thimo:cell:toggle``, section 4.1).
+- The charge mirror, the bias reference, the threshold resistor, the timing
+  capacitor and the comparator are laid out, but ``osc`` is not, so every
+  row on the extracted netlist of ``osc`` stays pending (``osc:spec:ROW``),
+  and the other cells' own rows come with their layouts
+  (``thimo:cell:CELL``).
+- Of the starved logic no Monte Carlo sample starts on the 1 ms ramp in CI
+  (the rows ``thimo:cell:reset_latch`` and ``thimo:cell:toggle``, section
+  4.1). The bias reference holds such starts in rows of its own, 40
+  samples at tt, 27 C and at ss, -40 C (bias reference datasheet,
+  section 7.2).
 - The resistor and capacitor corners are not in the locked corners, and the
   crossings run of the architecture, section 5.5, which holds them against
   ss and ff, is not run (``thimo:crossings:osc``). One crossing was run to

@@ -481,7 +481,7 @@ oscillator, and n1 to n8 are findings of this part.
    * - ID
      - What the runs show
    * - DR-5
-     - Runs F and G: sigma(f)/f is 1.26 % for the design (200 samples) and 2.04 % with the charge mirror halved (200 samples). The halved design reads 2.04 %, and a 40-sample estimate puts it over 2 % with a probability of only 0.57, so the row would not catch the fault reliably. The design is not weakened to change that, and the pending row of the fault says so. The plan expected about 2.6 %. Sizing the comparator to its own 6 mV row with two standard errors to spare gave it a smaller offset than its share of f allowed, so halving V_th doubles a smaller term.
+     - Runs F and G: sigma(f)/f is 1.26 % for the design (200 samples) and 2.04 % with the charge mirror halved (200 samples). The halved design reads 2.04 %, and a 40-sample estimate puts it over 2 % with a probability of only 0.57, so the row would not catch the fault reliably. The design is not weakened to change that, and the pending row of the fault says so. The fault was caught at the sign-off seeds until the bias reference's dummy stacks moved every later device's draw, and since then it reads 1.630 % against 1.186 % (finding n23). The plan expected about 2.6 %. Sizing the comparator to its own 6 mV row with two standard errors to spare gave it a smaller offset than its share of f allowed, so halving V_th doubles a smaller term.
    * - DR-7
      - The centre is 30.50 kHz at TT, 27 C (run S), and 28.70 to 31.77 kHz
        over the transistor corners and temperatures. The passive corners
@@ -511,12 +511,14 @@ oscillator, and n1 to n8 are findings of this part.
    * - DR-21
      - The Monte Carlo samples of ``tran`` start from the 10 us ramp only,
        so no sample starts the latch and the toggle on the 1 ms ramp in CI.
-       The gap stands in ``signoff/pending``, in the rows of the bias
-       reference, the reset latch and the toggle, until the bias reference, the
-       reset latch and the toggle hold such starts in rows of their own, and
-       the bench with both starts ran over 200 samples outside CI
-       (oscillator datasheet, section 6.3), where all 200 started from
-       both ramps.
+       The bias reference holds such starts in rows of its own since it is
+       laid out: ``bias_start_tt`` and ``bias_start_ss_cold``, 40 samples
+       each on the extracted cell with ``bp`` and ``bn`` loaded as in
+       ``osc`` (bias reference datasheet, section 7.2). The gap of the
+       reset latch and the toggle stands in ``signoff/pending``, in their
+       rows, until they hold such starts too. The bench with both starts
+       ran over 200 samples outside CI (oscillator datasheet, section 6.3),
+       where all 200 started from both ramps.
    * - n1
      - A NOR latch of starved gates rested with both outputs near 2.2 V from
        power-up (scratch runs of an earlier version, not kept), which was
@@ -700,8 +702,9 @@ datasheet, section 6). The table below gives the findings of this part.
        against 1.250 us from the reference (run L5), and the schematic
        spans 0.716 to 1.008 us over the corners and temperatures (run L11)
        against 0.782 to 0.971 us (run L4).
-     - Not covered. The rows move to the reference once it is laid out
-       (``thimo:cell:bias_reference``).
+     - Not covered. The reference is laid out now (section 9), and the
+       rows move onto its extracted netlist with the work order that closes
+       the comparator's rows.
    * - n17
      - The comparator's offset target and its speed pull against each
        other: ``thimo size`` meets a tighter offset with a wider pair,
@@ -711,3 +714,79 @@ datasheet, section 6). The table below gives the findings of this part.
        other two.
      - Not covered. The offset row stays pending (comparator datasheet,
        section 6.4); the sizing knows no delay.
+
+
+9. Findings on the bias reference layout
+========================================
+
+The bias reference is laid out by ``thimo layout`` from its netlist and
+held by rows of its own on its extracted netlist (bias reference
+datasheet, sections 6 and 7). The table below gives the findings of this
+part and what covers each.
+
+.. list-table:: Bias reference layout
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - ID
+     - Finding
+     - Covered by
+   * - n18
+     - The bias bench read the start-up current from ``Ms1`` and ``Ms2``
+       by name, which the extracted cell does not keep, so every run on it
+       stopped at the first measure (``no such vector as 'startup'``, a run
+       of ``signoff sim signoff/osc.toml bias --corner tt`` on the drawn
+       cell). A meter in series with a copy of the device would have read
+       the drain junction's gmin current, 2.24 pA at 27 C.
+     - The bench reads the channel currents of copies of ``Ms1`` and
+       ``Ms2`` held at the cell's node voltages. On the schematic they
+       read exactly what the cell's own devices read (bias reference
+       datasheet, section 3, run B2), and ``bias_startup_current`` holds
+       them on the extracted cell.
+   * - n19
+     - The charge mirror's array draws a dummy stack at each row end,
+       which the reference's schematic did not hold, so the drawn cell
+       would not match it in LVS.
+     - Four dummy stacks are drawn in the schematic, sized by ``thimo
+       size`` with the other stacks, and lvs matches 64 devices.
+   * - n20
+     - R_b is a resistor body, which LVS compares only as a merged length
+       within 1 %, and a wrong length in the schematic is drawn as it is,
+       so LVS cannot catch it.
+     - Planted fault ``halved_bias_resistor``, caught by
+       ``bias_unit_current`` (19.5 nA at tt, 27 C against at most 13 nA).
+   * - n21
+     - The drawn cell takes 9,442.5 um^2, 9.8 % over the upper end of its
+       5,600 to 8,600 um^2 budget, because it holds its own spine of six
+       straps and the gaps between its parts, which the floorplan counts
+       in the wiring share of the whole oscillator.
+     - The oscillator's floorplan still closes under 40,000 um^2
+       (oscillator datasheet, section 8.1). Not covered by a row until
+       ``osc`` is laid out.
+   * - n22
+     - A 100 ms ramp gives the start-up MIM about 7 pA to lift ``su``
+       (210 fF at 33 V/s), so a start there need not come from the
+       start-up circuit. With ``Ms1`` taken out of the schematic (run N),
+       the reference stayed at 0.0027 nA a unit after the 10 us and 10 ms
+       ramps at tt, -40, 27 and 85 C and after the 100 ms ramp at -40 C,
+       but started from leakage on the 100 ms ramp at 27 and 85 C. The
+       bias bench's 10 us and 1 ms starts hung too, at all three
+       temperatures, so the rows' starts depend on the start-up circuit.
+     - The slow-ramp and dip cases of the bias reference datasheet,
+       section 8 (run D), where the drawn reference starts at every corner
+       and temperature, and the 1 ms starts of the rows. A start on the
+       100 ms ramp at 27 C and above shows nothing of the start-up circuit.
+   * - n23
+     - The four dummy stacks in the reference's schematic are parsed
+       before the charge mirror and every later cell of ``osc``, so each
+       later device draws other mismatch values at the sign-off seeds. The
+       schematic's sigma(f)/f moved from 1.216 % to 1.186 %, and the
+       halved charge mirror from 2.17 % to 1.630 %, under the 2 % row, so
+       that fault is no longer caught (run E of the bias reference
+       datasheet). A scratch copy of commit 06d52df with the earlier
+       schematic of the reference read 1.216 % again (``signoff sim
+       signoff/osc.toml tran --schematic --samples 40 --corner tt``). The
+       study of DR-5 gives the fault a catch probability of 0.57.
+     - ``osc:faults:halved_charge_mirror`` in ``signoff/pending``, with
+       both figures. Neither the seeds nor the design are changed to catch
+       it.

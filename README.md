@@ -11,23 +11,23 @@ proof is a 32 kHz current-mode relaxation oscillator at 3.3 V, drawn in
 xschem, laid out whole from the project's own `klayout.db` primitives, and
 signed off after extraction over corners and mismatch.
 
-The charge mirror, the threshold resistor and the timing capacitor of the
-oscillator are built so far with their schematics, layouts, benches and
-sign-off rows, and the comparator is laid out with its rows of the supply
-step and of the supply and crowbar currents at TT; its trip window, its
-crowbar at the fast and cold corners and its offset are not written yet.
-The whole oscillator is drawn as a schematic, whose mirror, comparator pair
-and load, R_t and C are sized by `thimo size designs/osc.yaml`, and `signoff
-run` holds that schematic to every row of the specification at every corner
-and temperature and with the 40-sample Monte Carlo (the items
-ROW/schematic), through the `tran` and `line` benches. The bias reference
-and the comparator are characterised with their own benches. The datasheets
-are in `doc/` (`datasheet.rst` for the oscillator), as are the mismatch
-commands `area` and `fit`, and the prediction (`thimo predict`), which holds
-Thimo's predicted mirror sigma against a Monte Carlo of the kit. Every part
-that is not built yet, the layout of the bias reference, the reset latch,
-the toggle and the whole oscillator and the comparator's trip window,
-crowbar corners and offset among them, stands in `signoff/pending`.
+The charge mirror, the bias reference, the threshold resistor and the
+timing capacitor of the oscillator are built so far with their schematics,
+layouts, benches and sign-off rows, and the comparator is laid out with its
+rows of the supply step and of the supply and crowbar currents at TT; its
+trip window, its crowbar at the fast and cold corners and its offset are
+not written yet. The whole oscillator is drawn as a schematic, whose
+mirror, comparator pair and load, R_t and C are sized by `thimo size
+designs/osc.yaml`, and `signoff run` holds that schematic to every row of
+the specification at every corner and temperature and with the 40-sample
+Monte Carlo (the items ROW/schematic), through the `tran` and `line`
+benches. The datasheets are in `doc/` (`datasheet.rst` for the
+oscillator), as are the mismatch commands `area` and `fit`, and the
+prediction (`thimo predict`), which holds Thimo's predicted mirror sigma
+against a Monte Carlo of the kit. Every part that is not built yet, the
+layout of the reset latch, the toggle and the whole oscillator and the
+comparator's trip window, crowbar corners and offset among them, stands in
+`signoff/pending`.
 
 ## 1. Set-up
 
@@ -98,8 +98,18 @@ netlist. A device that is missing from either file or whose bulk is not its
 ring's net, a local net on no terminal, an element that is no kit
 subcircuit, an entry naming two devices, a unit narrower than 0.42 um after
 its width is shared among its fingers, a row offset outside 0 to 200 um, or
-two stubs of different nets that would touch is refused. A missing netlist,
-a garbled value or a size outside these limits gives one line and nothing is
+two stubs of different nets that would touch is refused. The sides of a
+matched group (the comparator's pair and load, the reference's Mn1 against
+its eight Mn2) must share one centroid within 0.01 um, with a dummy beside
+the group in each row. The bias reference is drawn from the same file: its
+nMOS devices in rows, its pMOS series stacks in the charge mirror's array
+(by drain net, with a dummy stack at each row end that the schematic must
+hold too), R_b as a serpentine and the start-up MIM, joined by a spine of
+met3 straps whose order the file gives and which carry the ports. Stacks
+that differ in size or length, stack rows that do not match the netlist's
+count of each drain net, a spine that misses a joining net or holds a spare
+one, and a MIM count other than one are refused. A missing netlist, a
+garbled value or a size outside these limits gives one line and nothing is
 written. The GDS is written without timestamps, so a rebuild is identical
 byte for byte.
 
@@ -146,10 +156,10 @@ the fits at the longest dead time.
 | `xschem/` | schematics, symbols and `xschemrc`; `charge_mirror.sch` is typed out by `make_charge_mirror.py`, and every other cell (`bias_reference`, `threshold_resistor`, `timing_cap`, `comparator`, `reset_latch`, `toggle` and the top cell `osc`) is drawn |
 | `designs/osc.yaml` | targets and design choices of the oscillator, read by `thimo size` |
 | `layout/placement.yaml` | unit sizes and placement of the mirror arrays, written by `thimo size` |
-| `layout/cells.yaml` | row placement of the cells drawn from their netlists (the comparator so far) |
+| `layout/cells.yaml` | row placement of the cells drawn from their netlists (the comparator and the bias reference) |
 | `fits/` | committed fits, each naming the command that made it |
 | `timing/` | `fit_reload.py`, which times one deck a corner against a library reload a sample |
-| `benches/` | ngspice benches run by `signoff` (`tran` and `line` of the specification, `mirror`, `bias`, `comparator`, `comparator_rows` (the comparator's own rows: fixed bias currents, three supplies in one run), `passives`, and `hand`, the operating points behind the datasheets' hand calculations), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
+| `benches/` | ngspice benches run by `signoff` (`tran` and `line` of the specification, `mirror`, `bias` (with the starve gates that `starve_loads.py` types out from the cells' netlists), `bias_supply` (slow ramps and a supply dip, run outside CI), `comparator`, `comparator_rows` (the comparator's own rows: fixed bias currents, three supplies in one run), `passives`, and `hand`, the operating points behind the datasheets' hand calculations), and `prediction_gmid.spice`, the kit's gm/ID at each prediction point |
 | `signoff/` | `osc.toml`, the locked `osc.limits.toml` and `pending` |
 | `tests/` | pytest files, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheets, the mismatch study and the design review table |
