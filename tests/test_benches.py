@@ -213,6 +213,40 @@ def test_sample_settle_limits(tmp_path, final, drift, settled):
     assert ("unit_na" in found) == settled
 
 
+# ------------------------------------------------------------------
+# Slow ramps and supply dip
+# ------------------------------------------------------------------
+
+def supply(folder, **mirror):
+    cells = [cell("charge_mirror_steady", **mirror), cell("bias_reference_held")]
+    run = simulate(folder, deck("bias_supply.spice", cells, models=False))
+    assert run.returncode == 0, run.log[-2000:]
+    return run.figures
+
+
+SUPPLY = ("unit_10ms_na", "unit_100ms_na", "unit_before_dip_na", "unit_in_dip_na", "unit_after_dip_na")
+
+
+def test_supply_cases_print_the_unit_current(tmp_path):
+    found = supply(tmp_path, unit=10e-9)
+    for name in SUPPLY:
+        assert found[name] == pytest.approx(10.0, rel=1e-4), name
+
+
+@pytest.mark.parametrize("unit, settled", [(0.9e-9, False), (1.1e-9, True)])
+def test_supply_zero_current_floor(tmp_path, unit, settled):
+    found = supply(tmp_path, unit=unit)
+    assert all((name in found) == settled for name in SUPPLY)
+
+
+# The slow ramps step 20 us, so a 100 us window can miss a fifth of a
+# change, and the cases stand that far from the 0.1 % flatness limit.
+@pytest.mark.parametrize("growth, settled", [(0.0008, True), (0.00126, False)])
+def test_supply_flatness_limit(tmp_path, growth, settled):
+    found = supply(tmp_path, unit=10e-9, growth=growth)
+    assert all((name in found) == settled for name in SUPPLY)
+
+
 def test_starve_loads_follow_netlists():
     """The bench's copies of the starve gates are the cells' own, as the script types them out."""
     text = (BENCHES / "bias.spice").read_text().splitlines()
@@ -224,6 +258,16 @@ def test_starve_loads_follow_netlists():
 def test_starve_loads_refuse_missing_netlist(tmp_path, capsys):
     assert starve_loads.main(["--netlists", str(tmp_path)]) == 1
     assert "comparator.spice is missing" in capsys.readouterr().err
+
+
+def test_starve_loads_refuse_garbled_netlist(tmp_path, capsys):
+    for name in ("comparator", "reset_latch", "toggle"):
+        text = (ROOT / "build" / "netlists" / f"{name}.spice").read_text()
+        if name == "toggle":
+            text = text.replace("W=20", "W=2x0", 1)
+        (tmp_path / f"{name}.spice").write_text(text)
+    assert starve_loads.main(["--netlists", str(tmp_path)]) == 1
+    assert "W=2x0 is not a number" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------

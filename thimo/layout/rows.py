@@ -264,7 +264,7 @@ def _dummy_size(units, index, devices):
 
 
 def _draw_row(canvas, row, devices, group, base, where, fingers, left=0.0):
-    """Units of one row side by side from x = left; returns their terminals, right edge and top."""
+    """Units of one row side by side from x = left; returns their terminals, right edge, top and unit centres."""
     terminals = []
     centres = []
     cursor = left
