@@ -255,6 +255,21 @@ def test_starve_loads_follow_netlists():
     assert end - begin - 1 == 46
 
 
+def test_startup_copies_follow_netlist():
+    """The bench's copies of Ms1 and Ms2 have the sizes of the cell's own devices."""
+    from thimo.layout.netlist import read_subcircuit
+
+    cell = {item.name: item for item in read_subcircuit(ROOT / "build" / "netlists" / "bias_reference.spice",
+                                                        "bias_reference").instances}
+    copies = {}
+    for line in (BENCHES / "bias.spice").read_text().splitlines():
+        match = re.match(r"(Xs[12])\s.*\sL=(\S+) W=(\S+)", line)
+        if match:
+            copies[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    assert copies == {copy: (float(cell[f"XMs{copy[-1]}"].params["l"]), float(cell[f"XMs{copy[-1]}"].params["w"]))
+                      for copy in ("Xs1", "Xs2")}
+
+
 def test_starve_loads_refuse_missing_netlist(tmp_path, capsys):
     assert starve_loads.main(["--netlists", str(tmp_path)]) == 1
     assert "comparator.spice is missing" in capsys.readouterr().err
