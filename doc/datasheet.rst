@@ -1156,6 +1156,22 @@ scratch runs loaded the other six, took 59.9 min with the same work, its
 ``tran`` runs taking 4554 s, so the two-core time depends on the load of
 the rest of the host.
 
+With the bias reference laid out, its rows and its fault (commit 31a564c), a
+clean clone pinned to two cores took 60.6 min (3637 s, rc 0), while a clean
+clone of the commit before it (0bb9bda) ran at the same time on two other
+cores of the same host and took 54.0 min (3242 s, rc 0). pytest took 1239.6
+against 956.9 s beside the sign-off, whose spec took 2626 against 2274 s and
+faults 946 against 894 s. Of the 6.6 min between them, the 96 runs of the
+bias rows take 159 s, and the ``tran`` and ``line`` runs are 12 % and 15 %
+longer (3939 against 3520 s and 1018 against 889 s of runs). The dummy
+stacks of the reference's stack array cause most of that: one ``line`` run
+at tt, 27 C took 57 s with them, 44 s without them and 46 s with their gates
+on ``vdd`` in place of ``bp`` (single runs of the sign-off's deck on one
+idle core), with the same figures. Neither clone ran on an idle host, and
+this host ran a ``tran`` sample in 27 to 31 s where the run of commit
+62915fa took about 19 s, so the margin to 60 min depends on the host and is
+gone on this one (design review n24).
+
 7.2 Simulations of the sign-off run
 -----------------------------------
 
@@ -1231,9 +1247,9 @@ times above and from single runs of the cell benches at TT.
      - 16 at 4.3 s
      - 0.6
    * - bias reference rows (15 conditions, two 40-sample starts on the
-       1 ms ramp)
-     - 95 at about 3 s
-     - 2.4
+       1 ms ramp; commit 31a564c, run of 60.6 min above)
+     - 96 at 1.7 s
+     - 1.3
    * - reset latch and toggle rows (15 conditions and a 40-sample start
        on the 1 ms ramp each)
      - 110 at about 5 s

@@ -790,3 +790,15 @@ part and what covers each.
      - ``osc:faults:halved_charge_mirror`` in ``signoff/pending``, with
        both figures. Neither the seeds nor the design are changed to catch
        it.
+   * - n24
+     - The dummy stacks load ``bp`` with their gates and add two inner
+       nodes each, and every ``tran`` and ``line`` run of ``osc`` carries
+       them: a ``line`` run at tt, 27 C took 57 s against 44 s without them
+       and 46 s with their gates on ``vdd``. With them and the reference's
+       rows, a two-core CI run took 60.6 min against 54.0 min for the
+       commit before, both on one host at once (oscillator datasheet,
+       section 7.1).
+     - Not covered. The gates stay on ``bp`` because the array's poly
+       strips run across the row to the gate contacts at its left end,
+       through the dummy column. The step change of DR-28, which waits for
+       the latch and toggle work, is the lever on the CI time.
