@@ -1167,10 +1167,14 @@ longer (3939 against 3520 s and 1018 against 889 s of runs). The dummy
 stacks of the reference's stack array cause most of that: one ``line`` run
 at tt, 27 C took 57 s with them, 44 s without them and 46 s with their gates
 on ``vdd`` in place of ``bp`` (single runs of the sign-off's deck on one
-idle core), with the same figures. Neither clone ran on an idle host, and
-this host ran a ``tran`` sample in 27 to 31 s where the run of commit
-62915fa took about 19 s, so the margin to 60 min depends on the host and is
-gone on this one (design review n24).
+idle core), with the same figures. Neither clone ran on an idle host. A
+clean clone of commit 3ba1c7e (the same tree with these documents) pinned
+to two cores of the otherwise idle host took 54.7 min (3282 s, rc 0):
+pytest 982.0 s beside the sign-off, whose spec took 2252 s and faults
+976 s, with 3333 s of ``tran`` runs, 923 s of ``line`` runs and 132 s of
+``bias`` runs. This host ran a ``tran`` sample in 27 to 31 s where the run
+of commit 62915fa took about 19 s, so the margin to 60 min depends on the
+host and is about 5 min on this one (design review n24).
 
 7.2 Simulations of the sign-off run
 -----------------------------------

@@ -796,8 +796,8 @@ part and what covers each.
        them: a ``line`` run at tt, 27 C took 57 s against 44 s without them
        and 46 s with their gates on ``vdd``. With them and the reference's
        rows, a two-core CI run took 60.6 min against 54.0 min for the
-       commit before, both on one host at once (oscillator datasheet,
-       section 7.1).
+       commit before, both on one host at once, and 54.7 min alone on it
+       (oscillator datasheet, section 7.1).
      - Not covered. The gates stay on ``bp`` because the array's poly
        strips run across the row to the gate contacts at its left end,
        through the dummy column. The step change of DR-28, which waits for

@@ -68,7 +68,7 @@ def _placed_names(plan):
 
 
 def split(path, cell, plan):
-    """Ports, MOS devices of the rows, the stack array as a Mirror, R_b as a chain, and the one MIM unit."""
+    """Ports, MOS devices of the rows, the series stacks, R_b as a chain, and the one MIM unit."""
     subcircuit = read_subcircuit(path, cell)
     placed = _placed_names(plan)
     rows, stacked, resistors, mims = {}, {}, [], []
