@@ -275,11 +275,11 @@ crossings of the whole oscillator (the architecture, section 5.5).
 6.1 Drawing
 -----------
 
-``thimo layout`` draws the cell from ``build/netlists/bias_reference.spice``
-and the cell's entry in ``layout/cells.yaml``, and every size comes from
-the netlist. Three parts are stacked from the bottom, the start-up MIM
+``thimo layout`` draws the cell from its netlist and its entry in
+``layout/cells.yaml``. Three parts are stacked from the bottom, the MIM
 stands beside the middle one, and a spine of six met3 straps at the right
-joins them and carries the ports. The parts are listed in the table below.
+joins them and carries the ports. The parts are listed in the table below,
+with the bounding box of each as drawn at commit 06d52df.
 
 .. table:: Parts of the drawn cell
 
@@ -333,8 +333,8 @@ Extraction adds 342.6 fF from ``vdd`` to ``vss``, most of it the n-well
 of the stack array, 76.2 fF from ``bp`` to ``vdd`` (the gate bar and the
 ``bp`` bus beside the source straps), about 30 fF each from ``nr`` to
 ``vss``, ``bn`` to ``bp`` and ``bn`` to ``vss``, and 7.0 fF from ``su`` to
-``vss``, ``vdd`` and ``bp`` (run E), against about 206 fF of MIM that
-lifts ``su``.
+``vss``, ``vdd`` and ``bp`` (run E), against 2 fF/um^2 x (10.15 um)^2 =
+206 fF of MIM (the hand rule of the oscillator datasheet, section 8.4).
 
 7. Rows on the extracted netlist
 ================================

@@ -748,15 +748,18 @@ part and what covers each.
        which the reference's schematic did not hold, so the drawn cell
        would not match it in LVS.
      - Four dummy stacks are drawn in the schematic, sized by ``thimo
-       size`` with the other stacks, and lvs matches 64 devices.
+       size`` with the other stacks, and lvs matches 64 devices (run E of
+       the bias reference datasheet).
    * - n20
      - R_b is a resistor body, which LVS compares only as a merged length
        within 1 %, and a wrong length in the schematic is drawn as it is,
        so LVS cannot catch it.
      - Planted fault ``halved_bias_resistor``, caught by
-       ``bias_unit_current`` (19.5 nA at tt, 27 C against at most 13 nA).
+       ``bias_unit_current`` (19.5 nA at tt, 27 C against at most 13 nA, run
+       E of the bias reference datasheet).
    * - n21
-     - The drawn cell takes 9,442.5 um^2, 9.8 % over the upper end of its
+     - The drawn cell takes 9,442.5 um^2 (run E of the bias reference
+       datasheet), 9.8 % over the upper end of its
        5,600 to 8,600 um^2 budget, because it holds its own spine of six
        straps and the gaps between its parts, which the floorplan counts
        in the wiring share of the whole oscillator.
@@ -765,7 +768,8 @@ part and what covers each.
        ``osc`` is laid out.
    * - n22
      - A 100 ms ramp gives the start-up MIM about 7 pA to lift ``su``
-       (210 fF at 33 V/s), so a start there need not come from the
+       (206 fF, the hand figure of the bias reference datasheet, section
+       6.2, at 33 V/s), so a start there need not come from the
        start-up circuit. With ``Ms1`` taken out of the schematic (run N),
        the reference stayed at 0.0027 nA a unit after the 10 us and 10 ms
        ramps at tt, -40, 27 and 85 C and after the 100 ms ramp at -40 C,
@@ -777,9 +781,11 @@ part and what covers each.
        and temperature, and the 1 ms starts of the rows. A start on the
        100 ms ramp at 27 C and above shows nothing of the start-up circuit.
    * - n23
-     - The four dummy stacks in the reference's schematic are parsed
-       before the charge mirror and every later cell of ``osc``, so each
-       later device draws other mismatch values at the sign-off seeds. The
+     - The four dummy stacks in the reference's schematic stand before
+       the charge mirror and every later cell of ``osc`` in its netlist,
+       and with them every later device draws other mismatch values at the
+       sign-off seeds. That the draws follow the netlist's order is read
+       from the runs below, not traced inside ngspice. The
        schematic's sigma(f)/f moved from 1.216 % to 1.186 %, and the
        halved charge mirror from 2.17 % to 1.630 %, under the 2 % row, so
        that fault is no longer caught (run E of the bias reference

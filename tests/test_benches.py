@@ -233,6 +233,17 @@ def test_supply_cases_print_the_unit_current(tmp_path):
         assert found[name] == pytest.approx(10.0, rel=1e-4), name
 
 
+@pytest.mark.parametrize("tilt", [0.2, -0.2])
+def test_supply_dip_least_and_recovery(tmp_path, tilt):
+    found = supply(tmp_path, unit=10e-9, follow=1, tilt=tilt)
+
+    # the current follows the supply, 1.0 V of 3.3 V in the dip, and its
+    # least value lies 20 % lower at one end of the dip
+    assert found["unit_in_dip_na"] == pytest.approx(0.8 * 10.0 / 3.3, rel=0.01)
+    for name in ("unit_before_dip_na", "unit_after_dip_na", "unit_10ms_na", "unit_100ms_na"):
+        assert found[name] == pytest.approx(10.0, rel=1e-3), name
+
+
 @pytest.mark.parametrize("unit, settled", [(0.9e-9, False), (1.1e-9, True)])
 def test_supply_zero_current_floor(tmp_path, unit, settled):
     found = supply(tmp_path, unit=unit)
